@@ -3,9 +3,9 @@
 * m5leak.sp    off current of the output PMOS and its header
 * ----------------------------------------------------------------------------
 
-.param width = 320
-.param length = 0.5
-.param fingers = 16
+.param width = 768
+.param length = 1.2
+.param fingers = 32
 
 vdd     vdd     0       {vdd}
 

@@ -28,7 +28,7 @@ rload   out     0       20k
 vinj    inn     out     dc 0 ac 1
 iinj    0       inn     dc 0 ac 0
 
-.nodeset v(vbn)=0.62 v(vbff)=0.62
+.nodeset v(vbn)=0.65 v(vbff)=0.75 v(xbias.pg)=0.7 v(xbias.kick)=0
 
 .control
 op

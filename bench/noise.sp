@@ -24,7 +24,7 @@ xamp    vdd 0 inp out out vbn vbff out_en pre tobra_amp
 cload   out     0       50p
 rload   out     0       20k
 
-.nodeset v(vbn)=0.62 v(vbff)=0.62
+.nodeset v(vbn)=0.65 v(vbff)=0.75 v(xbias.pg)=0.7 v(xbias.kick)=0
 
 .control
 op

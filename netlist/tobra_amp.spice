@@ -18,17 +18,17 @@
 * First stage
 * ----------------------------------------------------------------------------
 
-* Input pair, 120 um^2 each for flicker noise and offset
-xm1    mirror inn  tail vss  sky130_fd_pr__nfet_01v8 w=120 l=1   nf=8
-+      ad=17.4  as=21.75 pd=122.32 ps=152.9
-xm2    a      inp  tail vss  sky130_fd_pr__nfet_01v8 w=120 l=1   nf=8
-+      ad=17.4  as=21.75 pd=122.32 ps=152.9
+* Input pair, 270 um^2 each for flicker noise and offset
+xm1    mirror inn  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=12
++      ad=26.1  as=30.45 pd=183.48 ps=214.06
+xm2    a      inp  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=12
++      ad=26.1  as=30.45 pd=183.48 ps=214.06
 
 * Mirror load, low Vt for the pair's headroom at 1.3 V input
-xm3    mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2
-+      ad=4.06  as=8.12  pd=28.58  ps=57.16
-xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=1 nf=2
-+      ad=4.06  as=8.12  pd=28.58  ps=57.16
+xm3    mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=3
++      ad=8.12  as=8.12  pd=57.16  ps=57.16
+xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=3
++      ad=8.12  as=8.12  pd=57.16  ps=57.16
 
 * Tail, five copies of the vbn diode for 50 uA
 xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
@@ -46,11 +46,12 @@ xmt5   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
 * Output stage
 * ----------------------------------------------------------------------------
 
-* Source, low Vt so that a stays above the pair's tail at 1.3 V input
-xm5    out    a    hsrc vdd  sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=16
-+      ad=46.4  as=52.2  pd=324.64 ps=365.22
+* Source, low Vt so that a stays above the pair's tail at 1.3 V input.
+* l=1.2 holds the second-stage gain near 25 for the DC gain.
+xm5    out    a    hsrc vdd  sky130_fd_pr__pfet_01v8_lvt w=768 l=1.2 nf=32
++      ad=111.36 as=118.32 pd=777.28 ps=825.86
 
-* Header for m5, which leaks about 21 uA at ff_hot when off. Regular Vt at
+* Header for m5, which leaks about 3 uA at ff_hot when off. Regular Vt at
 * l=0.25 leaks nanoamps and drops under 15 mV at 1.1 mA at ss_cold.
 xmh    hsrc   en_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=500 l=0.25 nf=20
 +      ad=72.5  as=79.75 pd=505.8  ps=556.38
@@ -59,17 +60,17 @@ xmh    hsrc   en_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=500 l=0.25 nf=20
 xm6    out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50
 +      ad=14.5  as=15.08 pd=114.5  ps=119.08
 
-* Feed-forward coupling and gate bias
-xcf    a      g          sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* Feed-forward coupling (2.4 pF, ten times Cgs6) and gate bias (200 kOhm)
+xcf    a      g          sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xrb    vbff   g    vss   sky130_fd_pr__res_high_po  w=0.35 l=204
 
 * Precharge switch, small to keep its charge off g
 xmpre  g      pre  vbff vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 +      ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* Compensation
-xrz    a      zc   vss   sky130_fd_pr__res_high_po  w=1.41 l=3.6
-xcc    zc     out        sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Compensation, zero near the unity-gain frequency
+xrz    a      zc   vss   sky130_fd_pr__res_high_po  w=1.41 l=5.9
+xcc    zc     out        sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 
 * ----------------------------------------------------------------------------
 * Power-down clamps
