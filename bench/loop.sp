@@ -31,6 +31,7 @@ iinj    0       inn     dc 0 ac 0
 .nodeset v(vbn)=0.65 v(vbff)=0.75 v(xbias.pg)=0.7 v(xbias.kick)=0
 
 .control
+save v(out) v(inn) v(inp) i(vinj) @m.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]
 op
 let iref_ua = @m.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
