@@ -1,0 +1,59 @@
+supply current of the whole macro, active and in power-down
+* ----------------------------------------------------------------------------
+* supply.sp    active and power-down VDD current
+* ----------------------------------------------------------------------------
+
+.include ../netlist/tobra_drive.spice
+
+* ----------------------------------------------------------------------------
+* Supply, stimulus and load
+* ----------------------------------------------------------------------------
+
+* Active from 0.2 us at 1.3 V input, enable low from 5.5 us
+vdd      vdd    0       {vdd}
+vgnd     vss    0       0
+
+vclk     clk_in 0       pulse(0 {vdd} 20n 2n 2n 29.25n 62.5n)
+rclk     clk_in clk     50
+ven      en_in  0       pwl(0 0 200n 0 202n {vdd} 5.5u {vdd} 5.502u 0)
+ren      en_in  en      50
+vsig     sig_in 0       1.3
+rsig     sig_in vin     50
+
+xdut     vdd vss vin vout en clk ready tobra_drive
+
+cload    vout   vss     50p
+rload    vout   vss     20k
+
+.csparam vhalf={vdd/2}
+
+* ----------------------------------------------------------------------------
+* Measurement
+* ----------------------------------------------------------------------------
+
+* Both windows span whole clock periods. The off window opens 6.1 us after en
+* falls, once the output has decayed through the load and Cc has stopped
+* drawing current through the clamped first-stage output.
+.control
+save v(vout) v(ready) i(vdd)
+tran 1n 12.1u 0 2n
+
+let t_ready = -1
+meas tran t_ready when v(ready)=vhalf rise=1
+meas tran i_on    avg i(vdd) from=4.0u  to=5.0u
+meas tran i_off   avg i(vdd) from=11.6u to=12.1u
+
+let idd_on_ma  = -i_on * 1e3
+let idd_off_ua = -i_off * 1e6
+
+* Active current only counts once the macro is ready
+if t_ready gt 3.5u
+  let idd_on_ma = 1e3
+end
+if t_ready < 0
+  let idd_on_ma = 1e3
+end
+print idd_on_ma idd_off_ua
+.endc
+
+.end

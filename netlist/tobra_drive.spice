@@ -1,0 +1,79 @@
+* tobra_drive.spice
+* ----------------------------------------------------------------------------
+* tobra_drive.spice    buffer macro top level
+* ----------------------------------------------------------------------------
+*
+* Power-down (en low):
+*   bias_en, out_en, ready   driven low by their kit buffers
+*   pre                      driven high by its kit buffer
+*   seq_*                    driven by the sequencer's bridges, low but seq_pre
+*   vbn, vbff                clamped to vss in tobra_bias
+*   vout                     high impedance, held by the external load
+*   vin, en, clk             driven from outside the macro
+*   vdd, vss                 supply pins
+
+.include tobra_bias.spice
+.include tobra_amp.spice
+
+.subckt tobra_drive vdd vss vin vout en clk ready
+
+* ----------------------------------------------------------------------------
+* Sequencer
+* ----------------------------------------------------------------------------
+
+* Input bridges switch at mid-rail like a CMOS gate, with a token delay
+aclk_in [clk en] [digital_clk digital_en] pin_in
+.model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}
++      rise_delay=10p fall_delay=10p
+
+* RTL by d_cosim, with about the clock-to-output delay of a kit flop
+aseq [digital_clk digital_en]
++    [digital_bias_en digital_pre digital_out_en digital_ready] sequencer
+.model sequencer d_cosim simulation="ivlng"
++      sim_args=["$ROOT/build/rtl/tobra_seq.vvp"] delay=300p
+
+* Output bridges stand in for the sequencer's own output cells
+aseq_out [digital_bias_en digital_pre digital_out_en digital_ready]
++        [seq_bias_en seq_pre seq_out_en seq_ready] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++      t_rise=100p t_fall=100p
+
+* ----------------------------------------------------------------------------
+* Control buffers on VDD
+* ----------------------------------------------------------------------------
+
+xbuf_bias_en seq_bias_en vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbuf_pre     seq_pre     vss vss vdd vdd pre     sky130_fd_sc_hd__buf_2
+xbuf_out_en  seq_out_en  vss vss vdd vdd out_en  sky130_fd_sc_hd__buf_2
+xbuf_ready   seq_ready   vss vss vdd vdd ready   sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
+* Analog blocks
+* ----------------------------------------------------------------------------
+
+xbias vdd vss bias_en pre vbn vbff tobra_bias
+
+* The feedback wire ties inn to vout
+xamp  vdd vss vin vout vout vbn vbff out_en pre tobra_amp
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+
+cw_vdd         vdd         vss  100f
+cw_vin         vin         vss  20f
+cw_vout        vout        vss  50f
+cw_en          en          vss  10f
+cw_clk         clk         vss  10f
+cw_ready       ready       vss  10f
+cw_seq_bias_en seq_bias_en vss  2f
+cw_seq_pre     seq_pre     vss  2f
+cw_seq_out_en  seq_out_en  vss  2f
+cw_seq_ready   seq_ready   vss  2f
+cw_bias_en     bias_en     vss  15f
+cw_pre         pre         vss  25f
+cw_out_en      out_en      vss  15f
+cw_vbn         vbn         vss  15f
+cw_vbff        vbff        vss  20f
+
+.ends tobra_drive

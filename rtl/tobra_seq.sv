@@ -1,0 +1,100 @@
+// ----------------------------------------------------------------------------
+// tobra_seq.sv    wake-up sequencer of the buffer macro
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module tobra_seq #(
+    // Phase lengths in 62.5 ns clock cycles
+    parameter int BIAS_CYCLES   = 6,
+    parameter int DRIVE_CYCLES  = 8,
+    parameter int COUPLE_CYCLES = 6
+) (
+    input  logic clk,
+    input  logic en,
+    output logic bias_en,
+    output logic pre,
+    output logic out_en,
+    output logic ready
+);
+
+    // Gray-coded phases, so every decoded output changes with one state bit
+    typedef enum logic [1:0] {
+        BIAS   = 2'b00,
+        DRIVE  = 2'b01,
+        COUPLE = 2'b11,
+        READY  = 2'b10
+    } phase_t;
+
+    localparam int LONGEST = (BIAS_CYCLES > DRIVE_CYCLES)
+                           ? ((BIAS_CYCLES > COUPLE_CYCLES) ? BIAS_CYCLES : COUPLE_CYCLES)
+                           : ((DRIVE_CYCLES > COUPLE_CYCLES) ? DRIVE_CYCLES : COUPLE_CYCLES);
+    localparam int COUNT_BITS = (LONGEST > 2) ? $clog2(LONGEST) : 1;
+
+    logic                  gated_clk;
+    logic                  clear;
+    logic [1:0]            sync;
+    logic                  running;
+    phase_t                phase;
+    logic [COUNT_BITS-1:0] count;
+    logic [COUNT_BITS-1:0] last;
+
+    // Clock gate
+    // The raw en gates the clock, so nothing toggles in power-down.
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .GCLK (gated_clk),
+        .GATE (en),
+        .CLK  (clk)
+    );
+
+    // Clear from its own net
+    // Icarus sets an input to 0 before the first event control waits, so an edge
+    // on en itself at time 0 is lost; the inverted net still carries it.
+    assign clear = ~en;
+
+    // Enable synchroniser
+    always_ff @(posedge gated_clk or posedge clear) begin
+        if (clear)
+            sync <= 2'b00;
+        else
+            sync <= {sync[0], 1'b1};
+    end
+
+    assign running = sync[1];
+
+    // Phase counter
+    always_comb begin
+        case (phase)
+            BIAS:    last = COUNT_BITS'(BIAS_CYCLES - 1);
+            DRIVE:   last = COUNT_BITS'(DRIVE_CYCLES - 1);
+            COUPLE:  last = COUNT_BITS'(COUPLE_CYCLES - 1);
+            default: last = '0;
+        endcase
+    end
+
+    always_ff @(posedge gated_clk or posedge clear) begin
+        if (clear) begin
+            phase <= BIAS;
+            count <= '0;
+        end else if (running && phase != READY) begin
+            if (count == last) begin
+                count <= '0;
+                case (phase)
+                    BIAS:    phase <= DRIVE;
+                    DRIVE:   phase <= COUPLE;
+                    default: phase <= READY;
+                endcase
+            end else begin
+                count <= count + 1'b1;
+            end
+        end
+    end
+
+    // Analog controls
+    // Each one is also gated by the raw en, so power-down needs no clock edge.
+    assign bias_en = en & running;
+    assign pre     = ~en | ~running | ~phase[1];
+    assign out_en  = en & running & (phase != BIAS);
+    assign ready   = en & running & (phase == READY);
+
+endmodule
