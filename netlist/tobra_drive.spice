@@ -21,8 +21,9 @@
 * Sequencer
 * ----------------------------------------------------------------------------
 
-* Input bridges switch at mid-rail like a CMOS gate, with a token delay
-aclk_in [clk en] [digital_clk digital_en] pin_in
+* Bridges take their levels from the deck's vdd parameter and refer them to
+* node 0, so a deck must tie vss to ground
+apins   [clk en] [digital_clk digital_en] pin_in
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 +      rise_delay=10p fall_delay=10p
 
@@ -32,7 +33,8 @@ aseq [digital_clk digital_en]
 .model sequencer d_cosim simulation="ivlng"
 +      sim_args=["$ROOT/build/rtl/tobra_seq.vvp"] delay=300p
 
-* Output bridges stand in for the sequencer's own output cells
+* Output bridges stand in for the sequencer's own output cells, and show an
+* unknown state as mid-rail
 aseq_out [digital_bias_en digital_pre digital_out_en digital_ready]
 +        [seq_bias_en seq_pre seq_out_en seq_ready] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
