@@ -16,8 +16,8 @@ enable pulsed low in every phase of the wake-up sequence
 *   segment   phase hit   start    low at    high again
 *   0         synchron.   0.2 us   0.23 us   0.33 us
 *   1         BIAS        5.2 us   5.45 us   5.55 us
-*   2         DRIVE      10.2 us  10.90 us  11.00 us
-*   3         COUPLE     15.2 us  16.33 us  16.43 us
+*   2         DRIVE      10.2 us  11.00 us  11.10 us
+*   3         COUPLE     15.2 us  16.58 us  16.68 us
 *   4         READY      20.2 us  22.20 us  22.30 us (high to the end)
 
 vdd      vdd    0       {vdd}
@@ -30,10 +30,10 @@ ven      en_in  0       pwl(0 0
 +                           0.330u 0  0.332u {vdd}  4.700u {vdd}  4.702u 0
 +                           5.200u 0  5.202u {vdd}  5.450u {vdd}  5.452u 0
 +                           5.550u 0  5.552u {vdd}  9.700u {vdd}  9.702u 0
-+                          10.200u 0 10.202u {vdd} 10.900u {vdd} 10.902u 0
-+                          11.000u 0 11.002u {vdd} 14.700u {vdd} 14.702u 0
-+                          15.200u 0 15.202u {vdd} 16.330u {vdd} 16.332u 0
-+                          16.430u 0 16.432u {vdd} 19.700u {vdd} 19.702u 0
++                          10.200u 0 10.202u {vdd} 11.000u {vdd} 11.002u 0
++                          11.100u 0 11.102u {vdd} 14.700u {vdd} 14.702u 0
++                          15.200u 0 15.202u {vdd} 16.580u {vdd} 16.582u 0
++                          16.680u 0 16.682u {vdd} 19.700u {vdd} 19.702u 0
 +                          20.200u 0 20.202u {vdd} 22.200u {vdd} 22.202u 0
 +                          22.300u 0 22.302u {vdd})
 ren      en_in  en      50
@@ -56,8 +56,8 @@ save v(vout) v(en) v(ready) v(xdut.bias_en) v(xdut.pre) v(xdut.out_en)
 tran 1n 30.5u 0 2n
 
 * Segment times
-compose low_at   values 0.230u 5.450u 10.900u 16.330u 22.200u
-compose high_at  values 0.330u 5.550u 11.000u 16.430u 22.300u
+compose low_at   values 0.230u 5.450u 11.000u 16.580u 22.200u
+compose high_at  values 0.330u 5.550u 11.100u 16.680u 22.300u
 compose seg_end  values 4.700u 9.700u 14.700u 19.700u 30.500u
 
 * Control code bias_en + 2 pre + 4 out_en + 8 ready expected in each phase

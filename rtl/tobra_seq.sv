@@ -6,8 +6,10 @@
 
 module tobra_seq #(
     // Phase lengths in 62.5 ns clock cycles
+    // DRIVE holds G through the output's slew to 1.3 V at ss_cold, which ends
+    // about 0.55 us into the phase, and lets G recover from the swing of A.
     parameter int BIAS_CYCLES   = 6,
-    parameter int DRIVE_CYCLES  = 8,
+    parameter int DRIVE_CYCLES  = 12,
     parameter int COUPLE_CYCLES = 6
 ) (
     input  logic clk,

@@ -1,0 +1,132 @@
+* tobra_bias.spice
+* ----------------------------------------------------------------------------
+* tobra_bias.spice    beta-multiplier reference with start-up and boost
+* ----------------------------------------------------------------------------
+
+.subckt tobra_bias vdd vss bias_en pre vbn vbff
+
+* ----------------------------------------------------------------------------
+* Enable inverter
+* ----------------------------------------------------------------------------
+
+* long channels to keep power-down leakage low
+xmip   en_b bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmin   en_b bias_en vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 nf=1
++      ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* ----------------------------------------------------------------------------
+* Beta multiplier core
+* ----------------------------------------------------------------------------
+
+* PMOS mirror unit w=16 l=1, wide for headroom at ss_cold (Vsg 1.2 V)
+xmp1   vbn  pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
++      ad=2.32   as=4.64   pd=16.58  ps=33.16
+xmp2   pg   pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
++      ad=2.32   as=4.64   pd=16.58  ps=33.16
+
+* vbn diode, the unit that the amplifier's tail repeats
+xmn1   vbn  vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
++      ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* K = 4, four fingers of the vbn unit
+xmn2   pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=32   l=1   nf=4
++      ad=4.64   as=6.96   pd=33.16  ps=49.74
+
+* Rs about 5.9 kOhm for 10 uA, since the vbn unit runs in moderate inversion
+xrs    src  vss     vss       sky130_fd_pr__res_high_po w=1.41 l=24.8
+
+* ----------------------------------------------------------------------------
+* Start-up injector
+* ----------------------------------------------------------------------------
+
+* kick pull-up, enabled by bias_en and weakened as vbn rises
+xmsp1  sup  en_b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1   nf=1
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xmsp2  kick vbn     sup  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* vbn sense, drops the kick once the vbn diode carries 0.1 to 2.3 uA
+xmsn1  kick vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1
++      ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmsn2  kick en_b    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* Injector, pulls the PMOS gate line down by tens of microamps. It sinks to
+* vss rather than into vbn, because a pg-to-vbn short can hold both diodes
+* in a stable low-current state at ss_cold.
+xminj  pg   kick    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1
++      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* ----------------------------------------------------------------------------
+* vbff leg
+* ----------------------------------------------------------------------------
+
+xmp3   vbff pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
++      ad=2.32   as=4.64   pd=16.58  ps=33.16
+
+* the unit that M6 repeats
+xmnf   vbff vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1
++      ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
+* Boost leg, ten units while pre is high
+* ----------------------------------------------------------------------------
+
+* The boost PMOS is switched at its gate and the NMOS units at their drains,
+* so no switch drop sits in either current's Vgs. An NMOS switch in the PMOS
+* drain was tried and starved the boost at ss_cold, which moved vbff.
+xmpb   vbff pgb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=160  l=1   nf=20
++      ad=23.2   as=25.52  pd=165.8  ps=182.4
+xmnb   nbn  vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5 nf=10
++      ad=2.9    as=3.48   pd=22.9   ps=27.48
+
+* drain switch, under 40 mV at 100 uA and ss_cold
+xmsb   nbn  pre     vbff vss  sky130_fd_pr__nfet_01v8 w=10   l=0.15 nf=1
++      ad=2.9    as=2.9    pd=20.58  ps=20.58
+
+* gate pass and pull-up, long channels to keep leakage off pg
+xmsg   pgb  pre     pg   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmsu   pgb  pre     vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* Power-down clamps
+* ----------------------------------------------------------------------------
+* With bias_en low (pre high) every node is held as follows:
+*   en_b           driven to vdd by the enable inverter
+*   pg, pgb        clamped to vdd by xmcp1 and xmcp2, so every PMOS is off
+*   vbn, vbff      clamped to vss by xmcn1 and xmcn2
+*   src            to vss through Rs
+*   kick           clamped to vss by xmsn2, so the injector is off
+*   sup            to kick through xmsp2, whose gate is at vss
+*   nbn            to vbff through xmsb
+
+xmcp1  pg   bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmcp2  pgb  bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmcn1  vbn  en_b    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmcn2  vbff en_b    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+
+cw_bias_en bias_en vss 5f
+cw_pre     pre     vss 5f
+cw_en_b    en_b    vss 5f
+cw_pg      pg      vss 10f
+cw_pgb     pgb     vss 8f
+cw_vbn     vbn     vss 10f
+cw_src     src     vss 3f
+cw_sup     sup     vss 1f
+cw_kick    kick    vss 3f
+cw_vbff    vbff    vss 10f
+cw_nbn     nbn     vss 3f
+cw_vdd     vdd     vss 20f
+
+.ends tobra_bias
