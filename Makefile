@@ -1,14 +1,26 @@
 # ----------------------------------------------------------------------------
-# Makefile    builds the sequencer for the mixed-signal benches
+# Makefile    build, simulate and sign off tobra-drive
 # ----------------------------------------------------------------------------
 
 PDK_ROOT     ?= /opt/pdk
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 IVERILOG     ?= iverilog
+SIGNOFF      ?= signoff
+CONFIG       := signoff/tobra_drive.toml
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER       ?= tt
 
-.PHONY: all rtl clean
+BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply
 
-all: rtl
+.PHONY: all build rtl run test clean $(BENCHES)
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+build: rtl
 
 rtl: build/rtl/tobra_seq.vvp
 
@@ -18,5 +30,30 @@ build/rtl/tobra_seq.vvp: rtl/tobra_seq.sv
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tobra_seq -o $@ \
 	    -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
 
+# ----------------------------------------------------------------------------
+# Whole macro at typical
+# ----------------------------------------------------------------------------
+
+run: build
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+# ----------------------------------------------------------------------------
+# Sign-off, as CI runs it
+# ----------------------------------------------------------------------------
+
+test: build
+	@for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "Pending list (signoff/pending)"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# One bench at one corner (make step CORNER=ss_hot)
+# ----------------------------------------------------------------------------
+
+$(BENCHES): build
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
 clean:
-	rm -rf build/rtl
+	rm -rf build

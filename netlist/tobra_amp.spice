@@ -64,9 +64,10 @@ xm6    out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50
 xcf    a      g          sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 xrb    vbff   g    vss   sky130_fd_pr__res_high_po  w=0.35 l=204
 
-* Precharge switch, small to keep its charge off g
-xmpre  g      pre  vbff vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
-+      ad=0.29  as=0.29  pd=2.58   ps=2.58
+* Precharge switch. w=4 settles g within DRIVE at ss_cold, where vbff leaves
+* it under 0.9 V of gate drive; its charge moves g by well under 1 mV.
+xmpre  g      pre  vbff vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1
++      ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * Compensation, zero near the unity-gain frequency
 xrz    a      zc   vss   sky130_fd_pr__res_high_po  w=1.41 l=5.9
