@@ -30,7 +30,7 @@ xm3    mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=3
 xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=3
 +      ad=8.12  as=8.12  pd=57.16  ps=57.16
 
-* Tail, five copies of the vbn diode for 50 uA
+* Tail, six copies of the vbn diode for 60 uA, for the pair's thermal noise
 xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
 +      ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmt2   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
@@ -40,6 +40,8 @@ xmt3   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
 xmt4   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
 +      ad=2.32  as=2.32  pd=16.58  ps=16.58
 xmt5   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
++      ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
 +      ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ----------------------------------------------------------------------------
@@ -69,9 +71,10 @@ xrb    vbff   g    vss   sky130_fd_pr__res_high_po  w=0.35 l=204
 xmpre  g      pre  vbff vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1
 +      ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Compensation, zero near the unity-gain frequency
+* Compensation. Rz puts the zero near the unity-gain frequency, and Cc of
+* 8.5 pF keeps 60 deg at ff_hot with the 60 uA tail.
 xrz    a      zc   vss   sky130_fd_pr__res_high_po  w=1.41 l=5.9
-xcc    zc     out        sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xcc    zc     out        sky130_fd_pr__cap_mim_m3_1 w=65 l=65
 
 * ----------------------------------------------------------------------------
 * Power-down clamps
