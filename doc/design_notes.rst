@@ -60,6 +60,23 @@ writes, so the figures came out empty. The noise testbench has no save line.
 The step testbench printed each settling figure from meas and again from echo
 under the same name. The meas results got names of their own.
 
+1.8 The input noise missed the stretch goal
+-------------------------------------------
+With the merged bias block the input noise at tt read 12.04 nV/rtHz against
+the 12 nV/rtHz stretch goal, most of it the pair's thermal noise. The tail was
+raised from five to six vbn units (60 uA). Phase margin at ff_hot then fell
+from 63.7 to 56.0 deg, so Cc was raised from 7 to 8.5 pF (65 by 65 um), which
+brought it back to 62.6 deg. The noise is now 11.28 nV/rtHz.
+
+1.9 The precharge switch was too weak at ss_cold
+------------------------------------------------
+With the w=1 precharge switch, G was still 60 mV short of vbff 300 ns into
+BIAS at ss_cold and 15 mV short when pre opened, even with twelve DRIVE
+cycles, and the output then drifted 0.3 mV over several microseconds. vbff
+sits near 0.79 V there, so the switch has under 0.9 V of gate drive. The
+switch was widened to w=4, and the error at the pre edge fell to 1.8 mV at
+ss_cold.
+
 2. Bias reference (tobra_bias)
 ==============================
 
@@ -94,3 +111,121 @@ crossing, and the run was void instead of failing. The testbench now finds the
 edge and the settling instant with vector operations, and takes the injector's
 current as what the gate line loses beside xmn2, so the figure exists even when
 the injector is removed.
+
+3. Sequencer and top level (tobra_seq, tobra_drive)
+===================================================
+
+3.1 Every sequencer output was unknown after wake-up
+----------------------------------------------------
+Icarus sets an input to 0 before the first event control waits, so the
+falling edge of en at time 0 was lost and the registers stayed unknown. The
+asynchronous clear is taken from its own net (clear = ~en, posedge clear),
+which does carry the edge.
+
+3.2 The precharge error read the bias switches' charge
+------------------------------------------------------
+g_error_mv read 15 to 50 mV at tt. When pre falls, the boost leg's switches
+in tobra_bias inject charge and pull vbff down by 45 to 60 mV within the
+edge, and it recovers in about 100 ns. The wake testbench samples
+v(G) - v(vbff) 5 ns before the pre edge, which is the precharge error that
+the finding asks for.
+
+3.3 DRIVE was too short for the slow corner
+-------------------------------------------
+At ss_cold the output starts to move about 200 ns into DRIVE and slews at
+about 4 V/us, so with eight cycles it was still slewing when pre opened, and
+G was 46 mV short at 1.3 V input. DRIVE was raised to twelve cycles, and the
+toggle testbench's glitches in DRIVE and COUPLE were moved with it. Charge on
+Cf over the vbff current (about 2 pC at 110 uA) does not limit either phase.
+
+3.4 Tiny figures were taken for a missing unit prefix
+-----------------------------------------------------
+error_mv near 0.1 mV against 10 mV and idd_off_ua near 0.06 uA against 10 uA
+were refused by signoff as figures that seem to lack their unit's prefix. Both
+are printed in the unit of their rows, so the configuration lists them in
+as_printed.
+
+4. Runs outside CI
+==================
+
+These runs were made once while the first cut was designed. They are not part
+of CI, and scratch decks among them are not committed.
+
+4.1 M5 leakage at ff_hot
+------------------------
+The m5leak testbench at ff_hot, width 320 um with nf=16, with the device type
+changed in the deck for each column
+(signoff sim signoff/tobra_drive.toml m5leak --corner ff_hot --at length=L).
+The table gives the off current in uA.
+
+====== ========== =======
+L (um) regular Vt low Vt
+====== ========== =======
+0.15   55.99      ..
+0.18   0.374      ..
+0.25   0.0014     ..
+0.35   0.00018    192.6
+0.5    0.00018    21.1
+0.8    7.1e-5     3.50
+1.0    ..         1.84
+====== ========== =======
+
+At the final size, signoff sim signoff/tobra_drive.toml m5leak --corner ff_hot
+gave 3.16 uA for M5 alone and 0.0013 uA for the header and M5 together.
+
+4.2 Header sizing
+-----------------
+Per 100 um of regular-Vt PMOS, from scratch decks: 0.363 mA at 15 mV drop at
+ss_cold and 18.0 uA off at ff_hot for l=0.15, 0.307 mA and 0.12 uA for l=0.18,
+0.227 mA and 0.00075 uA for l=0.25. l=0.25 was chosen.
+
+4.3 Second-stage gain
+---------------------
+A scratch operating-point deck of the enabled amplifier at 1.15 V input
+printed gm and gds of M5 and M6. A2 = gm5/(gds5 + gds6 + 1/20k) is 33.9 at
+tt, 27.2 at ss_hot and 32.7 at ff_hot, with 0.57 to 0.80 mA in M5.
+
+4.4 Bias reference beyond the corners
+-------------------------------------
+The bias testbench through a scratch configuration with added corners. The
+table gives the reference current and the start-up time.
+
+================================================ ========= ========
+Case                                             Iref (uA) Start-up
+================================================ ========= ========
+tt at 1.62 V (--corner tt --at vdd=1.62)         9.69      160 ns
+tt at 1.98 V (--corner tt --at vdd=1.98)         10.24     54 ns
+ff_hot at 1.62 V (--corner ff_hot --at vdd=1.62) 14.08     178 ns
+ss, low R and C, -40 C                           10.04     162 ns
+ss, low R and C, 125 C                           14.52     214 ns
+ff, high R and C, 125 C                          10.46     210 ns
+ff, high R and C, -40 C                          7.37      139 ns
+================================================ ========= ========
+
+The block alone drew 30.1 uA at tt with the boost off and 130 uA with it on,
+and 0.86 nA in power-down at ff_hot. After a 60 ns low pulse on bias_en the
+reference was back within 0.1 % 240 ns later at ss_cold. The no_startup patch,
+applied to a scratch copy, left the reference below 1 nA at all five corners,
+and startup_ns printed its failing value at each.
+
+4.5 Sequencer enable timing in Icarus
+-------------------------------------
+A scratch Icarus testbench raised en at 63 clock offsets, each followed by a
+low pulse at a growing offset. No output was unknown, and ready was reached
+every time.
+
+4.6 Wake-up at the ends of the input range
+------------------------------------------
+A scratch copy of the wake testbench with 1.3 V input, with twelve DRIVE
+cycles and the w=1 precharge switch, gave 1.217 us of wake-up with 353 ns of
+ready margin, against 1.219 us and 353 ns at 1.15 V. With eight DRIVE cycles
+the margin at ss_cold and 1.3 V input was 282 ns, with G 46 mV short.
+
+4.7 Amplifier beyond the corners
+--------------------------------
+With the amplifier as first cut (50 uA tail, Cc 7 pF), before note 1.8:
+ff_hot at 1.62 V gave 64.4 deg, 18.6 MHz and 63.8 dB of DC gain (below the
+66 dB stretch goal there), ss_cold at 1.98 V gave 83.0 deg and 18.3 MHz, and
+ff_cold at 1.62 V gave 67.6 deg and 20.0 MHz. The crossings of slow
+transistors under low passives, and the reverse, were not run for the
+amplifier. None of these runs was repeated with the final sizes.

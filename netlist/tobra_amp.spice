@@ -49,7 +49,7 @@ xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
 * ----------------------------------------------------------------------------
 
 * Source, low Vt so that a stays above the pair's tail at 1.3 V input.
-* l=1.2 holds the second-stage gain near 25 for the DC gain.
+* l=1.2 holds the second-stage gain at 27 or more for the DC gain.
 xm5    out    a    hsrc vdd  sky130_fd_pr__pfet_01v8_lvt w=768 l=1.2 nf=32
 +      ad=111.36 as=118.32 pd=777.28 ps=825.86
 
