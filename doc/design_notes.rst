@@ -8,9 +8,11 @@ tobra-drive design notes
 =========================
 
 Each note records one failure met while the first cut was designed, with its
-cause and its fix. Figures are from the schematic. Runs made outside CI are
-listed in Section 4 with the command that made them, run from the project's
-root unless a scratch deck is named.
+cause and its fix. Figures are from the schematic. Figures of the final design
+come from the sign-off run of commit d869e95 (make test), and figures of an
+intermediate design from signoff sim runs of that design at the corner named.
+Runs made outside CI are listed in Section 4 with the command that made them,
+run from the project's root unless a scratch deck is named.
 
 1. Amplifier (tobra_amp)
 ========================

@@ -13,9 +13,9 @@ tobra-drive design review
 The plan was reviewed by reading and hand calculation before design work
 started, and each finding below was shown by a failing case. The table gives
 the fix now in the design, or the reason for none, and the test or run that
-covers the finding. Figures come from the schematic, in the sign-off run
-{RUN}, unless another run is named. Runs outside CI are listed with their
-commands in the design notes, Section 4.
+covers the finding. Figures come from the schematic, in the sign-off run of
+commit d869e95 (make test), unless another run is named. Runs outside CI are
+listed with their commands in the design notes, Section 4.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,132 @@
+# tobra-drive
+
+tobra-drive is a unity-gain buffer hard macro for an industrial sensor-interface
+chip, on the SKY130 1.8 V devices. It drives 50 pF in parallel with 20 kOhm
+with at least 10 MHz of unity-gain bandwidth from a 1.62 V to 1.98 V supply
+over -40 C to 125 C, powers down to microamps, and wakes in under
+2 us. The output stage is a feed-forward push-pull pair: the NMOS sink's gate
+is AC-coupled from the first-stage output, so the output transconductance is
+gm5 + gm6, while its quiescent current is set by a mirror.
+
+```
+                ┌────────────────┐ bias_en, pre  ┌──────────────┐  vbn, vbff  ┌──────────────────────────────┐
+ en ───────────►│ tobra_seq      │──────────────►│ tobra_bias   │────────────►│ tobra_amp                    │
+ clk 16 MHz ───►│ clock gate     │               │ beta mult.   │             │ vin ► M1/M2 ─ A ─ hdr/M5 ─┬─► vout
+ ready ◄────────│ synchroniser   │               │ start-up     │             │       A ─ Rz ─ Cc ────────┤    │
+                │ counter, FSM   │──────────────────────────────────────────► │       A ─ Cf ─ G ─ M6 ────┘    │
+                └────────────────┘ out_en, pre   └──────────────┘             │ vout ► inn (wire)            │
+                 each control line through a kit buffer (buf_2) on VDD        └──────────────────────────────┘
+```
+
+The results below are spec/table.md of `make test` (which runs
+`signoff run signoff/tobra_drive.toml`) at commit d869e95. Every figure comes
+from the schematic with estimated wire loads, because no block is drawn yet.
+The last six rows wait for parts that are not built yet (Section 6).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 62.643 | deg | ff_hot | 62.643 | 83.608 | met on the schematic |
+| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 18.234 | MHz | ss_hot | 18.234 | 25.233 | met on the schematic |
+| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 169.25 | ns | ss_cold | 87.191 | 169.25 | met on the schematic |
+| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 176.72 | ns | ss_cold | 93.308 | 176.72 | met on the schematic |
+| Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
+| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.2174 | us | ss_hot | 0.63061 | 1.2174 | met on the schematic |
+| Active supply current | at most 2.2 | 0.67815 | mA | tt | 0.67815 | 0.67815 | met on the schematic |
+| Power-down supply current | at most 10 | 0.062452 | uA | ff_hot | 0.062452 | 0.062452 | met on the schematic |
+| DC open-loop gain | at least 66 | 66.463 | dB | ff_hot | 66.463 | 71.232 | met on the schematic (stretch) |
+| Input-referred noise at 1 MHz | at most 12 | 11.282 | nV/rtHz | tt | 11.282 | 11.282 | met on the schematic (stretch) |
+| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.045947 | uA | ff_cold | 0.01663 | 0.045947 | met on the schematic |
+| Ready rise after the output has settled within 1 mV | at least 0 | 354.05 | ns | ss_hot | 354.05 | 940.11 | met on the schematic |
+| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2551 | us | ss_hot | 0.66643 | 1.2551 | met on the schematic |
+| Ready rise after settling, for every enable toggle | at least 0 | 353 | ns | ss_hot | 353 | 940.93 | met on the schematic |
+| Whole macro, largest output error after ready, typical | at most 10 | 0.16708 | mV | tt | 0.16708 | 0.16708 | met on the schematic |
+| Whole macro, largest output error after ready | at most 10 | 0.49758 | mV | ff_hot | 0.073227 | 0.49758 | met on the schematic |
+| Bias start-up, enable to reference current within 1 percent | at most 1000 | 231.87 | ns | ss_hot | 121.62 | 231.87 | met on the schematic |
+| Model settling time against the transistors | at most 15 |  | % |  |  |  | not measured |
+| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
+| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
+| Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+
+## 1. Set-up
+
+The project needs these tools of the EDA image: `signoff` (the sign-off
+command), ngspice 45 with d_cosim and the Icarus interface (ivlng), Icarus
+Verilog 13, and the sky130A kit under `PDK_ROOT`. Two commands cover normal
+use.
+
+| Command | What it does |
+|---|---|
+| `make run` | builds the sequencer and simulates the whole macro at typical, printing its figures |
+| `make test` | builds everything and runs `signoff run` on every configuration in signoff/, then prints signoff/pending; this is the test command, and CI runs it through `.ci/run` |
+
+`make BENCH CORNER=NAME` runs one testbench at one corner (for example
+`make step CORNER=ss_hot`). The testbenches are loop, step, mismatch, noise,
+hiz, bias, m5leak, wake, toggle, macro and supply.
+
+`signoff` judges what the project builds. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands
+in signoff/pending with its reason.
+
+## 2. Pins
+
+The macro has the following pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 V to 1.98 V |
+| vss | supply | ground |
+| vin | input | buffer input, 1.0 V to 1.3 V |
+| vout | output | buffer output, high impedance while en is low |
+| en | input | enable, active high, core-domain logic level |
+| clk | input | 16 MHz bench clock, gated inside by en |
+| ready | output | high once the output has settled after en rose |
+
+## 3. Blocks
+
+Each block is one file. The analog blocks are hand-written SPICE subcircuits,
+and the sequencer is synthesisable SystemVerilog.
+
+| Block | File | Function |
+|---|---|---|
+| tobra_amp | netlist/tobra_amp.spice | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch |
+| tobra_bias | netlist/tobra_bias.spice | beta-multiplier reference (10 uA at tt), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
+| tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, counter and phase state machine |
+| tobra_drive | netlist/tobra_drive.spice | top level; runs tobra_seq by d_cosim (Icarus) and drives each control line through a kit buffer |
+
+## 4. Operating sequence
+
+The sequencer counts the gated 16 MHz clock after en rises. The counts are
+parameters of tobra_seq.
+
+| Phase | Asserted | Cycles | Ends about |
+|---|---|---|---|
+| Synchronise | pre | 2 | 125 ns |
+| BIAS | bias_en, pre | 6 | 500 ns |
+| DRIVE | bias_en, pre, out_en | 12 | 1.25 us |
+| COUPLE | bias_en, out_en | 6 | 1.625 us |
+| READY | bias_en, out_en, ready | until en falls | |
+
+en low clears every register asynchronously, and each analog control is also
+gated by the raw en, so power-down takes effect without a clock edge. In
+power-down the bias current is zero, node A is clamped to VDD, the header and
+M5 are off, and G is held at VSS through the precharge switch, so the output
+is high impedance.
+
+## 5. Power-up rule
+
+en must stay low while VDD ramps and until VDD is within its range. The
+sequencer has no power-on clear of its own, so with en high during the ramp
+its registers can start in any state. en belongs to the chip's core domain,
+whose power-on reset holds it low.
+
+## 6. Open items
+
+signoff/pending lists every row that is not met and every part that is not
+built yet, with its reason, and CI prints it. At present it holds the Python
+model, the sequencer's testbench and reset run, the sequencer's OpenROAD flow,
+the layout of tobra_amp, three planted faults still to come, and the missing
+logic share of the power-down current. The design review and its covering
+runs are in doc/design_review.rst, and design failures with their causes and
+fixes are in doc/design_notes.rst.
