@@ -57,10 +57,10 @@ let m4 = onoise.m.xamp.xm4.msky130_fd_pr__pfet_01v8_lvt/gain*1e9
 echo "vn_m3_nv = $&m3"
 echo "vn_m4_nv = $&m4"
 
-* Tail, five units
+* Tail, six units
 let tail2 = onoise.m.xamp.xmt1.msky130_fd_pr__nfet_01v8^2 + onoise.m.xamp.xmt2.msky130_fd_pr__nfet_01v8^2
 let tail2 = tail2 + onoise.m.xamp.xmt3.msky130_fd_pr__nfet_01v8^2 + onoise.m.xamp.xmt4.msky130_fd_pr__nfet_01v8^2
-let tail2 = tail2 + onoise.m.xamp.xmt5.msky130_fd_pr__nfet_01v8^2
+let tail2 = tail2 + onoise.m.xamp.xmt5.msky130_fd_pr__nfet_01v8^2 + onoise.m.xamp.xmt6.msky130_fd_pr__nfet_01v8^2
 let tail = sqrt(tail2)/gain*1e9
 echo "vn_tail_nv = $&tail"
 

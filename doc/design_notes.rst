@@ -79,6 +79,12 @@ sits near 0.79 V there, so the switch has under 0.9 V of gate drive. The
 switch was widened to w=4, and the error at the pre edge fell to 1.8 mV at
 ss_cold.
 
+1.10 The noise testbench missed the sixth tail unit
+---------------------------------------------------
+The noise testbench names each device whose share it prints, and its tail sum
+still listed five units after the tail grew to six, so the sixth unit's share
+went into vn_rest_nv. The sum now lists all six. The total is unchanged.
+
 2. Bias reference (tobra_bias)
 ==============================
 
