@@ -1,6 +1,6 @@
 * loop.sp
 * ----------------------------------------------------------------------------
-* loop.sp    loop gain of the unity-gain buffer
+* loop.sp    loop gain and offset of the unity-gain buffer
 * ----------------------------------------------------------------------------
 
 * Supply and controls
@@ -35,6 +35,8 @@ save v(out) v(inn) v(inp) i(vinj) @m.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]
 op
 let iref_ua = @m.xamp.xmt1.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
+let offset_mv = (v(out) - v(inp))*1e3
+echo "offset_mv = $&offset_mv"
 
 * Voltage injection
 ac dec 40 1 1g
@@ -69,6 +71,14 @@ let gain_db = tdb[0]
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
 echo "gain_db = $&gain_db"
+
+* Mismatch sample within both limits
+if pm_deg >= 45 and abs(op1.offset_mv) <= 10
+  let within = 1
+else
+  let within = 0
+end
+echo "within = $&within"
 .endc
 
 .end
