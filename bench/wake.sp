@@ -9,14 +9,19 @@ wake-up of the whole macro from power-down
 * Supply, stimulus and load
 * ----------------------------------------------------------------------------
 
+* Wake at 1.3 V input from the operating point, power-down from 8.5 us, then
+* wake at 1.0 V input. The second en edge keeps the first one's clock phase,
+* and 8.2 us of power-down leave the output within 0.3 mV of VSS. ngspice can
+* run the sequencer's VVP only once, so both wakes share one transient.
 vdd      vdd    0       {vdd}
 vgnd     vss    0       0
 
 vclk     clk_in 0       pulse(0 {vdd} 20n 2n 2n 29.25n 62.5n)
 rclk     clk_in clk     50
-ven      en_in  0       pwl(0 0 200n 0 202n {vdd})
+ven      en_in  0       pwl(0 0 0.200u 0 0.202u {vdd} 8.500u {vdd} 8.502u 0
++                           16.700u 0 16.702u {vdd})
 ren      en_in  en      50
-vsig     sig_in 0       1.15
+vsig     sig_in 0       pwl(0 1.3 12.000u 1.3 12.002u 1.0)
 rsig     sig_in vin     50
 
 xdut     vdd vss vin vout en clk ready tobra_drive
@@ -32,41 +37,83 @@ rload    vout   vss     20k
 
 .control
 save v(vout) v(en) v(ready) v(xdut.pre) v(xdut.xamp.g) v(xdut.vbff)
-tran 1n 8.5u 0 2n
+tran 1n 25u 0 2n
 
-* Settled value from the end of the run, at least 6 us after ready
-let t_en      = -1
-let t_ready   = -1
-let t_pre     = -1
-let t_settle  = -1
-meas tran t_en    when v(en)=vhalf rise=1
-meas tran t_ready when v(ready)=vhalf rise=1
-meas tran v_final find v(vout) at=8.5u
+* Segment times
+compose start   values 0.150u 16.650u
+compose seg_end values 8.495u 24.995u
 
-* Last time the error exceeds 1 mV
-let error = abs(v(vout) - v_final)
-meas tran t_settle when error=1m cross=last
+let wake   = vector(2)
+let margin = vector(2)
+let g_err  = vector(2)
+let k = 0
+foreach name 1v3 1v0
+  let t_start = start[k]
+  let t_end   = seg_end[k]
 
-* Precharge error 5 ns ahead of the pre edge, because the switches' own charge
-* injection kicks vbff within the edge and would be read as error
-meas tran t_pre       when v(xdut.pre)=vhalf fall=1
-let t_sample = t_pre - 5n
-meas tran g_at_pre    find v(xdut.xamp.g) at=t_sample
-meas tran vbff_at_pre find v(xdut.vbff)   at=t_sample
+  * Settled value from the end of the segment, at least 6 us after ready
+  let t_en     = -1
+  let t_ready  = -1
+  let t_pre    = -1
+  let t_settle = -1
+  let v_final  = -1
+  meas tran t_en    when v(en)=vhalf    rise=1 td=t_start
+  meas tran t_ready when v(ready)=vhalf rise=1 td=t_start
+  meas tran t_pre   when v(xdut.pre)=vhalf fall=1 td=t_start
+  meas tran v_final find v(vout) at=t_end
 
-* A window shorter than 6 us after ready voids the settled value
-let window = 8.5u - t_ready
-let wake_us         = (t_settle - t_en) * 1e6
-let ready_margin_ns = (t_ready - t_settle) * 1e9
-let g_error_mv      = (g_at_pre - vbff_at_pre) * 1e3
-if window < 6u
-  let wake_us         = 1e3
-  let ready_margin_ns = -1e6
+  * Last time the error exceeds 1 mV. The error is cut to zero outside the
+  * segment, so an output still unsettled at its end reads as settling there.
+  let error = abs(v(vout) - v_final)
+  let segment_error = error * (time ge t_start) * (time le t_end)
+  meas tran t_settle when segment_error=1m cross=last
+
+  * Precharge error 5 ns ahead of the pre edge, because the switches' own
+  * charge injection kicks vbff within the edge and would be read as error
+  let t_sample    = t_pre - 5n
+  let t_kick      = t_pre + 300n
+  let g_at_pre    = 0
+  let vbff_at_pre = 1
+  let error_pre   = 1
+  let kick        = 1
+  if t_pre > t_start
+    meas tran g_at_pre    find v(xdut.xamp.g) at=t_sample
+    meas tran vbff_at_pre find v(xdut.vbff)   at=t_sample
+    meas tran error_pre   find error          at=t_sample
+    meas tran kick        max  error          from=t_pre to=t_kick
+  end
+
+  let wake_us         = (t_settle - t_en) * 1e6
+  let ready_margin_ns = (t_ready - t_settle) * 1e9
+  let g_error_mv      = (g_at_pre - vbff_at_pre) * 1e3
+  let error_pre_mv    = error_pre * 1e3
+  let kick_mv         = kick * 1e3
+
+  * A missing edge or a window shorter than 6 us after ready voids the level
+  let window = t_end - t_ready
+  if window < 6u or t_ready < t_start or t_en < t_start or t_settle < t_start
+    let wake_us         = 1e3
+    let ready_margin_ns = -1e6
+  end
+  if t_pre < t_start
+    let g_error_mv = 1e3
+  end
+
+  echo "wake_us_$name = $&wake_us"
+  echo "ready_margin_ns_$name = $&ready_margin_ns"
+  echo "g_error_mv_$name = $&g_error_mv"
+  echo "error_pre_mv_$name = $&error_pre_mv"
+  echo "kick_mv_$name = $&kick_mv"
+  let wake[k]   = wake_us
+  let margin[k] = ready_margin_ns
+  let g_err[k]  = abs(g_error_mv)
+  let k = k + 1
 end
-if t_settle < 0
-  let wake_us         = 1e3
-  let ready_margin_ns = -1e6
-end
+
+* Worst of the two levels
+let wake_us         = vecmax(wake)
+let ready_margin_ns = vecmin(margin)
+let g_error_mv      = vecmax(g_err)
 print wake_us ready_margin_ns g_error_mv
 .endc
 
