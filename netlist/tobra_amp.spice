@@ -7,6 +7,7 @@
 *   a, mirror     pulled to vdd by mca and mcm, so m3, m4 and m5 are off
 *   g             tied to vbff (at vss) through mpre, so m6 is off
 *   zc            through rz to a
+*   rb1 to rb5    along rb between vbff and g
 *   tail          through the input pair to the clamped drains
 *   en_n          driven to vdd by the out_en inverter, so the header is off
 *   hsrc          through the channel of the off m5 to out
@@ -18,17 +19,19 @@
 * First stage
 * ----------------------------------------------------------------------------
 
-* Input pair, 270 um^2 each for flicker noise and offset
-xm1    mirror inn  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=12
-+      ad=26.1  as=30.45 pd=183.48 ps=214.06
-xm2    a      inp  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=12
-+      ad=26.1  as=30.45 pd=183.48 ps=214.06
+* Input pair, 270 um^2 each for flicker noise and offset. Sixteen fingers
+* give four units of four for ABBA over BAAB.
+xm1    mirror inn  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=16
++      ad=26.1  as=29.36 pd=184.64 ps=207.72
+xm2    a      inp  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=16
++      ad=26.1  as=29.36 pd=184.64 ps=207.72
 
-* Mirror load, low Vt for the pair's headroom at 1.3 V input
-xm3    mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=3
-+      ad=8.12  as=8.12  pd=57.16  ps=57.16
-xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=3
-+      ad=8.12  as=8.12  pd=57.16  ps=57.16
+* Mirror load, low Vt for the pair's headroom at 1.3 V input. Four fingers
+* each, so the two devices interleave as ABBA in pairs of fingers.
+xm3    mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=4
++      ad=6.09  as=9.135 pd=43.16  ps=64.74
+xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=4
++      ad=6.09  as=9.135 pd=43.16  ps=64.74
 
 * Tail, six copies of the vbn diode for 60 uA, for the pair's thermal noise
 xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
@@ -62,24 +65,55 @@ xmh    hsrc   en_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=500 l=0.25 nf=20
 xm6    out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50
 +      ad=14.5  as=15.08 pd=114.5  ps=119.08
 
-* Feed-forward coupling (2.4 pF, ten times Cgs6) and gate bias (200 kOhm)
-xcf    a      g          sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-xrb    vbff   g    vss   sky130_fd_pr__res_high_po  w=0.35 l=204
-
 * Precharge switch. w=4 settles g within DRIVE at ss_cold, where vbff leaves
 * it under 0.9 V of gate drive; its charge moves g by well under 1 mV.
 xmpre  g      pre  vbff vss  sky130_fd_pr__nfet_01v8 w=4   l=0.15 nf=1
 +      ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Compensation. Rz puts the zero near the unity-gain frequency, and Cc of
-* 8.5 pF keeps 60 deg at ff_hot with the 60 uA tail.
-xrz    a      zc   vss   sky130_fd_pr__res_high_po  w=1.41 l=5.9
-xcc    zc     out        sky130_fd_pr__cap_mim_m3_1 w=65 l=65
+* ----------------------------------------------------------------------------
+* Feed-forward coupling and gate bias
+* ----------------------------------------------------------------------------
+
+* Cf, 2.48 pF (ten times Cgs6) in four units of 17.405 um, the model total of
+* the former 35 um plate
+xcf1   a      g          sky130_fd_pr__cap_mim_m3_1 w=17.405 l=17.405
+xcf2   a      g          sky130_fd_pr__cap_mim_m3_1 w=17.405 l=17.405
+xcf3   a      g          sky130_fd_pr__cap_mim_m3_1 w=17.405 l=17.405
+xcf4   a      g          sky130_fd_pr__cap_mim_m3_1 w=17.405 l=17.405
+
+* Rb, 204 um of 0.35 um poly in six strips of 34 um, for a corner far below
+* the unity-gain frequency
+xrb1   vbff   rb1  vss   sky130_fd_pr__res_high_po_0p35 l=34
+xrb2   rb1    rb2  vss   sky130_fd_pr__res_high_po_0p35 l=34
+xrb3   rb2    rb3  vss   sky130_fd_pr__res_high_po_0p35 l=34
+xrb4   rb3    rb4  vss   sky130_fd_pr__res_high_po_0p35 l=34
+xrb5   rb4    rb5  vss   sky130_fd_pr__res_high_po_0p35 l=34
+xrb6   rb5    g    vss   sky130_fd_pr__res_high_po_0p35 l=34
+
+* ----------------------------------------------------------------------------
+* Compensation
+* ----------------------------------------------------------------------------
+
+* Rz, 1.6 kOhm, puts the zero near the unity-gain frequency
+xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=5.9
+
+* Cc, 8.5 pF in nine units of 21.54 um, the model total of the former 65 um
+* plate, for 60 deg at ff_hot with the 60 uA tail. The bottom plate is on out.
+xcc1   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc2   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc3   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc4   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc5   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc6   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc7   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc8   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+xcc9   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 
 * ----------------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------------
 
+* Minimum devices, off while out_en is high
 xmca   a      out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
 +      ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmcm   mirror out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
@@ -90,25 +124,5 @@ xmip   en_n   out_en vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 nf=1
 +      ad=0.58  as=0.58  pd=4.58   ps=4.58
 xmin   en_n   out_en vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5 nf=1
 +      ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-cw_inp    inp    vss  10f
-cw_inn    inn    vss  10f
-cw_tail   tail   vss  10f
-cw_mirror mirror vss  8f
-cw_a      a      vss  20f
-cw_g      g      vss  10f
-cw_zc     zc     vss  5f
-cw_hsrc   hsrc   vss  30f
-cw_en_n   en_n   vss  10f
-cw_out    out    vss  30f
-cw_vbn    vbn    vss  10f
-cw_vbff   vbff   vss  15f
-cw_out_en out_en vss  5f
-cw_pre    pre    vss  5f
-cw_vdd    vdd    vss  40f
 
 .ends tobra_amp
