@@ -12,7 +12,9 @@ CORNER       ?= tt
 
 BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply
 
-.PHONY: all build rtl run test clean $(BENCHES)
+PYTHON_EXE   ?= python3
+
+.PHONY: all build rtl gds picture run test clean $(BENCHES)
 
 all: build
 
@@ -20,15 +22,29 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-build: rtl
+build: rtl gds
 
 rtl: build/rtl/tobra_seq.vvp
+
+gds: build/gds/tobra_amp.gds
 
 # Kit cells come in as libraries, so only the clock gate is elaborated
 build/rtl/tobra_seq.vvp: rtl/tobra_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tobra_seq -o $@ \
 	    -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
+
+# ----------------------------------------------------------------------------
+# Layout of the amplifier core
+# ----------------------------------------------------------------------------
+
+build/gds/tobra_amp.gds: layout/tobra_amp.py
+	$(PYTHON_EXE) $< $@
+
+picture: doc/tobra_amp_layout.png
+
+doc/tobra_amp_layout.png: build/gds/tobra_amp.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< tobra_amp $@
 
 # ----------------------------------------------------------------------------
 # Whole macro at typical

@@ -26,6 +26,16 @@ xm1    mirror inn  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=16
 xm2    a      inp  tail vss  sky130_fd_pr__nfet_01v8 w=180 l=1.5 nf=16
 +      ad=26.1  as=29.36 pd=184.64 ps=207.72
 
+* Dummy fingers at both ends of both rows of the pair, held off
+xmd1   tail   vss  tail vss  sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 nf=1
++      ad=1.63  as=1.63  pd=11.54  ps=11.54
+xmd2   tail   vss  tail vss  sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 nf=1
++      ad=1.63  as=1.63  pd=11.54  ps=11.54
+xmd3   tail   vss  tail vss  sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 nf=1
++      ad=1.63  as=1.63  pd=11.54  ps=11.54
+xmd4   tail   vss  tail vss  sky130_fd_pr__nfet_01v8 w=11.25 l=1.5 nf=1
++      ad=1.63  as=1.63  pd=11.54  ps=11.54
+
 * Mirror load, low Vt for the pair's headroom at 1.3 V input. Four fingers
 * each, so the two devices interleave as ABBA in pairs of fingers.
 xm3    mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=4
