@@ -1,6 +1,6 @@
-enable pulsed low in every phase of the wake-up sequence
+enable glitches in every phase of the wake-up sequence
 * ----------------------------------------------------------------------------
-* toggle.sp    wake-up after an enable glitch in each phase
+* toggle.sp    wake-up after enable glitches, and undefined sequencer outputs
 * ----------------------------------------------------------------------------
 
 .include ../netlist/tobra_drive.spice
@@ -10,15 +10,27 @@ enable pulsed low in every phase of the wake-up sequence
 * ----------------------------------------------------------------------------
 
 * Each segment starts 5 us after the last, so en always rises at the same clock
-* phase. en rises at start, drops for 100 ns at the offset below, then stays high
-* for a full wake until 4.5 us into the segment.
+* phase, 7.5 ns ahead of a clock edge. en drops at the offset below and rises
+* again, then stays high until 4.5 us into the segment. Segments 5 to 9 hold
+* 20 ns glitches, each at its own clock phase (edge of the glitch against the
+* middle of the nearest clock rise). A 20 ns high pulse, again at its own
+* clock phase, sits in the power-down gap after each of segments 4 to 8.
 *
-*   segment   phase hit   start    low at    high again
-*   0         synchron.   0.2 us   0.23 us   0.33 us
-*   1         BIAS        5.2 us   5.45 us   5.55 us
-*   2         DRIVE      10.2 us  11.00 us  11.10 us
-*   3         COUPLE     15.2 us  16.58 us  16.68 us
-*   4         READY      20.2 us  22.20 us  22.30 us (high to the end)
+*   segment   phase hit   start    low at      high again   clock phase
+*   0         synchron.    0.2 us   0.2300 us   0.3300 us
+*   1         BIAS         5.2 us   5.4500 us   5.5500 us
+*   2         DRIVE       10.2 us  11.0000 us  11.1000 us
+*   3         COUPLE      15.2 us  16.5800 us  16.6800 us
+*   4         READY       20.2 us  22.2000 us  22.3000 us
+*   5         synchron.   25.2 us  25.2690 us  25.2890 us   -1 ns
+*   6         BIAS        30.2 us  30.4585 us  30.4785 us   +1 ns
+*   7         DRIVE       35.2 us  35.9735 us  35.9935 us   +16 ns
+*   8         COUPLE      40.2 us  41.6760 us  41.6960 us   +31 ns
+*   9         READY       45.2 us  47.7545 us  47.7745 us   +47 ns (high to the end)
+*
+*   high pulse after segment   4          5          6          7          8
+*   rises at (us)              24.9565    29.9585    34.9735    39.9885    45.0045
+*   clock phase                -1 ns      +1 ns      +16 ns     +31 ns     +47 ns
 
 vdd      vdd    0       {vdd}
 vgnd     vss    0       0
@@ -26,16 +38,31 @@ vgnd     vss    0       0
 vclk     clk_in 0       pulse(0 {vdd} 20n 2n 2n 29.25n 62.5n)
 rclk     clk_in clk     50
 ven      en_in  0       pwl(0 0
-+                           0.200u 0  0.202u {vdd}  0.230u {vdd}  0.232u 0
-+                           0.330u 0  0.332u {vdd}  4.700u {vdd}  4.702u 0
-+                           5.200u 0  5.202u {vdd}  5.450u {vdd}  5.452u 0
-+                           5.550u 0  5.552u {vdd}  9.700u {vdd}  9.702u 0
-+                          10.200u 0 10.202u {vdd} 11.000u {vdd} 11.002u 0
-+                          11.100u 0 11.102u {vdd} 14.700u {vdd} 14.702u 0
-+                          15.200u 0 15.202u {vdd} 16.580u {vdd} 16.582u 0
-+                          16.680u 0 16.682u {vdd} 19.700u {vdd} 19.702u 0
-+                          20.200u 0 20.202u {vdd} 22.200u {vdd} 22.202u 0
-+                          22.300u 0 22.302u {vdd})
++                            0.2000u 0   0.2020u {vdd}   0.2300u {vdd}   0.2320u 0
++                            0.3300u 0   0.3320u {vdd}   4.7000u {vdd}   4.7020u 0
++                            5.2000u 0   5.2020u {vdd}   5.4500u {vdd}   5.4520u 0
++                            5.5500u 0   5.5520u {vdd}   9.7000u {vdd}   9.7020u 0
++                           10.2000u 0  10.2020u {vdd}  11.0000u {vdd}  11.0020u 0
++                           11.1000u 0  11.1020u {vdd}  14.7000u {vdd}  14.7020u 0
++                           15.2000u 0  15.2020u {vdd}  16.5800u {vdd}  16.5820u 0
++                           16.6800u 0  16.6820u {vdd}  19.7000u {vdd}  19.7020u 0
++                           20.2000u 0  20.2020u {vdd}  22.2000u {vdd}  22.2020u 0
++                           22.3000u 0  22.3020u {vdd}  24.7000u {vdd}  24.7020u 0
++                           24.9565u 0  24.9585u {vdd}  24.9765u {vdd}  24.9785u 0
++                           25.2000u 0  25.2020u {vdd}  25.2690u {vdd}  25.2710u 0
++                           25.2890u 0  25.2910u {vdd}  29.7000u {vdd}  29.7020u 0
++                           29.9585u 0  29.9605u {vdd}  29.9785u {vdd}  29.9805u 0
++                           30.2000u 0  30.2020u {vdd}  30.4585u {vdd}  30.4605u 0
++                           30.4785u 0  30.4805u {vdd}  34.7000u {vdd}  34.7020u 0
++                           34.9735u 0  34.9755u {vdd}  34.9935u {vdd}  34.9955u 0
++                           35.2000u 0  35.2020u {vdd}  35.9735u {vdd}  35.9755u 0
++                           35.9935u 0  35.9955u {vdd}  39.7000u {vdd}  39.7020u 0
++                           39.9885u 0  39.9905u {vdd}  40.0085u {vdd}  40.0105u 0
++                           40.2000u 0  40.2020u {vdd}  41.6760u {vdd}  41.6780u 0
++                           41.6960u 0  41.6980u {vdd}  44.7000u {vdd}  44.7020u 0
++                           45.0045u 0  45.0065u {vdd}  45.0245u {vdd}  45.0265u 0
++                           45.2000u 0  45.2020u {vdd}  47.7545u {vdd}  47.7565u 0
++                           47.7745u 0  47.7765u {vdd})
 ren      en_in  en      50
 vsig     sig_in 0       1.15
 rsig     sig_in vin     50
@@ -46,32 +73,41 @@ cload    vout   vss     50p
 rload    vout   vss     20k
 
 .csparam vhalf={vdd/2}
+.csparam vlow={0.1*vdd}
+.csparam vhigh={0.9*vdd}
 
 * ----------------------------------------------------------------------------
 * Measurement
 * ----------------------------------------------------------------------------
 
+* The 0.25 ns step sets the grid on which mid-rail outputs are timed
 .control
 save v(vout) v(en) v(ready) v(xdut.bias_en) v(xdut.pre) v(xdut.out_en)
-tran 1n 30.5u 0 2n
++    v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en) v(xdut.seq_ready)
+tran 0.25n 56u 0 2n
+set tran_plot = $curplot
 
 * Segment times
-compose low_at   values 0.230u 5.450u 11.000u 16.580u 22.200u
-compose high_at  values 0.330u 5.550u 11.100u 16.680u 22.300u
-compose seg_end  values 4.700u 9.700u 14.700u 19.700u 30.500u
+compose low_at   values 0.2300u  5.4500u 11.0000u 16.5800u 22.2000u
++                       25.2690u 30.4585u 35.9735u 41.6760u 47.7545u
+compose high_at  values 0.3300u  5.5500u 11.1000u 16.6800u 22.3000u
++                       25.2890u 30.4785u 35.9935u 41.6960u 47.7745u
+compose seg_end  values 4.7000u  9.7000u 14.7000u 19.7000u 24.7000u
++                       29.7000u 34.7000u 39.7000u 44.7000u 56.0000u
 
 * Control code bias_en + 2 pre + 4 out_en + 8 ready expected in each phase
-compose expected values 2 3 7 5 13
+compose expected values 2 3 7 5 13 2 3 7 5 13
 
 * Settled value from the end of the run, at least 6 us after the last ready
-meas tran v_final find v(vout) at=30.5u
+meas tran v_final find v(vout) at=56u
 let error = abs(v(vout) - v_final)
 
-let wake      = vector(5)
-let margin    = vector(5)
+let segments  = length(low_at)
+let wake      = vector(segments)
+let margin    = vector(segments)
 let misplaced = 0
 let k = 0
-while k < 5
+while k < segments
   let t_low   = low_at[k] - 1n
   let t_high  = high_at[k] - 1n
   let t_end   = seg_end[k]
@@ -100,16 +136,49 @@ while k < 5
 
   let wake[k]   = (t_settle - t_en) * 1e6
   let margin[k] = (t_ready - t_settle) * 1e9
-  if t_ready gt t_end
+  if t_ready gt t_end or t_ready < t_high or t_en < t_high or t_settle < t_high
     let margin[k] = -1e6
+    let wake[k]   = 1e3
   end
   let k = k + 1
 end
 
+* ----------------------------------------------------------------------------
+* Sequencer outputs between 10 % and 90 % of VDD for more than 5 ns
+* ----------------------------------------------------------------------------
+
+* Taken at the bridges ahead of the kit buffers, because a buffer restores a
+* mid-rail input to a clean rail. An episode counts once it fills 21 points
+* of the 0.25 ns grid.
+linearize v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en) v(xdut.seq_ready)
+set grid_plot = $curplot
+let span = 21
+let undefined_outputs = 0
+foreach line seq_bias_en seq_pre seq_out_en seq_ready
+  let level  = v(xdut.$line)
+  let middle = (level gt vlow) * (level lt vhigh)
+  let points = length(middle)
+  let full   = middle[0,points-span]
+  let j = 1
+  while j < span
+    let full = full * middle[j,points-span+j]
+    let j = j + 1
+  end
+  let last     = length(full) - 1
+  let episodes = full[0] + mean(full[1,last] * (1 - full[0,last-1])) * last
+  let episodes = floor(episodes + 0.5)
+  echo "undefined_$line = $&episodes"
+  let undefined_outputs = undefined_outputs + episodes
+end
+
+* ----------------------------------------------------------------------------
 * Figures
+* ----------------------------------------------------------------------------
+
+setplot $tran_plot
 let wake_us         = vecmax(wake)
 let ready_margin_ns = vecmin(margin)
-let window = 30.5u - t_ready
+let window = 56u - t_ready
 if window < 6u
   let wake_us         = 1e3
   let ready_margin_ns = -1e6
@@ -118,10 +187,15 @@ if misplaced > 0
   let wake_us         = 1e3
   let ready_margin_ns = -1e6
 end
+let undefined_outputs = {$grid_plot}.undefined_outputs
+if undefined_outputs > 0
+  let wake_us         = 1e3
+  let ready_margin_ns = -1e6
+end
 echo wake by segment $&wake
 echo margin by segment $&margin
 echo glitches outside their phase $&misplaced
-print wake_us ready_margin_ns
+print undefined_outputs wake_us ready_margin_ns
 .endc
 
 .end
