@@ -12,7 +12,7 @@ CORNER       ?= tt
 
 BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply
 
-.PHONY: all build rtl run test clean $(BENCHES)
+.PHONY: all build rtl run test clean noise-split $(BENCHES)
 
 all: build
 
@@ -54,6 +54,13 @@ test: build
 
 $(BENCHES): build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Noise of each amplifier device, on the schematic only
+# ----------------------------------------------------------------------------
+
+noise-split:
+	$(SIGNOFF) sim bench/split.toml noise_split --corner $(CORNER) --schematic
 
 clean:
 	rm -rf build

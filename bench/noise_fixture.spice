@@ -1,0 +1,26 @@
+* ----------------------------------------------------------------------------
+* noise_fixture.spice    amplifier and bias at 1.15 V for noise
+* ----------------------------------------------------------------------------
+
+* Supply and controls
+vdd     vdd     0       {vdd}
+vbias   bias_s  0       {vdd}
+rbias   bias_s  bias_en 50
+vouten  outen_s 0       {vdd}
+routen  outen_s out_en  50
+vpre    pre_s   0       0
+rpre    pre_s   pre     50
+
+* Input at 1.15 V
+vin     in_s    0       dc 1.15 ac 1
+rin     in_s    inp     50
+
+* Blocks, with the feedback wire
+xbias   vdd 0 bias_en pre vbn vbff tobra_bias
+xamp    vdd 0 inp out out vbn vbff out_en pre tobra_amp
+
+* Load
+cload   out     0       50p
+rload   out     0       20k
+
+.nodeset v(vbn)=0.65 v(vbff)=0.75 v(xbias.pg)=0.7 v(xbias.kick)=0
