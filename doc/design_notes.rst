@@ -85,6 +85,52 @@ The noise testbench names each device whose share it prints, and its tail sum
 still listed five units after the tail grew to six, so the sixth unit's share
 went into vn_rest_nv. The sum now lists all six. The total is unchanged.
 
+1.11 The DC gain at 1.3 V input is out of reach by the header and M5's width
+----------------------------------------------------------------------------
+Once the loop testbench took the worst of 1.0, 1.15 and 1.3 V input, the DC
+gain read 60.47 dB at ss_hot and 65.90 dB at ss_cold, both at 1.3 V, against
+the 66 dB stretch goal. At ss_hot and 1.3 V input the header drops 8 mV and
+leaves M5 0.312 V of source-drain voltage against 0.221 V of saturation
+voltage. gds5 is then 269 uS against 94 uS at 1.15 V input, and the
+second-stage gain falls from 27.2 to 13.9. Three changes were tried on scratch copies of the amplifier's
+schematic, and the committed schematic was left as it is. Each was run from
+the root of its copy with signoff sim signoff/tobra_drive.toml loop --corner C
+for C in ss_hot, ff_hot and ss_cold. The design as committed was run the same
+way from the project's root at commit 688bddc. The table gives the worst of
+the three input levels.
+
+======= =================== ======= ======= ====== =======
+Attempt Change              Corner  gain_db pm_deg ugb_mhz
+======= =================== ======= ======= ====== =======
+none    as committed        ss_hot  60.47   76.12  17.62
+none    as committed        ff_hot  66.26   61.40  22.08
+none    as committed        ss_cold 65.90   81.95  18.08
+1       M5 w=1152 nf=48     ss_hot  63.06   66.97  17.96
+1       M5 w=1152 nf=48     ff_hot  64.46   55.66  21.43
+1       M5 w=1152 nf=48     ss_cold 67.26   72.87  19.11
+2       M5 w=1536 nf=64     ss_hot  64.28   61.65  17.58
+2       M5 w=1536 nf=64     ff_hot  62.67   52.48  20.52
+2       M5 w=1536 nf=64     ss_cold 67.91   67.17  19.16
+3       header w=1000 nf=40 ss_hot  60.86   74.95  17.97
+3       header w=1000 nf=40 ff_hot  66.26   60.88  22.26
+3       header w=1000 nf=40 ss_cold 66.20   80.71  18.56
+======= =================== ======= ======= ====== =======
+
+M5 kept l=1.2 and the header l=0.25, and the junction areas were scaled with
+the widths. A wider M5 lowers its saturation voltage to 0.167 V at twice the
+width, which lifts the gain at ss_hot, but it also lowers its gate-source
+voltage. Node A then rises from 1.517 to 1.603 V at ff_hot, M4's output
+conductance doubles and the first stage loses 4.6 dB, so the gain at ff_hot
+falls below 66 dB and the phase margin there falls by 6 to 9 deg. Doubling
+the header halves its drop to 4 mV, which is worth 0.4 dB at ss_hot and just
+lifts ss_cold over 66 dB. No attempt meets 66 dB at every corner. The loss at
+ss_hot is set by M5's current and the 0.32 V left above a 1.3 V output, not
+by the header, so winning it back needs gain elsewhere (the first stage, for
+example, whose longer mirror cost phase margin in note 1.3). The operating
+points above come from a scratch operating-point deck of the amplifier and
+tobra_bias, run with signoff sim --schematic in the same copies. Only the
+loop testbench was run on the copies.
+
 2. Bias reference (tobra_bias)
 ==============================
 
@@ -152,6 +198,47 @@ error_mv near 0.1 mV against 10 mV and idd_off_ua near 0.06 uA against 10 uA
 were refused by signoff as figures that seem to lack their unit's prefix. Both
 are printed in the unit of their rows, so the configuration lists them in
 as_printed.
+
+3.5 The release of the precharge switch sets the wake-up time at ss_hot
+-----------------------------------------------------------------------
+pre falls at the end of DRIVE, 1.196 us after en rises. The boost leg's
+switches in tobra_bias then inject charge into vbff, G follows, and the
+output takes a short kick. wake_us runs from en to the last time that the
+output's error exceeds 1 mV, so a kick above 1 mV moves it to the pre edge
+plus the kick's recovery. This happens at ss_hot alone, where the kick
+reaches 1.35 mV and the output settles 21 ns after the edge (wake_us
+1.217 us). At the other four corners the kick stays between 0.67 and
+0.91 mV, the output has settled 50 to 580 ns ahead of the edge, and wake_us
+is set by the output's slew and settling. The margin is smallest at ss_cold
+with 1.3 V input, where the error is still 0.76 mV just before the edge and
+the kick reaches 0.91 mV.
+
+The wake testbench prints each figure at both input levels. g_error_mv is
+v(G) - v(vbff) and the error column is the output's error, both 5 ns ahead of
+the pre edge. The kick is the largest error in the 300 ns after the edge.
+The table gives the figures of signoff sim signoff/tobra_drive.toml wake
+--corner C, run once at each corner at commit 688bddc.
+
+======= ========= ========== ========== ========= =======
+Corner  Input (V) g_error_mv Error (mV) Kick (mV) wake_us
+======= ========= ========== ========== ========= =======
+tt      1.3       0.000      0.003      0.709     0.789
+tt      1.0       0.000      0.003      0.703     0.756
+ss_cold 1.3       2.336      0.757      0.906     1.146
+ss_cold 1.0       1.429      0.506      0.670     1.085
+ss_hot  1.3       0.000      0.027      1.341     1.217
+ss_hot  1.0       0.000      0.024      1.354     1.217
+ff_cold 1.3       0.000      0.030      0.773     0.740
+ff_cold 1.0       0.000      0.029      0.764     0.713
+ff_hot  1.3       0.000      0.049      0.795     0.640
+ff_hot  1.0       0.000      0.050      0.775     0.619
+======= ========= ========== ========== ========= =======
+
+G sits on vbff at the edge at every corner but ss_cold, so the kick comes
+from the charge injected at the edge and not from a short precharge. The
+wake-up limit of 2 us holds with a wide margin. A smaller kick (a dummy
+switch, a slower pre edge) would let the output settle ahead of the edge at
+ss_hot too, and only then would a shorter DRIVE give a faster wake-up there.
 
 4. Runs outside CI
 ==================
