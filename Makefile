@@ -14,7 +14,7 @@ BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro suppl
 
 PYTHON_EXE   ?= python3
 
-.PHONY: all build rtl gds picture run test clean $(BENCHES)
+.PHONY: all build rtl gds picture run test clean noise-split $(BENCHES)
 
 all: build
 
@@ -70,6 +70,13 @@ test: build
 
 $(BENCHES): build
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Noise of each amplifier device, on the schematic only
+# ----------------------------------------------------------------------------
+
+noise-split:
+	$(SIGNOFF) sim bench/split.toml noise_split --corner $(CORNER) --schematic
 
 clean:
 	rm -rf build
