@@ -324,3 +324,65 @@ ff_hot at 1.62 V gave 64.4 deg, 18.6 MHz and 63.8 dB of DC gain (below the
 ff_cold at 1.62 V gave 67.6 deg and 20.0 MHz. The crossings of slow
 transistors under low passives, and the reverse, were not run for the
 amplifier. None of these runs was repeated with the final sizes.
+
+5. Layout of the amplifier core
+===============================
+
+The core is drawn by layout/tobra_amp.py, which writes
+build/gds/tobra_amp.gds (make gds). Its figures come from
+`signoff run signoff/tobra_amp.toml` unless another run is named.
+
+5.1 Head contacts of the input pair broke the npc spacing
+---------------------------------------------------------
+Each gate of the input pair is contacted through its own poly head, and each
+head had its own npc box. Neighbouring boxes stood 0.09 um apart against the
+0.27 um of npc.2, which gave 34 errors. The heads of a row now share one npc
+strip.
+
+5.2 Source and drain contacts lacked li enclosure
+-------------------------------------------------
+The li over each source and drain ended at the diffusion edge, so the outer
+licon cuts of a column had 0.06 um of enclosure where li.5 asks for 0.08 um
+at the column's ends. KLayout reported 136 errors and Magic 544, in every
+block. The li now runs 0.05 um past the diffusion at both ends.
+
+5.3 MIM contacts came out 0.195 um wide
+---------------------------------------
+Each via3 over a capm unit was placed at an off-grid origin and both its edges
+were snapped to the 5 nm grid on their own, so some cuts became 0.195 um wide.
+The KLayout deck flagged 378 cuts under via3.1_a, and Magic the same 378 as
+MiM contacts under 0.32 um. The origin is now snapped before the cut is drawn.
+
+5.4 The middle of M5 was too far from a well tap
+------------------------------------------------
+M5 has 24 um fingers and the header 25 um fingers. The well ring below them
+sits beyond the three buses, so the middle of each finger was about 16 um
+from the nearest n-tap against the 15 um of LU.3 (22 errors in Magic). Blocks
+with fingers over 12 um now carry a tap strip right under the diffusion. The
+strip is tap and li only, so the met1 straps from the fingers cross it.
+
+5.5 The pair's dummy fingers failed LVS
+---------------------------------------
+The four dummy fingers of the input pair (gate on vss, both sides on tail)
+were not in the schematic, and netgen counted them as a seventh NMOS group
+on tail. The schematic now lists them as xmd1 to xmd4, as drawn.
+
+5.6 Extraction shifts
+---------------------
+Extraction adds 1.61 pF of wiring capacitance (tobra_amp.wiring_fF). The
+largest parts, read from build/extracted/tobra_amp.spice (signoff extract
+signoff/tobra_amp.toml), are 381 fF from out to zc, where the met4
+collectors of Cc run over its met3 bottom plate and add 4.5 % to Cc, 327 fF
+from vdd to vss, and 122 fF from a to g beside Cf. Node a sees 46 fF to
+out and 46 fF to hsrc, and 101 fF of out goes to vss. The table
+compares the loop at tt before and after the layout key went into
+signoff/tobra_drive.toml (signoff sim signoff/tobra_drive.toml loop
+--corner tt, schematic at commit eb2b1b4, extracted at commit 47bb19e).
+
+=================== ========= =========
+Figure              Schematic Extracted
+=================== ========= =========
+Phase margin (deg)  69.32     69.40
+UGB (MHz)           20.58     19.66
+DC gain (dB)        69.31     69.31
+=================== ========= =========
