@@ -12,7 +12,11 @@ CORNER       ?= tt
 
 BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply
 
-.PHONY: all build rtl run test clean $(BENCHES)
+CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_high \
+                    sf_cold sf_hot fs_cold fs_hot_low
+CROSSING_BENCHES := bias loop step hiz wake
+
+.PHONY: all build rtl run test crossings clean $(BENCHES)
 
 all: build
 
@@ -47,6 +51,23 @@ test: build
 	done
 	@echo "Pending list (signoff/pending)"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Crossings, outside CI, one run at a time (build/crossings/CORNER.BENCH.log)
+# ----------------------------------------------------------------------------
+
+crossings: build
+	mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        log=build/crossings/$$corner.$$bench.log; \
+	        $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner > $$log 2>&1 \
+	            || status=1; \
+	        cat $$log; \
+	    done; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # One bench at one corner (make step CORNER=ss_hot)
