@@ -156,8 +156,9 @@ as_printed.
 4. Runs outside CI
 ==================
 
-These runs were made once while the first cut was designed. They are not part
-of CI, and scratch decks among them are not committed.
+These runs were made once and are not part of CI. Notes 4.1 to 4.7 come from
+the design of the first cut, and note 4.8 from the final sizes. Scratch decks
+among them are not committed.
 
 4.1 M5 leakage at ff_hot
 ------------------------
@@ -234,6 +235,59 @@ the margin at ss_cold and 1.3 V input was 282 ns, with G 46 mV short.
 With the amplifier as first cut (50 uA tail, Cc 7 pF), before note 1.8:
 ff_hot at 1.62 V gave 64.4 deg, 18.6 MHz and 63.8 dB of DC gain (below the
 66 dB stretch goal there), ss_cold at 1.98 V gave 83.0 deg and 18.3 MHz, and
-ff_cold at 1.62 V gave 67.6 deg and 20.0 MHz. The crossings of slow
-transistors under low passives, and the reverse, were not run for the
-amplifier. None of these runs was repeated with the final sizes.
+ff_cold at 1.62 V gave 67.6 deg and 20.0 MHz. Of these three, only ff_hot at
+1.62 V was run again at the final sizes, as a crossing of note 4.8, together
+with slow transistors under low passives and the reverse.
+
+4.8 Crossings at the final sizes
+--------------------------------
+The bias, loop, step, hiz and wake testbenches were run once at each of nine
+crossings of process, supply, temperature and passives, on the schematic of
+commit 21743bd, by make crossings. It runs signoff sim bench/crossings.toml
+BENCH --corner CORNER for every testbench and crossing, one run at a time, and
+keeps each log in build/crossings. Each crossing is a corner of that
+configuration. Its name is the sign-off corner of the same process and
+temperature, followed by what departs from it. Low, high and nominal name the
+kit's resistor and capacitor corners together. The sf and fs crossings take
+nominal passives, except fs at 125 C, which takes low passives because the
+first cut's lowest DC gain was found there (design review, DR-9).
+
+The table gives the reference current and start-up time of the bias
+testbench, the phase margin and unity-gain bandwidth as the worst of 1.0, 1.15
+and 1.3 V input, the DC gain at 1.0 V and at 1.3 V input, the slower of the
+two settling times (the falling step at every crossing), the larger output
+current in power-down, and the wake-up time as the worst of 1.0 V and 1.3 V
+input. The last column names the rows missed.
+
+================ ======================= ===== ======== ===== ===== ========== ========== ======== ======= ======= =======
+Crossing         Conditions              Iref  Start-up PM    UGB   Gain       Gain       Settling Hiz     Wake-up Missed
+                                         (uA)  (ns)     (deg) (MHz) 1.0 V (dB) 1.3 V (dB) (ns)     (uA)    (us)
+================ ======================= ===== ======== ===== ===== ========== ========== ======== ======= ======= =======
+ss_cold_low      ss 1.62 V -40 C low     10.04 164      70.4  23.8  70.36      65.31      97       0.0012  1.213   dc_gain
+ff_hot_1v62      ff 1.62 V 125 C low     14.08 176      66.0  19.9  65.16      55.27      95       0.022   1.217   dc_gain
+ff_hot_1v62_high ff 1.62 V 125 C high    9.99  190      77.4  16.1  64.56      57.44      176      0.024   0.757   dc_gain
+ss_hot_low       ss 1.62 V 125 C low     14.52 213      66.0  21.3  68.57      57.93      94       0.010   1.217   dc_gain
+ff_cold_high     ff 1.98 V -40 C high    7.37  141      72.9  19.4  70.37      70.31      172      0.00010 0.960   none
+sf_cold          sf 1.62 V -40 C nominal 7.99  170      80.2  18.7  69.36      63.35      136      0.0097  0.929   dc_gain
+sf_hot           sf 1.62 V 125 C nominal 11.64 134      73.9  18.6  68.33      59.75      132      0.011   1.217   dc_gain
+fs_cold          fs 1.62 V -40 C nominal 8.30  163      72.8  19.9  70.02      65.98      135      0.0011  0.847   dc_gain
+fs_hot_low       fs 1.62 V 125 C low     14.49 238      65.3  19.6  62.75      51.76      95       0.015   1.217   dc_gain
+================ ======================= ===== ======== ===== ===== ========== ========== ======== ======= ======= =======
+
+Every binding row holds at every crossing. The dc_gain stretch row (66 dB) is
+missed at eight of the nine, always at 1.3 V input, down to 51.76 dB at
+fs_hot_low. At 1.0 V input the gain also falls below 66 dB at ff_hot_1v62,
+ff_hot_1v62_high and fs_hot_low, the fast NMOS at 125 C and 1.62 V. Only
+ff_cold_high, at 1.98 V, holds 66 dB across the input range.
+
+The wake-up time falls into two groups, as the kick at the pre edge decides.
+Where the kick lifts the output error above 1 mV (1.48 to 2.76 mV), wake-up
+ends about 20 ns after the pre edge that closes DRIVE, at 1.213 to 1.217 us.
+Where the kick stays under 1 mV (0.72 to 0.97 mV, at ff_hot_1v62_high,
+ff_cold_high, sf_cold and fs_cold), the output settles earlier, at 0.757 to
+0.960 us. The ready margin is 353 ns or more at every crossing.
+
+The first pass of make crossings voided the hiz run at ff_cold_high. Its
+leak_ua of 0.00010 uA was refused by signoff as a figure that seems to lack
+its unit's prefix, so the configuration lists leak_ua in as_printed. The table
+comes from the second pass.
