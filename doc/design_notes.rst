@@ -291,3 +291,10 @@ The first pass of make crossings voided the hiz run at ff_cold_high. Its
 leak_ua of 0.00010 uA was refused by signoff as a figure that seems to lack
 its unit's prefix, so the configuration lists leak_ua in as_printed. The table
 comes from the second pass.
+
+The same 45 runs through a scratch copy of the configuration, with the
+amplifier schematic of commit 47bb19e (four dummy fingers of the input pair
+added on the tail), moved no figure across a limit. Phase margin fell by at
+most 0.1 deg, UGB rose by at most 0.03 MHz, settling and wake-up moved by
+under 1 ns, the DC gain at 1.3 V did not move, and the power-down output
+current stayed at 0.028 uA or less.
