@@ -17,8 +17,9 @@ PYTHON_EXE   ?= python3
 CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_high \
                     sf_cold sf_hot fs_cold fs_hot_low
 CROSSING_BENCHES := bias loop step hiz wake
+DRAWN_BENCHES    := loop step
 
-.PHONY: all build rtl gds picture run test crossings clean noise-split $(BENCHES)
+.PHONY: all build rtl gds picture run test crossings crossings-drawn clean noise-split $(BENCHES)
 
 all: build
 
@@ -79,6 +80,20 @@ crossings: build
 	    for bench in $(CROSSING_BENCHES); do \
 	        log=build/crossings/$$corner.$$bench.log; \
 	        $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner > $$log 2>&1 \
+	            || status=1; \
+	        cat $$log; \
+	    done; \
+	done; \
+	exit $$status
+
+# The amplifier's crossings again, on the extracted core
+crossings-drawn: build
+	mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(DRAWN_BENCHES); do \
+	        log=build/crossings/$$corner.$$bench.drawn.log; \
+	        $(SIGNOFF) sim bench/crossings_drawn.toml $$bench --corner $$corner > $$log 2>&1 \
 	            || status=1; \
 	        cat $$log; \
 	    done; \

@@ -92,8 +92,9 @@ gain read 60.47 dB at ss_hot and 65.90 dB at ss_cold, both at 1.3 V, against
 the 66 dB stretch goal. At ss_hot and 1.3 V input the header drops 8 mV and
 leaves M5 0.312 V of source-drain voltage against 0.221 V of saturation
 voltage. gds5 is then 269 uS against 94 uS at 1.15 V input, and the
-second-stage gain falls from 27.2 to 13.9. Three changes were tried on scratch copies of the amplifier's
-schematic, and the committed schematic was left as it is. Each was run from
+second-stage gain falls from 27.2 to 13.9. Three changes were tried on
+scratch copies of the amplifier's schematic, and the committed schematic was
+left as it is. Each was run from
 the root of its copy with signoff sim signoff/tobra_drive.toml loop --corner C
 for C in ss_hot, ff_hot and ss_cold. The design as committed was run the same
 way from the project's root at commit 688bddc. The table gives the worst of
@@ -386,6 +387,46 @@ most 0.1 deg, UGB rose by at most 0.03 MHz, settling and wake-up moved by
 under 1 ns, the DC gain at 1.3 V did not move, and the power-down output
 current stayed at 0.028 uA or less.
 
+4.9 Amplifier crossings on the extracted core
+---------------------------------------------
+The loop and step testbenches were run again at the same nine crossings on
+the extracted amplifier core of commit 635524e, by make crossings-drawn. It
+runs signoff sim bench/crossings_drawn.toml BENCH --corner CORNER, whose
+configuration adds the layout of tobra_amp to that of note 4.8. The table
+gives the phase margin and unity-gain bandwidth as the worst of the three
+input levels, the DC gain at 1.0 V and 1.3 V input, and both settling times.
+
+================ ===== ===== ========== ========== ========= =========
+Crossing         PM    UGB   Gain       Gain       Rise      Fall
+                 (deg) (MHz) 1.0 V (dB) 1.3 V (dB) (ns)      (ns)
+================ ===== ===== ========== ========== ========= =========
+ss_cold_low      70.9  22.2  70.34      65.47      95.7      103.2
+ff_hot_1v62      66.5  19.1  65.28      55.11      95.8      101.9
+ff_hot_1v62_high 77.2  15.6  64.70      57.34      177.1     184.4
+ss_hot_low       66.4  20.2  68.57      58.19      93.2      99.9
+ff_cold_high     71.6  19.1  70.44      70.37      171.9     180.9
+sf_cold          79.9  18.7  69.42      62.84      137.2     144.3
+sf_hot           73.7  18.2  68.35      59.29      134.4     139.7
+fs_cold          73.6  18.2  69.94      66.20      133.5     141.7
+fs_hot_low       65.9  18.5  62.35      51.83      95.2      100.4
+================ ===== ===== ========== ========== ========= =========
+
+Every binding row holds. Against the schematic of note 4.8, the phase margin
+moved by at most 1.3 deg (down at ff_cold_high), the bandwidth fell by up to
+1.7 MHz, and the slower settling time rose by 5 to 9 ns. The dc_gain stretch row is missed at
+the same crossings as on the schematic, except fs_cold, where 66.20 dB at
+1.3 V input now meets it.
+
+4.10 Undefined-output counter of the toggle testbench
+-----------------------------------------------------
+A scratch copy of the project held seq_pre at VDD/2 through a behavioural
+source between its bridge and its kit buffer for 10 ns at 52 us, and
+seq_out_en for 4 ns at 53 us. signoff sim signoff/tobra_drive.toml toggle
+--corner tt, run from the copy's root, printed undefined_seq_pre = 1,
+undefined_seq_out_en = 0 and undefined_outputs = 1, and voided both figures.
+A second copy with seq_pre held twice for 10 ns and seq_out_en for 6 ns
+printed 2, 1 and 3.
+
 5. Layout of the amplifier core
 ===============================
 
@@ -447,3 +488,17 @@ Phase margin (deg)  69.32     69.40
 UGB (MHz)           20.58     19.66
 DC gain (dB)        69.31     69.31
 =================== ========= =========
+
+The output current in power-down moved most. hiz at ff_cold gave 0.047 uA
+on the schematic (signoff sim signoff/tobra_drive.toml hiz --corner ff_cold
+--schematic) and 0.0011 uA on the extracted core (the same without
+--schematic), both at commit 635524e. In a scratch copy with M6 written as
+fifty single fingers of w=2 (m=50) instead of w=100 nf=50, the schematic gave
+0.0065 uA, so most of the shift comes from how the devices are written. The
+kit's models take their parameters from a device's whole width, whatever its
+nf: a scratch deck at ff and -40 C gave the same off current for w=100 l=0.5
+with nf=50 as with nf=1, and a different one for fifty fingers of w=2. A
+multi-finger device of the schematic is therefore modelled with other
+parameters than its extracted fingers. At ss_cold the extracted figure is 0.00022 uA,
+which signoff refuses as a figure that seems to lack its unit's prefix, so the
+hiz testbench lists leak_ua in as_printed.
