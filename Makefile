@@ -73,32 +73,27 @@ test: build
 # Crossings, outside CI, one run at a time (build/crossings/CORNER.BENCH.log)
 # ----------------------------------------------------------------------------
 
-crossings: build
+# Arguments: configuration, benches, log suffix
+define run_crossings
 	mkdir -p build/crossings
 	@status=0; \
 	for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        log=build/crossings/$$corner.$$bench.log; \
-	        $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner > $$log 2>&1 \
+	    for bench in $(2); do \
+	        log=build/crossings/$$corner.$$bench$(3).log; \
+	        $(SIGNOFF) sim $(1) $$bench --corner $$corner > $$log 2>&1 \
 	            || status=1; \
 	        cat $$log; \
 	    done; \
 	done; \
 	exit $$status
+endef
+
+crossings: build
+	$(call run_crossings,bench/crossings.toml,$(CROSSING_BENCHES),)
 
 # The amplifier's crossings again, on the extracted core
 crossings-drawn: build
-	mkdir -p build/crossings
-	@status=0; \
-	for corner in $(CROSSINGS); do \
-	    for bench in $(DRAWN_BENCHES); do \
-	        log=build/crossings/$$corner.$$bench.drawn.log; \
-	        $(SIGNOFF) sim bench/crossings_drawn.toml $$bench --corner $$corner > $$log 2>&1 \
-	            || status=1; \
-	        cat $$log; \
-	    done; \
-	done; \
-	exit $$status
+	$(call run_crossings,bench/crossings_drawn.toml,$(DRAWN_BENCHES),.drawn)
 
 # ----------------------------------------------------------------------------
 # One bench at one corner (make step CORNER=ss_hot)
