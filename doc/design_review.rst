@@ -11,10 +11,13 @@ tobra-drive design review
 ===========
 
 The plan was reviewed by reading and hand calculation before design work
-started, and each finding below was shown by a failing case. The table gives
-the fix now in the design, or the reason for none, and the test or run that
-covers the finding. Figures come from the schematic, in the sign-off run of
-commit d869e95 (make test), unless another run is named. Runs outside CI are
+started (DR-1 to DR-8), and the first cut and the work orders for the drawn
+core were reviewed the same way (DR-9 to DR-15). Each finding was shown by a
+failing case. The table gives the fix now in the design, or the reason for
+none, and the test or run that covers the finding. Figures come from the
+sign-off run of commit a844c40 (bash .ci/run on a clean clone, which runs
+make test), in which every bench simulates the extracted amplifier core and
+the schematic of tobra_bias, unless another run is named. Runs outside CI are
 listed with their commands in the design notes, Section 4.
 
 .. list-table::
@@ -37,7 +40,7 @@ listed with their commands in the design notes, Section 4.
        at ss_cold.
      - M5 leakage sweep at ff_hot (m5leak testbench, design notes 4.1): M5
        alone 3.16 uA, header and M5 together 0.0013 uA. hiz in CI at every
-       corner: worst 0.046 uA at ff_cold, limit 1 uA.
+       corner: worst 0.0031 uA at ff_hot, limit 1 uA.
    * - DR-2 supply ramp with enable high
      - VDD ramps from 0 to 1.62 V in 10 us with en high and the clock
        running. The only clear is en low, so ready can be high while the
@@ -71,7 +74,7 @@ listed with their commands in the design notes, Section 4.
        latch-based clock gate (sky130_fd_sc_hd__dlclkp_1), so nothing
        toggles in power-down. idd_off_ua is averaged from 6.1 us to 6.6 us
        after en falls.
-     - supply in CI: 0.062 uA at ff_hot, limit 10 uA. The figure still lacks
+     - supply in CI: 0.070 uA at ff_hot, limit 10 uA. The figure still lacks
        the sequencer's own current, which stands in signoff/pending
        (idd_off_logic) until the gate-level sequencer runs as transistors.
    * - DR-5 noise needs a large input pair
@@ -80,10 +83,10 @@ listed with their commands in the design notes, Section 4.
      - medium
      - Each input device is 180/1.5 (270 um^2). The tail was raised from
        50 to 60 uA for the pair's thermal noise (design notes, 1.8).
-     - noise in CI at tt with each device's contribution printed:
-       11.28 nV/rtHz against the 12 nV/rtHz stretch. The pair gives
-       7.09 nV/rtHz each (3.07 flicker, 6.40 thermal), the mirror 3.19 and
-       3.27, Rb 1.47.
+     - noise in CI at tt: 11.28 nV/rtHz against the 12 nV/rtHz stretch.
+       make noise-split at tt prints each device's share on the schematic:
+       the pair 7.09 nV/rtHz each (3.07 flicker, 6.40 thermal), the mirror
+       3.20 and 3.27, Rb 1.45.
    * - DR-6 slow precharge of the sink's gate
      - wake at ss_cold. G, precharged through the weak vbff branch, can
        still be far from vbff when pre opens, and the output then carries a
@@ -94,7 +97,7 @@ listed with their commands in the design notes, Section 4.
        precharge switch is w=4 (design notes, 1.9) and DRIVE lasts twelve
        cycles (design notes, 3.3).
      - wake in CI at every corner prints v(G) - v(vbff) 5 ns before the pre
-       edge: 0.00 mV at tt and 1.84 mV at ss_cold. Wake-up is 1.22 us at
+       edge: 0.00 mV at tt and 2.90 mV at ss_cold. Wake-up is 1.216 us at
        worst (ss_hot), with ready 354 ns after the output has settled.
    * - DR-7 the Rb Cf doublet tail and a short settling window
      - step from 1.0 V to 1.3 V with pre open. With a second-stage DC gain
@@ -106,13 +109,106 @@ listed with their commands in the design notes, Section 4.
        settled value is taken at the end of a 7 us window in step and of
        at least 6 us after ready in the whole-macro testbenches.
      - step in CI at every corner. Error 300 ns and 1 us after the rising
-       edge: 0.015 and 0.008 mV at tt, 0.041 and 0.018 mV at ss_hot.
-       Settling is 169 ns rising and 177 ns falling at worst (ss_cold).
+       edge: 0.012 and 0.007 mV at tt, 0.044 and 0.016 mV at ss_hot.
+       Settling is 176 ns rising and 186 ns falling at worst (ss_cold).
    * - DR-8 the main-function error counts the input steps
      - macro at tt: the largest error after ready includes the lag right
        after each input step and fails function_typical.
      - medium
      - error_mv is the largest abs(v(vout) - v(vin)) sampled 5 ns before the
        end of each input level, after 2.5 us at that level.
-     - macro in CI: 0.167 mV at tt (function_typical), 0.498 mV at worst
+     - macro in CI: 0.169 mV at tt (function_typical), 0.440 mV at worst
        over the corners (ff_hot), limit 10 mV.
+   * - DR-9 stability and gain measured at one input level
+     - loop at ss_hot with 1.3 V input: 59.8 dB of DC gain against 66.5 dB
+       at 1.15 V, because M5 and its header leave about 0.32 V at a 1.3 V
+       output on a 1.62 V supply. Phase margin at ff_hot falls from 62.6 deg
+       to 60.7 deg at 1.3 V.
+     - medium
+     - loop measures at 1.0, 1.15 and 1.3 V input and prints pm_deg,
+       ugb_mhz and gain_db as the worst of the three, with each level's
+       figures beside them. The offset of the mismatch row stays at 1.15 V.
+       Three attempts to win the gain back (M5 twice and three times as
+       wide, the header twice as wide) failed (design notes, 1.11), so the
+       dc_gain stretch row stands in signoff/pending (dc_gain_stretch).
+     - loop in CI at every corner: phase margin 61.6 deg at worst (ff_hot),
+       bandwidth 16.5 MHz (ss_hot), DC gain 60.7 dB at ss_hot against the
+       66 dB stretch. Crossings on the schematic and on the extracted core
+       (design notes, 4.8 and 4.9): phase margin 65.3 deg or more,
+       bandwidth 15.6 MHz or more, DC gain down to 51.8 dB (fs_hot_low).
+   * - DR-10 wake-up measured at 1.15 V input only
+     - wake with the input at 1.3 V, where the output slews furthest from
+       VSS, and at 1.0 V.
+     - medium
+     - wake prints wake_us, ready_margin_ns and g_error_mv as the worst of
+       1.0 V and 1.3 V input.
+     - wake in CI at every corner: 1.216 us at worst (ss_hot), ready margin
+       354 ns, g_error_mv 2.90 mV at worst (ss_cold).
+   * - DR-11 no count of undefined sequencer outputs
+     - An enable pulse shorter than a clock period, or an enable edge next
+       to a clock edge. The toggle testbench pulsed en low for 100 ns at one
+       clock alignment and judged only wake-up and ready.
+     - medium
+     - toggle adds 20 ns low pulses at five clock phases (-1, +1, +16, +31
+       and +47 ns from a clock rise), one in each phase of the sequence, and
+       20 ns high pulses at the same phases in the power-down gaps. Every
+       sequencer output that stays between 10 % and 90 % of VDD for more
+       than 5 ns at its bridge, ahead of the kit buffer, is counted
+       (undefined_outputs), and a count above zero voids both toggle
+       figures. The reset run of the sequencer, which applies the same rule,
+       is not built yet (signoff/pending, sequencer_reset).
+     - toggle in CI at every corner: no undefined output, wake-up 1.267 us
+       and ready margin 354 ns at worst (ss_hot). A scratch copy with
+       seq_pre held at VDD/2 for 10 ns counted 1 and voided both figures
+       (design notes, 4.10).
+   * - DR-12 the pre edge sets the wake-up time
+     - wake at ss_hot. The output has settled before the pre edge, and the
+       charge injected at the edge kicks it past 1 mV.
+     - low
+     - None needed for the limit. A smaller kick (a dummy switch, a slower
+       pre edge), and then a shorter DRIVE, are the route to a faster
+       wake-up (design notes, 3.5).
+     - wake in CI prints g_error_mv, error_pre_mv and kick_mv at both input
+       levels. On the extracted core the kick is 1.15 to 1.18 mV at ss_hot,
+       where wake-up is 1.216 us, 1.01 mV at ss_cold with 1.3 V input, and
+       0.55 to 0.78 mV at tt, ff_cold and ff_hot, where wake-up is 0.65 to
+       0.80 us.
+   * - DR-13 the schematic cannot be compared with a drawn core
+     - LVS of a drawn tobra_amp against a schematic with ideal wire-load
+       capacitors, Cc and Cf as single plates over 30 um a side, and Rb as
+       one 204 um strip.
+     - high
+     - The schematic lost its wire loads and lists Cc as nine and Cf as four
+       MIM units, Rb as six straight strips and the pair's four dummy
+       fingers, as drawn by layout/tobra_amp.py. Cc's bottom plate is on
+       the output. signoff/tobra_drive.toml simulates the extracted core.
+     - signoff run signoff/tobra_amp.toml in CI: SIGNOFF PASS, with DRC
+       (Magic and KLayout), LVS and extraction clean and 61.6 deg of phase
+       margin at worst (ff_hot). Every row of signoff/tobra_drive.toml that
+       the schematic met holds on the extracted core.
+   * - DR-14 benches read core devices by instance name
+     - loop, mismatch and noise once tobra_amp has its layout key. The
+       extracted core renames and splits its devices, so a read by instance
+       name stops ngspice and voids the run.
+     - high
+     - Every bench of signoff/tobra_drive.toml reads only ports, nets and
+       the devices of tobra_bias. noise prints only vn_1mhz_nv and iref_ua.
+       The per-device split is bench/noise_split.sp, run on the schematic by
+       make noise-split through bench/split.toml. The model's own reads are
+       part of the model, which is not built yet (signoff/pending,
+       model_settling).
+     - loop, mismatch and noise in CI on the extracted core: mismatch yield
+       1 (40 samples at ss_cold), noise 11.28 nV/rtHz at tt. make
+       noise-split at tt: the pair 7.09 nV/rtHz each, the mirror 3.20 and
+       3.27, Rb 1.45.
+   * - DR-15 a planted fault in a drawn source is never simulated
+     - A layout fault that patches layout/tobra_amp.py. The copy in which
+       signoff plants it still holds the clean GDS, so nothing fails.
+     - high
+     - The layout fault pair_drain_to_a (half of M1's fingers strapped to
+       node a) is a fault of signoff/tobra_amp.toml whose build is make -B
+       gds, so the copy draws its own GDS. The model fault that must move a
+       model figure waits for the model (signoff/pending, fault_model).
+     - faults check of signoff/tobra_amp.toml in CI: pair_drain_to_a fails
+       lvs. faults check of signoff/tobra_drive.toml: no_startup fails
+       bias_startup at all five corners.

@@ -18,36 +18,40 @@ gm5 + gm6, while its quiescent current is set by a mirror.
                  each control line through a kit buffer (buf_2) on VDD        └──────────────────────────────┘
 ```
 
-The results below are spec/table.md of `make test` (which runs
-`signoff run signoff/tobra_drive.toml`) at commit d869e95. Every figure comes
-from the schematic with estimated wire loads, because no block is drawn yet.
-The last six rows wait for parts that are not built yet (Section 7).
+The results below are spec/table.md of `bash .ci/run`, which runs
+`make test`, on a clean clone of commit a844c40. Every bench simulates the
+amplifier core as extracted from its layout, and the bias block as a
+schematic. signoff marks every row "on the schematic" because tobra_bias is
+still a schematic, so the last column names the netlists that each figure
+comes from. The DC gain stretch goal is missed at 1.3 V input at the slow
+corners and stands in signoff/pending. The last six rows wait for parts that
+are not built yet (Section 7).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 62.643 | deg | ff_hot | 62.643 | 83.608 | met on the schematic |
-| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 18.234 | MHz | ss_hot | 18.234 | 25.233 | met on the schematic |
-| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 169.25 | ns | ss_cold | 87.191 | 169.25 | met on the schematic |
-| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 176.72 | ns | ss_cold | 93.308 | 176.72 | met on the schematic |
-| Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic |
-| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.2174 | us | ss_hot | 0.63061 | 1.2174 | met on the schematic |
-| Active supply current | at most 2.2 | 0.67815 | mA | tt | 0.67815 | 0.67815 | met on the schematic |
-| Power-down supply current | at most 10 | 0.062452 | uA | ff_hot | 0.062452 | 0.062452 | met on the schematic |
-| DC open-loop gain | at least 66 | 66.463 | dB | ff_hot | 66.463 | 71.232 | met on the schematic (stretch) |
-| Input-referred noise at 1 MHz | at most 12 | 11.282 | nV/rtHz | tt | 11.282 | 11.282 | met on the schematic (stretch) |
-| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.045947 | uA | ff_cold | 0.01663 | 0.045947 | met on the schematic |
-| Ready rise after the output has settled within 1 mV | at least 0 | 354.05 | ns | ss_hot | 354.05 | 940.11 | met on the schematic |
-| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2551 | us | ss_hot | 0.66643 | 1.2551 | met on the schematic |
-| Ready rise after settling, for every enable toggle | at least 0 | 353 | ns | ss_hot | 353 | 940.93 | met on the schematic |
-| Whole macro, largest output error after ready, typical | at most 10 | 0.16708 | mV | tt | 0.16708 | 0.16708 | met on the schematic |
-| Whole macro, largest output error after ready | at most 10 | 0.49758 | mV | ff_hot | 0.073227 | 0.49758 | met on the schematic |
-| Bias start-up, enable to reference current within 1 percent | at most 1000 | 231.87 | ns | ss_hot | 121.62 | 231.87 | met on the schematic |
-| Model settling time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured |
-| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured |
-| Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
+|---|---|---|---|---|---|---|---|---|
+| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 61.573 | deg | ff_hot | 61.573 | 82.517 | met on the schematic | core extracted, bias schematic |
+| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 16.52 | MHz | ss_hot | 16.52 | 23.785 | met on the schematic | core extracted, bias schematic |
+| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 175.78 | ns | ss_cold | 90.234 | 175.78 | met on the schematic | core extracted, bias schematic |
+| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 185.82 | ns | ss_cold | 99.043 | 185.82 | met on the schematic | core extracted, bias schematic |
+| Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | core extracted, bias schematic |
+| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.2161 | us | ss_hot | 0.64913 | 1.2161 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Active supply current | at most 2.2 | 0.67814 | mA | tt | 0.67814 | 0.67814 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Power-down supply current | at most 10 | 0.069821 | uA | ff_hot | 0.069821 | 0.069821 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| DC open-loop gain | at least 66 | 60.667 | dB | ss_hot | 60.667 | 71.108 | missed on the schematic (stretch) | core extracted, bias schematic |
+| Input-referred noise at 1 MHz | at most 12 | 11.279 | nV/rtHz | tt | 11.279 | 11.279 | met on the schematic (stretch) | core extracted, bias schematic |
+| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0031447 | uA | ff_hot | 7.0878e-05 | 0.0031447 | met on the schematic | core extracted, bias schematic |
+| Ready rise after the output has settled within 1 mV | at least 0 | 354.47 | ns | ss_hot | 354.47 | 921.56 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2666 | us | ss_hot | 0.68611 | 1.2666 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Ready rise after settling, for every enable toggle | at least 0 | 354.38 | ns | ss_hot | 354.38 | 932.5 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Whole macro, largest output error after ready, typical | at most 10 | 0.16941 | mV | tt | 0.16941 | 0.16941 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Whole macro, largest output error after ready | at most 10 | 0.44012 | mV | ff_hot | 0.0634 | 0.44012 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Bias start-up, enable to reference current within 1 percent | at most 1000 | 231.87 | ns | ss_hot | 122.38 | 231.87 | met on the schematic | core extracted, bias schematic |
+| Model settling time against the transistors | at most 15 |  | % |  |  |  | not measured | not built |
+| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured | not built |
+| Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured | not built |
 
 ## 1. Set-up
 
@@ -103,7 +107,7 @@ and the sequencer is synthesisable SystemVerilog.
 
 | Block | File | Function |
 |---|---|---|
-| tobra_amp | netlist/tobra_amp.spice | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch |
+| tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch |
 | tobra_bias | netlist/tobra_bias.spice | beta-multiplier reference (10 uA at tt), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
 | tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, counter and phase state machine |
 | tobra_drive | netlist/tobra_drive.spice | top level; runs tobra_seq by d_cosim (Icarus) and drives each control line through a kit buffer |
