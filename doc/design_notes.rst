@@ -7,12 +7,15 @@
 tobra-drive design notes
 =========================
 
-Each note records one failure met while the first cut was designed, with its
-cause and its fix. Figures are from the schematic. Figures of the final design
-come from the sign-off run of commit d869e95 (make test), and figures of an
-intermediate design from signoff sim runs of that design at the corner named.
-Runs made outside CI are listed in Section 4 with the command that made them,
-run from the project's root unless a scratch deck is named.
+Each note records one failure met while the design was built, with its cause
+and its fix. Sections 1 to 3 cover the blocks, Section 4 the runs made outside
+CI, and Section 5 the layout of the amplifier core. Figures of the first cut,
+which was judged on its schematic, come from the sign-off run of commit
+d869e95 (make test), figures of the drawn core from the run of commit a844c40
+(bash .ci/run on a clean clone), and figures of an intermediate design from
+signoff sim runs of that design at the corner named. Runs outside CI are given
+with the command that made them, run from the project's root unless a scratch
+deck is named.
 
 1. Amplifier (tobra_amp)
 ========================
