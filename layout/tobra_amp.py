@@ -37,7 +37,7 @@ LAYERS = {
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "rpm": (86, 20), "boundary": (235, 4),
-    "m2.label": (69, 5), "m3.label": (70, 5),
+    "m3.label": (70, 5),
 }
 
 # Cut size, spacing and the metal margin kept around it
@@ -106,12 +106,6 @@ def via_stack(x1, y1, x2, y2, lower, upper):
         cut = STACK_CUT[level]
         margin = CUTS[cut][2]
         cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
-
-
-def bus_via(x, y, lower, upper, width=0.4):
-    """Square via stack centred on a crossing, sized for its widest cut."""
-    side = max(width, 0.5 if upper in ("m3", "m4") else 0.4)
-    via_stack(x - side / 2, y - side / 2, x + side / 2, y + side / 2, lower, upper)
 
 
 # ----------------------------------------------------------------------------
@@ -184,9 +178,10 @@ def finger_array(x, y, width, length, gates, regions, kind, flip=False,
             "edge": far, "top": y + width, "bottom": y}
 
 
-def strap(cx, y_from, y_to):
-    """Extend a source or drain strap in met1 and drop a via onto the bus."""
-    box("m1", cx - STRAP / 2, y_from, cx + STRAP / 2, y_to + (BUS / 2 if y_to > y_from else -BUS / 2))
+def strap(cx, y_from, y_to, width=STRAP):
+    """Run met1 from a contact to a bus and drop a via onto the bus."""
+    box("m1", cx - width / 2, y_from, cx + width / 2,
+        y_to + (BUS / 2 if y_to > y_from else -BUS / 2))
     cuts("via1", cx - 0.075, y_to - BUS / 2 + 0.085, cx + 0.075, y_to + BUS / 2 - 0.085)
 
 
@@ -245,13 +240,6 @@ rings = []
 def gate_bus(net, array):
     x1, y1, x2, y2 = array["bar"]
     buses.append((net, x1, x2, (y1 + y2) / 2, y2 - y1))
-
-
-def gate_stub(pad, y_bus, width=0.4):
-    cx, y_pad = pad
-    box("m1", cx - width / 2, y_pad, cx + width / 2,
-        y_bus + (BUS / 2 if y_bus > y_pad else -BUS / 2))
-    cuts("via1", cx - 0.075, y_bus - BUS / 2 + 0.085, cx + 0.075, y_bus + BUS / 2 - 0.085)
 
 
 def ring_bus(net, x, y):
@@ -317,12 +305,12 @@ def input_pair(x0, y0):
         if net == "vss":
             box("m1", pad[0] - 0.2, y0, pad[0] + 0.2, pad[1])
         else:
-            gate_stub(pad, lower_gate_bus[["inp", "inn"].index(net)])
+            strap(*pad, lower_gate_bus[["inp", "inn"].index(net)], width=0.4)
     for pad, net in zip(row1["pads"], row1["gates"]):
         if net == "vss":
             box("m1", pad[0] - 0.2, pad[1], pad[0] + 0.2, inner_top)
         else:
-            gate_stub(pad, upper_gate_bus[["inn", "inp"].index(net)])
+            strap(*pad, upper_gate_bus[["inn", "inp"].index(net)], width=0.4)
 
     ring = tap_ring(x0, y0, right + RING_GAP, inner_top, "vss")
     ring_bus("vss", x0, (lower_gate_bus[-1] + row2_bottom) / 2 + 0.4)
