@@ -13,13 +13,15 @@ CORNER       ?= tt
 BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply
 
 PYTHON_EXE   ?= python3
+VENV         := build/venv
+PYTHON       := $(VENV)/bin/python
 
 CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_high \
                     sf_cold sf_hot fs_cold fs_hot_low
 CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := loop step
 
-.PHONY: all build rtl gds picture run test crossings crossings-drawn clean noise-split $(BENCHES)
+.PHONY: all build rtl gds venv picture run test crossings crossings-drawn clean noise-split $(BENCHES)
 
 all: build
 
@@ -27,9 +29,11 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-build: rtl gds
+build: venv rtl gds
 
 rtl: build/rtl/tobra_seq.vvp
+
+venv: $(VENV)/installed
 
 gds: build/gds/tobra_amp.gds
 
@@ -38,6 +42,18 @@ build/rtl/tobra_seq.vvp: rtl/tobra_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tobra_seq -o $@ \
 	    -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
+
+# ----------------------------------------------------------------------------
+# Python packages of the model and plots
+# ----------------------------------------------------------------------------
+
+# The interpreter of PYTHON_EXE, so the venv needs no HOME of its own
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON_EXE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check \
+	    -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Layout of the amplifier core
