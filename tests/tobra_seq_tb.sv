@@ -1,0 +1,361 @@
+// ----------------------------------------------------------------------------
+// tobra_seq_tb.sv    self-checking and reset testbenches of the sequencer
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+// ----------------------------------------------------------------------------
+// Reference sequence
+// ----------------------------------------------------------------------------
+
+// Expected {bias_en, pre, out_en, ready} after a number of clock edges seen
+// with en high. The edge counts are the ends of the phases in the operating
+// sequence: synchronise 2, BIAS 8, DRIVE 20, COUPLE 26.
+package tobra_seq_reference;
+
+    localparam int SYNC_END   = 2;
+    localparam int BIAS_END   = 8;
+    localparam int DRIVE_END  = 20;
+    localparam int COUPLE_END = 26;
+
+    // Past READY the count no longer matters
+    localparam int EDGE_LIMIT = 1000;
+
+    // An en rise this close to a clock rise may or may not see that edge
+    localparam real GUARD_NS = 2.0;
+
+    function automatic logic [3:0] expected(input logic enable, input int edges);
+        if (!enable || edges < SYNC_END)
+            return 4'b0100;
+        else if (edges < BIAS_END)
+            return 4'b1100;
+        else if (edges < DRIVE_END)
+            return 4'b1110;
+        else if (edges < COUPLE_END)
+            return 4'b1010;
+        else
+            return 4'b1011;
+    endfunction
+
+endpackage
+
+// ----------------------------------------------------------------------------
+// 16 MHz clock
+// ----------------------------------------------------------------------------
+
+module tobra_seq_clock #(
+    parameter real START_NS  = 20.0,
+    parameter real PERIOD_NS = 62.5
+) (
+    output logic clk
+);
+
+    initial begin
+        clk = 1'b0;
+        #(START_NS);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD_NS / 2);
+            clk = 1'b0;
+            #(PERIOD_NS / 2);
+        end
+    end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Random enable toggles against the reference
+// ----------------------------------------------------------------------------
+
+module tobra_seq_tb;
+
+    import tobra_seq_reference::*;
+
+    localparam real PERIOD_NS  = 62.5;
+    localparam real CLOCK_RISE = 20.0;
+    localparam int  CYCLES     = 12000;
+
+    logic clk;
+    logic en;
+    logic bias_en;
+    logic pre;
+    logic out_en;
+    logic ready;
+
+    int  seed     = 20261225;
+    int  failures = 0;
+    int  checks   = 0;
+    int  unknown  = 0;
+    int  rises    = 0;
+    int  glitches = 0;
+    int  near_edge = 0;
+    int  phase_hits [5];
+
+    // Two edge counts: edge[0] counts an edge that met en within the guard,
+    // edge[1] does not. alive marks the counts that every check has matched.
+    int       edge_count [2];
+    logic [1:0] alive;
+    real      en_rise_ns  = -1.0e9;
+    real      clock_rise_ns = -1.0e9;
+    logic     done = 1'b0;
+
+    tobra_seq dut (
+        .clk     (clk),
+        .en      (en),
+        .bias_en (bias_en),
+        .pre     (pre),
+        .out_en  (out_en),
+        .ready   (ready)
+    );
+
+    tobra_seq_clock #(.START_NS(CLOCK_RISE)) clock (.clk(clk));
+
+    // Reference edge count
+    always @(posedge clk) begin
+        clock_rise_ns = $realtime;
+        if (en) begin
+            if ($realtime - en_rise_ns <= GUARD_NS) begin
+                near_edge += 1;
+                if (edge_count[0] < EDGE_LIMIT)
+                    edge_count[0] += 1;
+            end else begin
+                for (int i = 0; i < 2; i++)
+                    if (edge_count[i] < EDGE_LIMIT)
+                        edge_count[i] += 1;
+            end
+        end
+    end
+
+    // Enable stimulus
+    task automatic drive_en(input logic level);
+        if (level && !en) begin
+            en_rise_ns = $realtime;
+            rises += 1;
+            edge_count[0] = ($realtime - clock_rise_ns <= GUARD_NS) ? 1 : 0;
+            if (edge_count[0] == 1)
+                near_edge += 1;
+            edge_count[1] = 0;
+            alive = 2'b11;
+        end
+        en = level;
+    endtask
+
+    // Hold times in picoseconds: mostly whole sequences, some stops inside a
+    // phase, some pulses shorter than a clock period
+    function automatic longint hold_ps(input logic level);
+        int kind;
+        kind = {$random(seed)} % 8;
+        if (kind == 0)
+            return 3000 + {$random(seed)} % 40000;
+        else if (kind < 3)
+            return 3000 + {$random(seed)} % 62500;
+        else if (!level)
+            return 3000 + {$random(seed)} % (4 * 62500);
+        else if (kind < 6)
+            return 3000 + {$random(seed)} % (COUPLE_END * 62500);
+        else
+            return 3000 + {$random(seed)} % ((COUPLE_END + 10) * 62500);
+    endfunction
+
+    // en is assigned low at time 0 rather than by its declaration, which makes
+    // no event, so the clear would never see it.
+    initial begin
+        longint wait_ps;
+        en = 1'b0;
+        alive = 2'b11;
+        edge_count[0] = 0;
+        edge_count[1] = 0;
+        #(100.0 + ({$random(seed)} % 62500) / 1000.0);
+        while (!done) begin
+            drive_en(1'b1);
+            wait_ps = hold_ps(1'b1);
+            if (wait_ps < 62500)
+                glitches += 1;
+            #(wait_ps / 1000.0);
+            drive_en(1'b0);
+            #(hold_ps(1'b0) / 1000.0);
+        end
+    end
+
+    // Check against the reference
+    task automatic check(input string when_name);
+        logic [3:0] seen;
+        logic [1:0] matched;
+        seen = {bias_en, pre, out_en, ready};
+        checks += 1;
+        if ($isunknown(seen)) begin
+            failures += 1;
+            unknown  += 1;
+            $display("FAIL %0t %s: unknown output %b", $time, when_name, seen);
+            return;
+        end
+        matched = 2'b00;
+        for (int i = 0; i < 2; i++)
+            if (alive[i] && seen === expected(en, edge_count[i]))
+                matched[i] = 1'b1;
+        if (matched == 2'b00) begin
+            failures += 1;
+            if (failures <= 20)
+                $display("FAIL %0t %s: en=%b outputs %b, expected %b (or %b)",
+                         $time, when_name, en, seen,
+                         expected(en, edge_count[0]), expected(en, edge_count[1]));
+        end else begin
+            alive = matched;
+        end
+    endtask
+
+    // Record the phase that each check saw
+    function automatic int phase_of(input logic [3:0] outputs);
+        case (outputs)
+            4'b0100: return 0;
+            4'b1100: return 1;
+            4'b1110: return 2;
+            4'b1010: return 3;
+            default: return 4;
+        endcase
+    endfunction
+
+    // Once a cycle, halfway between clock rises
+    initial begin
+        #(CLOCK_RISE + PERIOD_NS / 2);
+        repeat (CYCLES) begin
+            check("cycle");
+            if (en)
+                phase_hits[phase_of({bias_en, pre, out_en, ready})] += 1;
+            #(PERIOD_NS);
+        end
+        done = 1'b1;
+        $display("checks = %0d", checks);
+        $display("enable_rises = %0d", rises);
+        $display("short_pulses = %0d", glitches);
+        $display("cycles in phase (off, BIAS, DRIVE, COUPLE, READY): %0d %0d %0d %0d %0d",
+                 phase_hits[0], phase_hits[1], phase_hits[2], phase_hits[3], phase_hits[4]);
+        $display("rises_near_edge = %0d", near_edge);
+        $display("unknown_checks = %0d", unknown);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // After every en edge, once the outputs have followed it
+    always @(en) begin
+        #1.0;
+        if ($realtime - clock_rise_ns > GUARD_NS)
+            check("enable edge");
+    end
+
+    // Any unknown value on an output, at any time
+    always @(bias_en or pre or out_en or ready) begin
+        if ($isunknown({bias_en, pre, out_en, ready}) && $realtime > 0) begin
+            failures += 1;
+            unknown  += 1;
+            $display("FAIL %0t: output went unknown %b", $time,
+                     {bias_en, pre, out_en, ready});
+        end
+    end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Reset run from unknown state
+// ----------------------------------------------------------------------------
+
+// Every register starts unknown and en starts low. Each copy of the
+// sequencer raises en at its own time, some before the clock starts, and
+// every output is sampled each nanosecond through the whole sequence.
+module tobra_seq_reset_tb;
+
+    import tobra_seq_reference::*;
+
+    localparam real PERIOD_NS   = 62.5;
+    localparam real CLOCK_START = 200.0;
+    localparam int  COPIES      = 8;
+    localparam real RUN_NS      = 4000.0;
+
+    logic clk;
+    logic [COPIES-1:0] en;
+    logic [COPIES-1:0] bias_en;
+    logic [COPIES-1:0] pre;
+    logic [COPIES-1:0] out_en;
+    logic [COPIES-1:0] ready;
+
+    // en rise of each copy, in ns; copy 0 keeps en low throughout
+    real rise_ns [COPIES] = '{1.0e9, 0.5, 50.0, 150.0, 230.0, 251.0, 500.0, 1020.0};
+
+    int unknown_outputs = 0;
+    int failures        = 0;
+    int edges [COPIES];
+
+    // Low by an assignment at time 0, as in the self-checking run
+    initial en = '0;
+
+    genvar copy;
+    generate
+        for (copy = 0; copy < COPIES; copy++) begin : sequencer
+            tobra_seq dut (
+                .clk     (clk),
+                .en      (en[copy]),
+                .bias_en (bias_en[copy]),
+                .pre     (pre[copy]),
+                .out_en  (out_en[copy]),
+                .ready   (ready[copy])
+            );
+            initial begin
+                if (rise_ns[copy] < RUN_NS) begin
+                    #(rise_ns[copy]);
+                    en[copy] = 1'b1;
+                end
+            end
+        end
+    endgenerate
+
+    // Clock, stopped low for the first 200 ns
+    tobra_seq_clock #(.START_NS(CLOCK_START)) clock (.clk(clk));
+
+    // Reference edge counts, with no en rise near a clock edge
+    always @(posedge clk)
+        for (int i = 0; i < COPIES; i++)
+            if (en[i] && edges[i] < EDGE_LIMIT)
+                edges[i] += 1;
+
+    // Any unknown value on an output between samples
+    always @(bias_en or pre or out_en or ready)
+        if ($realtime > 0)
+            for (int i = 0; i < COPIES; i++)
+                if ($isunknown({bias_en[i], pre[i], out_en[i], ready[i]})) begin
+                    unknown_outputs += 1;
+                    $display("UNKNOWN %0t copy %0d: output change to %b", $time, i,
+                             {bias_en[i], pre[i], out_en[i], ready[i]});
+                end
+
+    initial begin
+        logic [3:0] seen;
+        #0.25;
+        while ($realtime < RUN_NS) begin
+            for (int i = 0; i < COPIES; i++) begin
+                seen = {bias_en[i], pre[i], out_en[i], ready[i]};
+                for (int bit_index = 0; bit_index < 4; bit_index++)
+                    if ($isunknown(seen[bit_index])) begin
+                        unknown_outputs += 1;
+                        if (unknown_outputs <= 20)
+                            $display("UNKNOWN %0t copy %0d: outputs %b", $time, i, seen);
+                    end
+                if (!$isunknown(seen) && seen !== expected(en[i], edges[i])) begin
+                    failures += 1;
+                    if (failures <= 20)
+                        $display("FAIL %0t copy %0d: outputs %b, expected %b",
+                                 $time, i, seen, expected(en[i], edges[i]));
+                end
+            end
+            #1.0;
+        end
+        for (int i = 1; i < COPIES; i++)
+            if (ready[i] !== 1'b1) begin
+                failures += 1;
+                $display("FAIL copy %0d never reached READY", i);
+            end
+        $display("reset_failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
