@@ -21,7 +21,8 @@ CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_
 CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := loop step
 
-.PHONY: all build rtl gds venv picture run test crossings crossings-drawn clean noise-split $(BENCHES)
+.PHONY: all build rtl gds venv picture run test crossings crossings-drawn clean noise-split $(BENCHES) \
+        flow sequencer-spice
 
 all: build
 
@@ -29,7 +30,7 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-build: venv rtl gds
+build: venv rtl gds flow sequencer-spice
 
 rtl: build/rtl/tobra_seq.vvp
 
@@ -42,6 +43,24 @@ build/rtl/tobra_seq.vvp: rtl/tobra_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s tobra_seq -o $@ \
 	    -l $(CELL_VERILOG)/primitives.v -l $(CELL_VERILOG)/sky130_fd_sc_hd.v $<
+
+# ----------------------------------------------------------------------------
+# Sequencer through ORFS, and its routed netlist as kit-cell SPICE
+# ----------------------------------------------------------------------------
+
+FLOW_RESULT  := build/flow/results/sky130hd/tobra_seq/base
+FLOW_SOURCES := rtl/tobra_seq.sv flow/run.sh flow/config.mk flow/tobra_seq.sdc \
+                flow/post_cts.tcl
+
+flow: $(FLOW_RESULT)/6_final.odb
+
+sequencer-spice: build/flow/tobra_seq.spice
+
+$(FLOW_RESULT)/6_final.odb: $(FLOW_SOURCES)
+	flow/run.sh build/flow
+
+build/flow/tobra_seq.spice: flow/netlist_to_spice.py $(FLOW_RESULT)/6_final.odb
+	$(PYTHON_EXE) $< $(FLOW_RESULT)/6_final.v $(FLOW_RESULT)/6_final.def $@
 
 # ----------------------------------------------------------------------------
 # Python packages of the model and plots

@@ -244,12 +244,15 @@ module tobra_seq_tb;
     end
 
     // Any unknown value on an output, at any time
+    // The outputs are copied first: Icarus's $isunknown on the concatenation
+    // itself reported known values as unknown here.
     always @(bias_en or pre or out_en or ready) begin
-        if ($isunknown({bias_en, pre, out_en, ready}) && $realtime > 0) begin
+        logic [3:0] now_seen;
+        now_seen = {bias_en, pre, out_en, ready};
+        if ($isunknown(now_seen) && $realtime > 0) begin
             failures += 1;
             unknown  += 1;
-            $display("FAIL %0t: output went unknown %b", $time,
-                     {bias_en, pre, out_en, ready});
+            $display("FAIL %0t: output went unknown %b", $time, now_seen);
         end
     end
 
@@ -318,14 +321,17 @@ module tobra_seq_reset_tb;
                 edges[i] += 1;
 
     // Any unknown value on an output between samples
-    always @(bias_en or pre or out_en or ready)
+    always @(bias_en or pre or out_en or ready) begin
+        logic [3:0] now_seen;
         if ($realtime > 0)
-            for (int i = 0; i < COPIES; i++)
-                if ($isunknown({bias_en[i], pre[i], out_en[i], ready[i]})) begin
+            for (int i = 0; i < COPIES; i++) begin
+                now_seen = {bias_en[i], pre[i], out_en[i], ready[i]};
+                if ($isunknown(now_seen)) begin
                     unknown_outputs += 1;
-                    $display("UNKNOWN %0t copy %0d: output change to %b", $time, i,
-                             {bias_en[i], pre[i], out_en[i], ready[i]});
+                    $display("UNKNOWN %0t copy %0d: output change to %b", $time, i, now_seen);
                 end
+            end
+    end
 
     initial begin
         logic [3:0] seen;
