@@ -18,6 +18,7 @@ REQUIRED = [
     RESULT / "6_final.odb",
     RESULT / "6_final.spef",
     REPORTS / "5_route_drc.rpt",
+    REPORTS / "6_drc.lyrdb",
     LOGS / "5_2_route.json",
 ]
 
@@ -57,7 +58,7 @@ def read_timing(work):
     return slack, electrical
 
 
-def read_routing():
+def read_layout_checks():
     # The detailed router lists one entry for each violation left
     report = (REPORTS / "5_route_drc.rpt").read_text()
     route_drc = len(re.findall(r"^\s*violation type:", report, re.MULTILINE))
@@ -71,7 +72,13 @@ def read_routing():
     if route_metric != route_drc:
         fail(f"the router's report lists {route_drc} violations, "
              f"its metrics {route_metric}")
-    return route_drc, antenna
+
+    # KLayout's report database holds one item for each marker
+    database = (REPORTS / "6_drc.lyrdb").read_text()
+    if "<report-database>" not in database or "</report-database>" not in database:
+        fail("the KLayout DRC report is not a complete report database")
+    layout_drc = database.count("<item>")
+    return route_drc, antenna, layout_drc
 
 
 def main():
@@ -81,12 +88,13 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
 
     slack, electrical = read_timing(work)
-    route_drc, antenna = read_routing()
+    route_drc, antenna, layout_drc = read_layout_checks()
 
     for (corner, check), value in sorted(slack.items()):
         print(f"{check}_slack_{corner}_ns = {value:.4f}")
     print(f"route_drc = {route_drc}")
     print(f"antenna_nets = {antenna}")
+    print(f"layout_drc = {layout_drc}")
     for check, value in electrical.items():
         print(f"{check}_violations = {value}")
 
@@ -94,7 +102,8 @@ def main():
     hold = min(slack[(corner, "hold")] for corner in ("slow", "fast"))
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
-    print(f"violations = {route_drc + antenna + sum(electrical.values())}")
+    total = route_drc + antenna + layout_drc + sum(electrical.values())
+    print(f"violations = {total}")
 
 
 if __name__ == "__main__":

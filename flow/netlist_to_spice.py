@@ -49,9 +49,15 @@ def read_cells():
 # Routed netlist
 # ----------------------------------------------------------------------------
 
+SPICE_NAMES = {}
+
+
 def net_name(escaped):
-    name = escaped.replace("\\", "").strip()
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+    original = escaped.replace("\\", "").strip()
+    name = re.sub(r"[^A-Za-z0-9_]", "_", original)
+    if SPICE_NAMES.setdefault(name, original) != original:
+        fail(f"{original} and {SPICE_NAMES[name]} would both be {name}")
+    return name
 
 
 def read_verilog(path):
