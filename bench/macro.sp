@@ -3,6 +3,7 @@ whole macro following three input levels after wake-up
 * macro.sp    output error at the end of each input level
 * ----------------------------------------------------------------------------
 
+.include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
 * ----------------------------------------------------------------------------

@@ -3,6 +3,8 @@ supply current of the whole macro, active and in power-down
 * supply.sp    active and power-down VDD current
 * ----------------------------------------------------------------------------
 
+* The flow's gate-level sequencer, so the logic draws its own current
+.include ../build/flow/tobra_seq.spice
 .include ../netlist/tobra_drive.spice
 
 * ----------------------------------------------------------------------------
@@ -35,6 +37,10 @@ rload    vout   vss     20k
 * falls, once the output has decayed through the load and Cc has stopped
 * drawing current through the clamped first-stage output.
 .control
+* The gate-level sequencer miscounted under ngspice's default truncation
+* tolerance (trtol 7), which let its flops switch within one long step, so
+* the tolerance is tightened to 1.
+option trtol=1
 save v(vout) v(ready) i(vdd)
 tran 1n 12.1u 0 2n
 
@@ -46,11 +52,13 @@ meas tran i_off   avg i(vdd) from=11.6u to=12.1u
 let idd_on_ma  = -i_on * 1e3
 let idd_off_ua = -i_off * 1e6
 
-* Active current only counts once the macro is ready
-if t_ready gt 3.5u
+* Active current only counts once the macro is ready. ready must rise on
+* the 26th clock edge after en (1.77 us), so a sequencer that miscounts
+* voids the figure too.
+if t_ready gt 1.85u
   let idd_on_ma = 1e3
 end
-if t_ready < 0
+if t_ready < 1.7u
   let idd_on_ma = 1e3
 end
 print idd_on_ma idd_off_ua

@@ -3,6 +3,7 @@ enable glitches in every phase of the wake-up sequence
 * toggle.sp    wake-up after enable glitches, and undefined sequencer outputs
 * ----------------------------------------------------------------------------
 
+.include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
 * ----------------------------------------------------------------------------

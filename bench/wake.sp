@@ -3,6 +3,7 @@ wake-up of the whole macro from power-down
 * wake.sp    enable edge to settled output and ready
 * ----------------------------------------------------------------------------
 
+.include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
 * ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 * Power-down (en low):
 *   bias_en, out_en, ready   driven low by their kit buffers
 *   pre                      driven high by its kit buffer
-*   seq_*                    driven by the sequencer's bridges, low but seq_pre
+*   seq_*                    driven by the sequencer, low but seq_pre
 *   vbn, vbff                clamped to vss in tobra_bias
 *   vout                     high impedance, held by the external load
 *   vin, en, clk             driven from outside the macro
@@ -21,24 +21,10 @@
 * Sequencer
 * ----------------------------------------------------------------------------
 
-* Bridges take their levels from the deck's vdd parameter and refer them to
-* node 0, so a deck must tie vss to ground
-apins   [clk en] [digital_clk digital_en] pin_in
-.model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}
-+      rise_delay=10p fall_delay=10p
-
-* RTL by d_cosim, with about the clock-to-output delay of a kit flop
-aseq [digital_clk digital_en]
-+    [digital_bias_en digital_pre digital_out_en digital_ready] sequencer
-.model sequencer d_cosim simulation="ivlng"
-+      sim_args=["$ROOT/build/rtl/tobra_seq.vvp"] delay=300p
-
-* Output bridges stand in for the sequencer's own output cells, and show an
-* unknown state as mid-rail
-aseq_out [digital_bias_en digital_pre digital_out_en digital_ready]
-+        [seq_bias_en seq_pre seq_out_en seq_ready] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
-+      t_rise=100p t_fall=100p
+* The deck includes one view of tobra_seq ahead of this file: the RTL by
+* d_cosim (tobra_seq_cosim.spice) or the flow's kit cells
+* (build/flow/tobra_seq.spice)
+xseq vdd vss clk en seq_bias_en seq_pre seq_out_en seq_ready tobra_seq
 
 * ----------------------------------------------------------------------------
 * Control buffers on VDD
