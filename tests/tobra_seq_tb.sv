@@ -82,22 +82,23 @@ module tobra_seq_tb;
     logic out_en;
     logic ready;
 
-    int  seed     = 20261225;
-    int  failures = 0;
-    int  checks   = 0;
-    int  unknown  = 0;
-    int  rises    = 0;
-    int  glitches = 0;
-    int  near_edge = 0;
-    int  phase_hits [5];
+    int   seed         = 20261225;
+    int   failures     = 0;
+    int   checks       = 0;
+    int   unknown      = 0;
+    int   rises        = 0;
+    int   short_pulses = 0;
+    int   near_edge    = 0;
+    int   phase_hits [5];
 
-    // Two edge counts: edge[0] counts an edge that met en within the guard,
-    // edge[1] does not. alive marks the counts that every check has matched.
-    int       edge_count [2];
+    // Two reference counts: edge_count[0] takes an edge that meets an en rise
+    // within the guard, edge_count[1] does not. alive marks the counts that
+    // every check since the rise has matched.
+    int         edge_count [2];
     logic [1:0] alive;
-    real      en_rise_ns  = -1.0e9;
-    real      clock_rise_ns = -1.0e9;
-    logic     done = 1'b0;
+    real        en_rise_ns    = -1.0e9;
+    real        clock_rise_ns = -1.0e9;
+    logic       done          = 1'b0;
 
     tobra_seq dut (
         .clk     (clk),
@@ -170,7 +171,7 @@ module tobra_seq_tb;
             drive_en(1'b1);
             wait_ps = hold_ps(1'b1);
             if (wait_ps < 62500)
-                glitches += 1;
+                short_pulses += 1;
             #(wait_ps / 1000.0);
             drive_en(1'b0);
             #(hold_ps(1'b0) / 1000.0);
@@ -227,8 +228,8 @@ module tobra_seq_tb;
         done = 1'b1;
         $display("checks = %0d", checks);
         $display("enable_rises = %0d", rises);
-        $display("short_pulses = %0d", glitches);
-        $display("cycles in phase (off, BIAS, DRIVE, COUPLE, READY): %0d %0d %0d %0d %0d",
+        $display("short_pulses = %0d", short_pulses);
+        $display("cycles with en high in phase (synchronise, BIAS, DRIVE, COUPLE, READY): %0d %0d %0d %0d %0d",
                  phase_hits[0], phase_hits[1], phase_hits[2], phase_hits[3], phase_hits[4]);
         $display("rises_near_edge = %0d", near_edge);
         $display("unknown_checks = %0d", unknown);
