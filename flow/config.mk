@@ -14,11 +14,13 @@ export SDC_FILE           = $(TOBRA_ROOT)/flow/tobra_seq.sdc
 # Corners
 # ----------------------------------------------------------------------------
 
-# The slowest and fastest kit views at the macro's supply range
-LIB_DIR         = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS         = slow fast
-export SLOW_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+# The kit has no view at 125 C. At 1.60 V its cold ss view is slower than
+# the 100 C one, and its hot ff view is the faster one at 1.95 V, so these
+# two bound the macro's range.
+LIB_DIR               = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 
 # ----------------------------------------------------------------------------
 # Floorplan, clock tree and repair
