@@ -83,6 +83,7 @@ foreach level 1.0 1.15 1.3
   let t = (tvv*tiv - 1)/(tvv + tiv + 2)
   let tdb = db(t)
   let tph = cph(t)*180/pi
+  wrdata loop_$name tdb tph
 
   * Reset ahead of each measure, which keeps its old value when it fails
   let ugb_hz = -1

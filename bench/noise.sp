@@ -15,6 +15,11 @@ echo "iref_ua = $&iref_ua"
 noise v(out) vin lin 1 1meg 1meg
 let vn_1mhz_nv = inoise_spectrum*1e9
 echo "vn_1mhz_nv = $&vn_1mhz_nv"
+
+* Spectrum for the datasheet plots, from the plot ahead of the integrated noise
+noise v(out) vin dec 20 10 100meg
+setplot previous
+wrdata noise.dat inoise_spectrum
 .endc
 
 .end

@@ -26,8 +26,9 @@ cload   out     0       50p
 rload   out     0       20k
 
 .control
-save v(out)
+save v(out) v(inp)
 tran 0.5n 15u 0 1n
+wrdata step.dat v(inp) v(out)
 
 * Final values at the end of each window
 let final_rise = -1

@@ -38,6 +38,7 @@ rload    vout   vss     20k
 .control
 save v(vout) v(en) v(ready) v(xdut.pre) v(xdut.xamp.g) v(xdut.vbff)
 tran 1n 25u 0 2n
+wrdata wake.dat v(vout) v(en) v(ready) v(xdut.pre)
 
 * Segment times
 compose start   values 0.150u 16.650u
