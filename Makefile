@@ -21,7 +21,7 @@ CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_
 CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := loop step
 
-.PHONY: all build rtl gds venv picture run test crossings crossings-drawn clean noise-split $(BENCHES)
+.PHONY: all build rtl gds venv picture plots run test crossings crossings-drawn clean noise-split $(BENCHES)
 
 all: build
 
@@ -66,6 +66,13 @@ picture: doc/tobra_amp_layout.png
 
 doc/tobra_amp_layout.png: build/gds/tobra_amp.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< tobra_amp $@
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI, one run at a time
+# ----------------------------------------------------------------------------
+
+plots: build
+	$(PYTHON) doc/plots.py
 
 # ----------------------------------------------------------------------------
 # Whole macro at typical
