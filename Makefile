@@ -78,7 +78,7 @@ run: build
 # Sign-off, as CI runs it
 # ----------------------------------------------------------------------------
 
-test: build
+test: build model-test
 	@for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || exit 1; \
 	done
@@ -124,6 +124,33 @@ $(BENCHES): build
 
 noise-split:
 	$(SIGNOFF) sim bench/split.toml noise_split --corner $(CORNER) --schematic
+
+# ----------------------------------------------------------------------------
+# Model of errors and noise (unit tests in CI, long records outside it)
+# ----------------------------------------------------------------------------
+
+RECORD_CORNER := ss_cold
+RECORD_RUN    := build/signoff/tobra_drive.sim.model/spec/model/$(RECORD_CORNER)
+MISMATCH_RUN  := build/signoff/tobra_drive.sim.mismatch/spec/mismatch
+RECORD_SEED   := 1
+
+.PHONY: model-test record-parameters record-settling record-offset
+
+model-test: venv
+	OMP_NUM_THREADS=1 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+# One model-bench run at RECORD_CORNER gives the parameters of both records
+record-parameters: build
+	$(SIGNOFF) sim $(CONFIG) model --corner $(RECORD_CORNER)
+
+record-settling: record-parameters
+	OMP_NUM_THREADS=1 $(PYTHON) model/tobra_records.py settling $(RECORD_RUN) \
+	    10000 $(RECORD_SEED)
+
+record-offset: record-parameters
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner ss_cold --samples 40
+	OMP_NUM_THREADS=1 $(PYTHON) model/tobra_records.py offset $(RECORD_RUN) \
+	    $(MISMATCH_RUN) 100000 $(RECORD_SEED)
 
 clean:
 	rm -rf build

@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------------
+# tobra_bench.py    model testbench against the transistors at one corner
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy import optimize
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from tobra_extract import (extract_parameters, find_groups, find_passives,
+                           print_lines, read_printed, read_subcircuit,
+                           write_parameters)
+from tobra_model import Buffer, ModelError, load_parameters, settle_error_pct
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEVELS = {"1v0": 1.0, "1v15": 1.15, "1v3": 1.3}
+LOAD = {"cl": 50e-12, "rl": 20e3}
+
+# Flicker is fitted below the unity-gain frequency, where the input-referred
+# spectrum is the first stage alone
+FIT_LOW = 100.0
+FIT_HIGH = 1e6
+NOISE_AT = 1e6
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def bench_text(name):
+    """A testbench of bench/ without its title, its cells and its .end."""
+    lines = []
+    with open(os.path.join(ROOT, "bench", name)) as handle:
+        source = handle.read().splitlines()[1:]
+    for line in source:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            included = os.path.join(ROOT, "bench", words[1])
+            if os.path.dirname(os.path.normpath(included)) == os.path.join(ROOT, "bench"):
+                lines.extend(bench_text(words[1]))
+            continue
+        if words and words[0].lower() == ".end":
+            continue
+        lines.append(line)
+    return lines
+
+
+def deck(title, body):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+                      *body, ".end", ""])
+
+
+def operating_point_deck(devices):
+    body = bench_text("noise_fixture.spice")
+    body.append(".control")
+    for name, level in LEVELS.items():
+        body.append(f"alter vin dc = {level}")
+        body.append("op")
+        body.append(f"echo \"operating point {name}\"")
+        body.extend(print_lines(devices))
+    body.append(".endc")
+    return deck("model.sp    operating points of the buffer", body)
+
+
+def noise_deck():
+    body = bench_text("noise_fixture.spice")
+    body += [
+        ".control",
+        "op",
+        f"noise v(out) vin dec 20 {FIT_LOW:g} {FIT_HIGH:g}",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata noise_spectrum.txt inoise_spectrum",
+        f"noise v(out) vin lin 1 {NOISE_AT:g} {NOISE_AT:g}",
+        "let vn_1mhz_nv = inoise_spectrum*1e9",
+        "echo \"vn_1mhz_nv = $&vn_1mhz_nv\"",
+        ".endc",
+    ]
+    return deck("noise.sp    input-referred noise spectrum", body)
+
+
+def run(name, text):
+    directory = os.environ["SIGNOFF_DIR"]
+    path = os.path.join(directory, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=directory,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(directory, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.I | re.M):
+        raise ModelError(f"ngspice failed on {name}.sp, see {name}.log")
+    return log
+
+
+def figure(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.M)
+    if not match:
+        raise ModelError(f"no {name} in the log")
+    return float(match.group(1))
+
+
+# ----------------------------------------------------------------------------
+# Flicker fit
+# ----------------------------------------------------------------------------
+
+def fit_flicker(path):
+    data = np.loadtxt(path, skiprows=1)
+    frequency, density = data[:, 0], data[:, 1]
+    keep = (frequency >= FIT_LOW) & (frequency <= FIT_HIGH) & (density > 0)
+    frequency, power = frequency[keep], density[keep] ** 2
+    if len(frequency) < 10:
+        raise ModelError("too few points of the noise spectrum")
+
+    def misfit(values):
+        white, coefficient, exponent = np.exp(values[0]), np.exp(values[1]), values[2]
+        return np.log(white + coefficient / frequency ** exponent) - np.log(power)
+
+    start = [math.log(power[-1] / 2), math.log(power[0] * frequency[0]), 1.0]
+    result = optimize.least_squares(misfit, start)
+    if not result.success:
+        raise ModelError("the flicker fit did not converge")
+    white, coefficient, exponent = np.exp(result.x[0]), np.exp(result.x[1]), result.x[2]
+    return {"flicker_coefficient": float(coefficient),
+            "flicker_exponent": float(exponent), "white_fit": float(white)}
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def main():
+    directory = os.environ["SIGNOFF_DIR"]
+    corner = os.environ["SIGNOFF_CORNER"]
+    operating = {"vdd": float(os.environ["SIGNOFF_VDD"]),
+                 "temp": float(os.environ["SIGNOFF_TEMP"])}
+
+    # Groups first, so a netlist without them stops before any simulation
+    devices = read_subcircuit(os.environ["SIGNOFF_NETLIST"])
+    find_groups(devices)
+    find_passives(devices)
+
+    log = run("model_op", operating_point_deck(devices))
+    sections = re.split(r"^operating point (\S+)\s*$", log, flags=re.M)
+    printed = {sections[index]: read_printed(sections[index + 1])
+               for index in range(1, len(sections) - 1, 2)}
+    if set(printed) != set(LEVELS):
+        raise ModelError("an operating point is missing from model_op.log")
+
+    noise_log = run("model_noise", noise_deck())
+    noise = fit_flicker(os.path.join(directory, "noise_spectrum.txt"))
+    transistor_noise = figure(noise_log, "vn_1mhz_nv")
+
+    # Parameter files, one for each input level
+    buffers = {}
+    for name, level in LEVELS.items():
+        parameters = extract_parameters(devices, printed[name], LOAD)
+        parameters["operating"] = {"level": level, **operating}
+        if name == "1v15":
+            parameters["noise"] = noise
+        path = os.path.join(directory, f"parameters_{name}.toml")
+        write_parameters(path, parameters, [
+            f"Model parameters at {corner}, input {level} V, generated by",
+            "model/tobra_bench.py from an operating point of the extracted core",
+            f"(signoff sim signoff/tobra_drive.toml model --corner {corner})"])
+        buffers[name] = Buffer(load_parameters(path))
+
+    # Transistor step and loop through the testbenches' own fixtures
+    step_log = run("model_step", deck("step.sp    settling of the buffer",
+                                      bench_text("step.sp")))
+    loop_log = run("model_loop", deck("loop.sp    loop gain of the buffer",
+                                      bench_text("loop.sp")))
+    transistor = {"rise": figure(step_log, "settle_rise_ns"),
+                  "fall": figure(step_log, "settle_fall_ns"),
+                  "pm": figure(loop_log, "pm_deg"),
+                  "ugb": figure(loop_log, "ugb_mhz")}
+
+    # Model, rising step on the 1.3 V parameters and falling on the 1.0 V
+    model = {"rise": buffers["1v3"].settling(1.0, 1.3)[0] * 1e9,
+             "fall": buffers["1v0"].settling(1.3, 1.0)[0] * 1e9}
+    loops = [buffer.loop() for buffer in buffers.values()]
+    model["pm"] = min(loop["pm_deg"] for loop in loops)
+    model["ugb"] = min(loop["ugb_hz"] for loop in loops) / 1e6
+    model["noise"] = buffers["1v15"].input_noise(NOISE_AT) * 1e9
+    thermal = math.sqrt(buffers["1v15"].thermal_noise()) * 1e9
+    offset = buffers["1v15"].offset_sigma() * 1e3
+
+    for name, buffer in buffers.items():
+        found = buffer.poles_and_zeros()
+        for kind, values in found.items():
+            text = " ".join(f"{value.real / 1e6:.4g}{value.imag / 1e6:+.4g}j"
+                            for value in values)
+            print(f"{name} {kind} (MHz): {text}")
+
+    error = settle_error_pct(model, transistor)
+    print(f"model_settle_rise_ns = {model['rise']:.4f}")
+    print(f"settle_rise_ns = {transistor['rise']:.4f}")
+    print(f"model_settle_fall_ns = {model['fall']:.4f}")
+    print(f"settle_fall_ns = {transistor['fall']:.4f}")
+    print(f"model_pm_deg = {model['pm']:.3f}")
+    print(f"pm_deg = {transistor['pm']:.3f}")
+    print(f"model_ugb_mhz = {model['ugb']:.3f}")
+    print(f"ugb_mhz = {transistor['ugb']:.3f}")
+    print(f"model_noise_nv = {model['noise']:.3f}")
+    print(f"model_thermal_nv = {thermal:.3f}")
+    print(f"vn_1mhz_nv = {transistor_noise:.3f}")
+    print(f"model_offset_sigma_mv = {offset:.4f}")
+    print(f"settle_error_pct = {error:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, OSError, KeyError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,351 @@
+# ----------------------------------------------------------------------------
+# tobra_extract.py    device groups and parameter files of the model
+# ----------------------------------------------------------------------------
+
+import math
+import re
+
+from tobra_model import GROUPS, PASSIVES, STRAY_NODES, ModelError, stray_keys
+
+
+# ----------------------------------------------------------------------------
+# Groups by their nets
+# ----------------------------------------------------------------------------
+
+# Gate net and the two channel nets of each group. Extraction renumbers the
+# devices and may swap drain and source, so a device is matched on its gate
+# and on the set of its channel nets.
+GROUP_NETS = {
+    "m1":     ("inn",    {"mirror", "tail"}),
+    "m2":     ("inp",    {"a", "tail"}),
+    "m3":     ("mirror", {"mirror", "vdd"}),
+    "m4":     ("mirror", {"a", "vdd"}),
+    "tail":   ("vbn",    {"tail", "vss"}),
+    "m5":     ("a",      {"out", "hsrc"}),
+    "header": ("en_n",   {"hsrc", "vdd"}),
+    "m6":     ("g",      {"out", "vss"}),
+}
+
+# The feedback wire of every testbench, so inn is the output
+NET_ALIAS = {"inn": "out"}
+
+MOSFET_PARAMETERS = ["gm", "gds", "gmbs", "id", "vds", "cgs", "cgd", "cgb",
+                     "cdg", "capbd", "capbs", "cgso", "cgdo", "cgbo"]
+
+
+class Device:
+    def __init__(self, name, nets, model, values):
+        self.name = name
+        self.nets = nets
+        self.model = model
+        self.values = values
+
+    @property
+    def kind(self):
+        if "fet" in self.model:
+            return "mosfet"
+        if "res_" in self.model:
+            return "resistor"
+        if "cap_" in self.model:
+            return "mim"
+        return "capacitor"
+
+    @property
+    def width(self):
+        return float(self.values["w"])
+
+    @property
+    def length(self):
+        return float(self.values["l"])
+
+
+# ----------------------------------------------------------------------------
+# Netlist reader
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise ModelError(f"not a number: {text}")
+    return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
+
+
+def read_subcircuit(path, cell="tobra_amp"):
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    devices = []
+    inside = False
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+
+        positional = [word for word in words[1:] if "=" not in word]
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        name = words[0].lower()
+        if keyword.startswith("c"):
+            devices.append(Device(name, positional[:2], "capacitor",
+                                  {"c": spice_number(positional[2])}))
+        elif keyword.startswith("x"):
+            devices.append(Device(name, positional[:-1], positional[-1].lower(),
+                                  values))
+    if not devices:
+        raise ModelError(f"no subcircuit {cell} in {path}")
+    return devices
+
+
+def net(name):
+    return NET_ALIAS.get(name, name)
+
+
+# ----------------------------------------------------------------------------
+# Grouping
+# ----------------------------------------------------------------------------
+
+def find_groups(devices):
+    groups = {group: [] for group in GROUP_NETS}
+    for device in devices:
+        if device.kind != "mosfet":
+            continue
+        drain, gate, source, _ = device.nets
+        for group, (group_gate, channel) in GROUP_NETS.items():
+            if gate == group_gate and {drain, source} == channel:
+                groups[group].append(device)
+    for group, members in groups.items():
+        if not members:
+            raise ModelError(f"no device of group {group} in the netlist")
+    return groups
+
+
+def find_passives(devices):
+    mims = [device for device in devices if device.kind == "mim"]
+    resistors = [device for device in devices if device.kind == "resistor"]
+    passives = {
+        "cc": [device for device in mims if set(device.nets) == {"zc", "out"}],
+        "cf": [device for device in mims if set(device.nets) == {"a", "g"}],
+        "rz": [device for device in resistors
+               if set(device.nets[:2]) == {"a", "zc"}],
+        "rb": resistor_chain(resistors, "vbff", "g"),
+    }
+    for name, members in passives.items():
+        if not members:
+            raise ModelError(f"no device of {name} in the netlist")
+    return passives
+
+
+def resistor_chain(resistors, start, end):
+    """Series strips from start to end through nets that no other device uses."""
+    chain = []
+    here = start
+    used = set()
+    while here != end:
+        step = [device for device in resistors
+                if here in device.nets[:2] and device.name not in used]
+        if len(step) != 1:
+            return []
+        device = step[0]
+        used.add(device.name)
+        chain.append(device)
+        first, second = device.nets[:2]
+        here = second if first == here else first
+    return chain
+
+
+# ----------------------------------------------------------------------------
+# Operating-point deck
+# ----------------------------------------------------------------------------
+
+def instance_paths(device, top="xamp"):
+    if device.kind == "mosfet":
+        base = device.model.split("__")[-1]
+        mosfet = f"m.{top}.{device.name}.msky130_fd_pr__{base}"
+        return {parameter: f"@{mosfet}[{parameter}]"
+                for parameter in MOSFET_PARAMETERS}
+    if device.kind == "mim":
+        return {"c": f"@c.{top}.{device.name}.c1[capacitance]"}
+    if device.kind == "resistor":
+        inner = ".x0" if re.search(r"_\dp\d+$", device.model) else ""
+        return {"rbody": f"@r.{top}.{device.name}{inner}.rbody[resistance]",
+                "rhead": f"@r.{top}.{device.name}{inner}.rhead[resistance]"}
+    return {}
+
+
+def print_lines(devices):
+    lines = []
+    for device in devices:
+        for parameter, path in instance_paths(device).items():
+            lines.append(f"print {path}")
+    return lines
+
+
+def read_printed(log_text):
+    """Values of 'print @...' lines, keyed by the vector name in lower case."""
+    values = {}
+    for match in re.finditer(r"^(@\S+)\s*=\s*(\S+)\s*$", log_text, re.M):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Parameters from an operating point
+# ----------------------------------------------------------------------------
+
+def device_values(device, printed):
+    values = {}
+    for parameter, path in instance_paths(device).items():
+        if path.lower() not in printed:
+            raise ModelError(f"no {parameter} of {device.name} in the operating point")
+        values[parameter] = printed[path.lower()]
+    return values
+
+
+def effective_terminals(device, values):
+    """Drain and source as the model sees them, from the sign of vds.
+
+    ngspice prints vds of a PMOS with the sign of an NMOS, so a negative vds
+    means a reversed channel for both types."""
+    drain, gate, source, bulk = device.nets
+    if values["vds"] < 0:
+        return source, gate, drain, bulk, True
+    return drain, gate, source, bulk, False
+
+
+def group_parameters(members, printed):
+    totals = {key: 0.0 for key in ["gm", "gds", "gmbs", "id", "cgs", "cgd",
+                                   "cgb", "cdg", "cdb", "csb"]}
+    for device in members:
+        values = device_values(device, printed)
+        _, _, _, _, swapped = effective_terminals(device, values)
+        totals["gm"] += values["gm"]
+        totals["gds"] += values["gds"]
+        totals["gmbs"] += values["gmbs"]
+        totals["id"] += abs(values["id"])
+        totals["cgs"] += -values["cgs"] + values["cgso"]
+        totals["cgd"] += -values["cgd"] + values["cgdo"]
+        totals["cgb"] += -values["cgb"] + values["cgbo"]
+        # Drain charge per gate volt beyond the reciprocal Cgd, negative in
+        # saturation. It puts a zero near gm/cdg in the right half-plane.
+        totals["cdg"] += values["cdg"] - values["cgd"]
+        junction_drain, junction_source = values["capbd"], values["capbs"]
+        if swapped:
+            junction_drain, junction_source = junction_source, junction_drain
+        totals["cdb"] += junction_drain
+        totals["csb"] += junction_source
+
+    sizes = {(device.width, device.length) for device in members}
+    if len(sizes) != 1:
+        raise ModelError(f"fingers of unequal size in group {members[0].name}")
+    width, length = sizes.pop()
+    totals["fingers"] = float(len(members))
+    totals["width"] = width
+    totals["length"] = length
+    return totals
+
+
+def device_capacitances(device, values):
+    """Branches (net, net, farad) of one device outside the groups."""
+    if device.kind == "capacitor":
+        return [(device.nets[0], device.nets[1], device.values["c"])]
+    if device.kind != "mosfet":
+        return []
+    drain, gate, source, bulk, swapped = effective_terminals(device, values)
+    junction_drain, junction_source = values["capbd"], values["capbs"]
+    if swapped:
+        junction_drain, junction_source = junction_source, junction_drain
+    return [
+        (gate, source, -values["cgs"] + values["cgso"]),
+        (gate, drain, -values["cgd"] + values["cgdo"]),
+        (gate, bulk, -values["cgb"] + values["cgbo"]),
+        (drain, bulk, junction_drain),
+        (source, bulk, junction_source),
+    ]
+
+
+def stray_capacitances(devices, grouped, printed):
+    """Wiring and ungrouped devices, lumped between the model's nodes."""
+    strays = {key: 0.0 for key in stray_keys()}
+    for device in devices:
+        if device.name in grouped or device.kind in ("mim", "resistor"):
+            continue
+        values = device_values(device, printed) if device.kind == "mosfet" else {}
+        for first, second, farad in device_capacitances(device, values):
+            first, second = net(first), net(second)
+            inside = [node for node in (first, second) if node in STRAY_NODES]
+            if len(inside) == 2 and first != second:
+                ordered = sorted(inside, key=STRAY_NODES.index)
+                strays["_".join(ordered)] += farad
+            elif len(inside) == 1:
+                strays[inside[0]] += farad
+    return strays
+
+
+def extract_parameters(devices, printed, load):
+    groups = find_groups(devices)
+    passives = find_passives(devices)
+
+    parameters = {}
+    for group, members in groups.items():
+        parameters[group] = group_parameters(members, printed)
+
+    values = {}
+    for name in ("cc", "cf"):
+        values[name] = sum(device_values(device, printed)["c"]
+                           for device in passives[name])
+    for name in ("rz", "rb"):
+        values[name] = sum(sum(device_values(device, printed).values())
+                           for device in passives[name])
+    values.update(load)
+    parameters["passive"] = values
+
+    grouped = {device.name for members in groups.values() for device in members}
+    parameters["stray"] = stray_capacitances(devices, grouped, printed)
+    return parameters
+
+
+# ----------------------------------------------------------------------------
+# Parameter file
+# ----------------------------------------------------------------------------
+
+def write_parameters(path, parameters, header):
+    lines = [f"# {line}" for line in header]
+    for section in ["operating"] + list(GROUPS) + ["passive", "stray", "noise"]:
+        if section not in parameters:
+            continue
+        lines.append("")
+        lines.append(f"[{section}]")
+        for key, value in parameters[section].items():
+            if not math.isfinite(value):
+                raise ModelError(f"{section}.{key} is not finite")
+            lines.append(f"{key:<10} = {value:.9e}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def check_sections(parameters):
+    for section, keys in [*((group, None) for group in GROUPS),
+                          ("passive", PASSIVES), ("stray", stray_keys())]:
+        if section not in parameters:
+            raise ModelError(f"no section [{section}]")
+        if keys:
+            missing = [key for key in keys if key not in parameters[section]]
+            if missing:
+                raise ModelError(f"[{section}] lacks {', '.join(missing)}")

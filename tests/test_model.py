@@ -1,0 +1,249 @@
+# ----------------------------------------------------------------------------
+# test_model.py    unit tests of the buffer model and its extraction
+# ----------------------------------------------------------------------------
+
+import copy
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+
+from tobra_extract import (MOSFET_PARAMETERS, find_groups, find_passives,
+                           group_parameters, instance_paths, read_subcircuit,
+                           stray_capacitances)
+from tobra_model import (EDGE, FINE_STEP, Buffer, ModelError, Network,
+                         load_parameters,
+                         settle_error_pct, settling_times, worst_settling)
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+def one_pole(capacitance, gm, i_max):
+    """Follower whose only node is the output: C v' = i(vin - v)."""
+    return Network([[capacitance]], [[0.0]], [1.0], gm=gm, i_max=i_max,
+                   input_coupling=[0.0], output=0)
+
+
+def settle(network, start, stop, edge=FINE_STEP):
+    times, outputs = network.step_responses(start, stop, edge)
+    return settling_times(times, outputs)
+
+
+# ----------------------------------------------------------------------------
+# Groups of a renumbered netlist
+# ----------------------------------------------------------------------------
+
+class RenumberedNetlist(unittest.TestCase):
+    def setUp(self):
+        self.devices = read_subcircuit(case("renumbered.spice"))
+
+    def test_groups_by_nets(self):
+        groups = find_groups(self.devices)
+        names = {group: sorted(device.name for device in members)
+                 for group, members in groups.items()}
+        self.assertEqual(names["m1"], ["x1", "x25", "x4"])
+        self.assertEqual(names["m2"], ["x10", "x3"])
+        self.assertEqual(names["m3"], ["x20"])
+        self.assertEqual(names["m4"], ["x18", "x2"])
+        self.assertEqual(names["tail"], ["x13", "x17"])
+        self.assertEqual(names["m5"], ["x5", "x8"])
+        self.assertEqual(names["header"], ["x12", "x9"])
+        self.assertEqual(names["m6"], ["x0", "x6"])
+
+    def test_passives_by_nets(self):
+        passives = find_passives(self.devices)
+        self.assertEqual(sorted(d.name for d in passives["cc"]), ["x15", "x22"])
+        self.assertEqual(sorted(d.name for d in passives["cf"]), ["x14", "x24"])
+        self.assertEqual([d.name for d in passives["rz"]], ["x11"])
+        self.assertEqual([d.name for d in passives["rb"]], ["x16", "x19", "x21"])
+
+    def test_fingers_are_summed(self):
+        groups = find_groups(self.devices)
+        printed = {}
+        for device in groups["m2"]:
+            values = {"gm": 1e-5, "gds": 1e-7, "gmbs": 2e-6, "id": 2e-6,
+                      "cgs": -60e-15, "cgd": 0.0, "cgb": -10e-15, "cdg": -25e-15,
+                      "capbd": 3e-15, "capbs": 4e-15, "cgso": 3e-15, "cgdo": 3e-15,
+                      "cgbo": 0.0}
+            # x3 is written source first, so ngspice sees a negative vds
+            values["vds"] = -0.6 if device.name == "x3" else 0.6
+            for parameter, path in instance_paths(device).items():
+                printed[path.lower()] = values[parameter]
+        totals = group_parameters(groups["m2"], printed)
+        self.assertAlmostEqual(totals["gm"], 2e-5)
+        self.assertAlmostEqual(totals["cgs"], 126e-15)
+        self.assertAlmostEqual(totals["cdg"], -50e-15)
+        self.assertAlmostEqual(totals["fingers"], 2)
+        # The swapped finger's drain junction is its netlist source
+        self.assertAlmostEqual(totals["cdb"], 7e-15)
+
+    def test_pmos_reversed_by_the_sign_of_vds(self):
+        # ngspice prints vds of a PMOS as for an NMOS, so x5 (out a hsrc)
+        # reads positive and x8 (hsrc a out) negative
+        groups = find_groups(self.devices)
+        printed = {}
+        for device in groups["m5"]:
+            values = {parameter: 0.0 for parameter in MOSFET_PARAMETERS}
+            if device.name == "x5":
+                values.update({"gm": 1e-3, "capbd": 1e-15, "capbs": 2e-15, "vds": 0.6})
+            else:
+                values.update({"gm": 1e-3, "capbd": 4e-15, "capbs": 8e-15, "vds": -0.6})
+            for parameter, path in instance_paths(device).items():
+                printed[path.lower()] = values[parameter]
+        totals = group_parameters(groups["m5"], printed)
+        self.assertAlmostEqual(totals["cdb"], 9e-15)
+        self.assertAlmostEqual(totals["csb"], 6e-15)
+        self.assertAlmostEqual(totals["gm"], 2e-3)
+
+    def test_feedback_wire_joins_inn_to_out(self):
+        groups = find_groups(self.devices)
+        grouped = {device.name for members in groups.values() for device in members}
+        strays = stray_capacitances(self.devices, grouped, {
+            f"@m.xamp.{name}.msky130_fd_pr__{base}[{parameter}]": 0.0
+            for name, base in [("x7", "nfet_01v8"), ("x23", "nfet_01v8"),
+                               ("x26", "pfet_01v8")]
+            for parameter in MOSFET_PARAMETERS})
+        self.assertAlmostEqual(strays["a_out"], 4.6e-14 + 6.2e-16)
+        self.assertAlmostEqual(strays["zc_out"], 3.81e-13)
+        self.assertAlmostEqual(strays["a"], 2.7e-14)
+        self.assertAlmostEqual(strays["g_inp"], 1e-15)
+
+    def test_empty_group_fails(self):
+        devices = read_subcircuit(case("no_pair.spice"))
+        with self.assertRaises(ModelError):
+            find_groups(devices)
+
+
+# ----------------------------------------------------------------------------
+# Settling of simple systems
+# ----------------------------------------------------------------------------
+
+class SimpleSystems(unittest.TestCase):
+    def test_one_pole(self):
+        capacitance, gm = 1e-12, 50e-6
+        tau = capacitance / gm
+        measured = settle(one_pole(capacitance, gm, i_max=1.0), 0.0, 0.3)[0]
+        expected = tau * math.log(0.3 / 1e-3)
+        self.assertAlmostEqual(measured / expected, 1.0, delta=0.005)
+
+    def test_one_pole_behind_the_input_edge(self):
+        capacitance, gm = 1e-12, 50e-6
+        tau = capacitance / gm
+        measured = settle(one_pole(capacitance, gm, i_max=1.0), 0.0, 0.3, EDGE)[0]
+        lag = tau / EDGE * (1 - math.exp(-EDGE / tau))
+        expected = EDGE + tau * math.log(0.3 * lag / 1e-3)
+        self.assertAlmostEqual(measured / expected, 1.0, delta=0.002)
+
+    def test_pure_slew(self):
+        capacitance, current = 50e-12, 0.35e-3
+        slew_rate = current / capacitance
+        # gm sets a 0.5 ns linear tail, long enough for the 0.1 ns step of
+        # the integrator and short against the 43 ns of slew
+        gm = 0.1
+        measured = settle(one_pole(capacitance, gm, i_max=current),
+                          0.0, 0.3, EDGE)[0]
+        self.assertAlmostEqual(measured / ((0.3 - 1e-3) / slew_rate), 1.0, delta=0.02)
+
+        # Exactly, the error v falls at the slew rate times tanh(v gm / i_max)
+        scale = current / gm
+        exact = scale / slew_rate * (math.log(math.sinh(0.3 / scale))
+                                     - math.log(math.sinh(1e-3 / scale)))
+        self.assertAlmostEqual(measured / exact, 1.0, delta=0.005)
+
+    def test_edge_shorter_than_the_step_fails(self):
+        with self.assertRaises(ModelError):
+            settle(one_pole(1e-12, 50e-6, 1.0), 0.0, 0.3, FINE_STEP / 10)
+
+    def test_no_step_settles_at_once(self):
+        measured = settle(one_pole(1e-12, 50e-6, 1.0), 0.1, 0.1)[0]
+        self.assertEqual(measured, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Buffer at tt
+# ----------------------------------------------------------------------------
+
+class BufferAtTypical(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.parameters = load_parameters(case("parameters_tt_1v3.toml"))
+        cls.buffer = Buffer(cls.parameters)
+        cls.rise = cls.buffer.settling(1.0, 1.3)[0]
+
+    def test_loop_is_stable(self):
+        loop = self.buffer.loop()
+        self.assertGreater(loop["pm_deg"], 45)
+        self.assertGreater(loop["ugb_hz"], 10e6)
+        poles = self.buffer.poles_and_zeros()["closed_loop_poles_hz"]
+        self.assertTrue(np.all(poles.real < 0))
+
+    def test_factor_two_in_cc(self):
+        changed = copy.deepcopy(self.parameters)
+        changed["passive"]["cc"] *= 2
+        rise = Buffer(changed).settling(1.0, 1.3)[0]
+        error = settle_error_pct({"rise": rise, "fall": rise},
+                                 {"rise": self.rise, "fall": self.rise})
+        self.assertGreater(error, 15)
+
+    def test_factor_two_in_tail_current(self):
+        changed = copy.deepcopy(self.parameters)
+        changed["tail"]["id"] /= 2
+        rise = Buffer(changed).settling(1.0, 1.3)[0]
+        error = settle_error_pct({"rise": rise, "fall": rise},
+                                 {"rise": self.rise, "fall": self.rise})
+        self.assertGreater(error, 15)
+
+    def test_worst_of_unequal_steps_in_both_orders(self):
+        starts, stops = np.array([1.0, 1.3]), np.array([1.3, 1.2])
+        forward = self.buffer.settling(starts, stops)
+        backward = self.buffer.settling(starts[::-1], stops[::-1])
+        np.testing.assert_allclose(forward, backward[::-1], rtol=1e-9)
+        names = ["rise 0.3 V", "fall 0.1 V"]
+        worst_forward = worst_settling(list(zip(names, forward)))
+        worst_backward = worst_settling(list(zip(names[::-1], backward)))
+        self.assertEqual(worst_forward, worst_backward)
+        self.assertEqual(worst_forward[0], "rise 0.3 V")
+        self.assertAlmostEqual(worst_forward[1], self.rise, delta=1e-12)
+
+    def test_worst_picks_the_larger_disagreement(self):
+        error = settle_error_pct({"rise": 110.0, "fall": 80.0},
+                                 {"rise": 100.0, "fall": 100.0})
+        self.assertAlmostEqual(error, 20.0)
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+class ParameterFiles(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(ModelError):
+            load_parameters(case("no_such_parameters.toml"))
+
+    def test_garbled_file_fails(self):
+        with self.assertRaises(ModelError):
+            load_parameters(case("garbled.toml"))
+
+    def test_missing_parameter_fails(self):
+        with self.assertRaises(ModelError):
+            load_parameters(case("missing_cc.toml"))
+
+    def test_text_for_a_number_fails(self):
+        with self.assertRaises(ModelError):
+            load_parameters(case("text_gm.toml"))
+
+    def test_model_command_fails(self):
+        from tobra_model import main
+        self.assertNotEqual(main([case("garbled.toml")]), 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
