@@ -93,6 +93,8 @@ def run(name, text):
     path = os.path.join(directory, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
+    # ngspice reads signoff's .spiceinit (one thread, hsa compatibility)
+    # from SPICE_USERINIT_DIR, which this command inherits
     result = subprocess.run(["ngspice", "-b", path], cwd=directory,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -140,6 +142,8 @@ def fit_flicker(path):
 # ----------------------------------------------------------------------------
 
 def main():
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise ModelError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's settings")
     directory = os.environ["SIGNOFF_DIR"]
     corner = os.environ["SIGNOFF_CORNER"]
     operating = {"vdd": float(os.environ["SIGNOFF_VDD"]),

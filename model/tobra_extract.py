@@ -5,7 +5,7 @@
 import math
 import re
 
-from tobra_model import GROUPS, PASSIVES, STRAY_NODES, ModelError, stray_keys
+from tobra_model import GROUPS, STRAY_NODES, ModelError, stray_keys
 
 
 # ----------------------------------------------------------------------------
@@ -190,11 +190,8 @@ def instance_paths(device, top="xamp"):
 
 
 def print_lines(devices):
-    lines = []
-    for device in devices:
-        for parameter, path in instance_paths(device).items():
-            lines.append(f"print {path}")
-    return lines
+    return [f"print {path}" for device in devices
+            for path in instance_paths(device).values()]
 
 
 def read_printed(log_text):
@@ -339,13 +336,3 @@ def write_parameters(path, parameters, header):
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
-
-def check_sections(parameters):
-    for section, keys in [*((group, None) for group in GROUPS),
-                          ("passive", PASSIVES), ("stray", stray_keys())]:
-        if section not in parameters:
-            raise ModelError(f"no section [{section}]")
-        if keys:
-            missing = [key for key in keys if key not in parameters[section]]
-            if missing:
-                raise ModelError(f"[{section}] lacks {', '.join(missing)}")

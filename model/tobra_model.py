@@ -20,9 +20,9 @@ PASSIVES = ["cc", "cf", "rz", "rb", "cl", "rl"]
 OPERATING = ["level", "vdd", "temp"]
 NOISE = ["flicker_coefficient", "flicker_exponent", "white_fit"]
 
-# Nodes of the model. The mirror node is kept because its pole and zero
-# (near 3 to 4 times the unity-gain frequency) cost several degrees of
-# phase margin and shape the ringing that sets the last millivolt.
+# Nodes of the model. The mirror node is kept because its pole, near 3.5
+# times the unity-gain frequency, costs several degrees of phase margin and
+# shapes the ringing that sets the last millivolt.
 NODES = ["a", "g", "zc", "out", "mirror"]
 
 # Nets whose stray capacitance is kept. inp is the input, every other net
@@ -51,7 +51,7 @@ ERROR_BAND = 1e-3
 # the rest of the window is propagated exactly once the pair is linear.
 FINE_STEP = 0.1e-9
 FINE_SPAN = 2e-6
-TAIL_POINTS = 1000
+LATE_POINTS = 1000
 
 
 class ModelError(Exception):
@@ -229,15 +229,15 @@ class Network:
         if np.any(np.abs(self.residual(vd)) > 1e-6 * self.i_max):
             raise ModelError("the input pair is still slewing at the end of the fine span")
         final = self.steady_state(stop)
-        tail_times = np.linspace(FINE_SPAN, WINDOW, TAIL_POINTS + 1)[1:]
+        late_times = np.linspace(FINE_SPAN, WINDOW, LATE_POINTS + 1)[1:]
         values, vectors = linalg.eig(self.state)
         weights = linalg.solve(vectors, (state - final).T)
-        decay = np.exp(np.outer(values, tail_times - FINE_SPAN))
-        tail = (vectors[self.output][:, None] * weights)[:, :, None] * decay[:, None, :]
-        tail_outputs = final[:, self.output][:, None] + tail.sum(axis=0).real
+        decay = np.exp(np.outer(values, late_times - FINE_SPAN))
+        late = (vectors[self.output][:, None] * weights)[:, :, None] * decay[:, None, :]
+        late_outputs = final[:, self.output][:, None] + late.sum(axis=0).real
 
-        return (np.concatenate([times, tail_times]),
-                np.concatenate([outputs, tail_outputs], axis=1))
+        return (np.concatenate([times, late_times]),
+                np.concatenate([outputs, late_outputs], axis=1))
 
 
 # ----------------------------------------------------------------------------
