@@ -6,6 +6,7 @@ import copy
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -217,6 +218,29 @@ class BufferAtTypical(unittest.TestCase):
         error = settle_error_pct({"rise": 110.0, "fall": 80.0},
                                  {"rise": 100.0, "fall": 100.0})
         self.assertAlmostEqual(error, 20.0)
+
+
+# ----------------------------------------------------------------------------
+# Flicker fit of a .noise spectrum
+# ----------------------------------------------------------------------------
+
+class FlickerFit(unittest.TestCase):
+    def test_fit_recovers_a_known_spectrum(self):
+        from tobra_bench import fit_flicker
+        frequency = np.logspace(2, 6, 81)
+        white, coefficient, exponent = 1e-16, 2e-12, 0.85
+        density = np.sqrt(white + coefficient / frequency ** exponent)
+        with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as handle:
+            handle.write("frequency inoise_spectrum\n")
+            for f, value in zip(frequency, density):
+                handle.write(f"{f:.10e} {value:.10e}\n")
+        try:
+            fit = fit_flicker(handle.name)
+        finally:
+            os.unlink(handle.name)
+        self.assertAlmostEqual(fit["flicker_exponent"], exponent, delta=0.01)
+        self.assertAlmostEqual(fit["white_fit"] / white, 1.0, delta=0.02)
+        self.assertAlmostEqual(fit["flicker_coefficient"] / coefficient, 1.0, delta=0.1)
 
 
 # ----------------------------------------------------------------------------
