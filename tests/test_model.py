@@ -19,8 +19,8 @@ from tobra_extract import (MOSFET_PARAMETERS, find_groups, find_passives,
                            group_parameters, instance_paths, read_subcircuit,
                            stray_capacitances)
 from tobra_model import (EDGE, FINE_STEP, Buffer, ModelError, Network,
-                         load_parameters,
-                         settle_error_pct, settling_times, worst_settling)
+                         load_parameters, settle_error_pct, settling_times,
+                         worst_settling)
 
 
 def case(name):

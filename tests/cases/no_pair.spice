@@ -3,8 +3,8 @@
 * no_pair.spice    extracted-style core without M2
 * ----------------------------------------------------------------------------
 
-* Devices renumbered and split into fingers, drain and source swapped on
-* some fingers, Rb as strips through unnamed nets, wiring capacitors last.
+* The core of renumbered.spice without the two fingers of M2 (x3, x10), so
+* the model must stop on the empty group.
 .subckt tobra_amp vdd vss inp inn out vbn vbff out_en pre
 X0 out g vss vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.29 as=0.29 ps=2.29 w=2 l=0.5
 X1 mirror inn tail vss sky130_fd_pr__nfet_01v8 ad=1.63 pd=11.54 as=1.63 ps=11.54 w=11.25 l=1.5
