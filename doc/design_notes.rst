@@ -505,3 +505,106 @@ multi-finger device of the schematic is therefore modelled with other
 parameters than its extracted fingers. At ss_cold the extracted figure is 0.00022 uA,
 which signoff refuses as a figure that seems to lack its unit's prefix, so the
 hiz testbench lists leak_ua in as_printed.
+
+6. Model of the buffer
+======================
+
+The model (model/tobra_model.py) is a nodal network of the amplifier core in
+unity gain with five nodes: A, G, the Rz-Cc node ZC, the output and the mirror
+node. The command bench model (model/tobra_bench.py) finds each device group
+of the core in $SIGNOFF_NETLIST by its gate net and the set of its channel
+nets. It runs an operating point in the noise testbench's fixture at 1.0, 1.15
+and 1.3 V input, sums gm, gds, current and capacitances over each group's
+fingers, and writes one parameter file for each level. The same run simulates
+the step and loop testbenches through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
+prints the model beside them.
+
+6.1 Assumptions
+---------------
+The model rests on the assumptions below.
+
+* Every net other than the five nodes and the input is an AC ground,
+  including the tail, the source of M5, vbn and vbff. gm and gds of M5 are
+  divided by 1 + (gm5 + gmbs5 + gds5)/gds of the header.
+* The input pair is one transconductor, I_tail/2 tanh(gm vd/I_tail) on each
+  side, with vd the input minus the output. This is exact in weak inversion
+  (gm/Id near 22 /V at tt) and limits the slew to the tail current.
+* Each group carries the capacitances that ngspice reports, and the drain
+  charge that its gate drives beyond the reciprocal Cgd (BSIM4 cdg). The
+  pair's cdg puts a right-half-plane zero near 260 MHz at tt. A first,
+  uncommitted version without it met the settling row at every corner (2.50
+  to 7.12 %), but its phase margin read 2.4 to 10.7 deg high (87.3 against
+  76.6 deg at ss_hot).
+* Extracted wiring and the devices outside the groups are lumped between the
+  nodes or to ground. The distributed capacitance of Rz and Rb is left out.
+* A rising step settles on the 1.3 V parameters and a falling step on the
+  1.0 V parameters, the level at which its last millivolt settles.
+* The step is integrated in 0.1 ns steps over the first 2 us, exactly for
+  the linear part, and then solved exactly to the end of the 7 us window.
+  Settled means the last crossing of 1 mV from the value 6.99 us after the
+  step, as in the step testbench.
+* Input noise is 16kT/(3 gm1) (1 + gm3/gm1) plus flicker K/f^a, fitted to
+  the .noise spectrum from 100 Hz to 1 MHz at the same corner.
+* Offset is the threshold mismatch of M1 to M4 (sw_mm_vth0 of the kit), the
+  only mismatch term that these devices carry.
+
+6.2 Agreement with the transistors
+----------------------------------
+The table gives the model (M) beside the transistors (T) at each corner,
+from signoff sim signoff/tobra_drive.toml model --corner C, run once at each
+corner at commit 8b00f79. Phase margin and UGB are the worst of the three
+input levels for both, and noise is taken at 1 MHz and 1.15 V input, the
+transistors' from .noise.
+
+======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
+Corner  Rise M Rise T Fall M Fall T Error PM M  PM T  UGB M UGB T Noise Noise
+        (ns)   (ns)   (ns)   (ns)   (%)   (deg) (deg) (MHz) (MHz) M     T
+======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
+tt      131.93 129.24 134.62 135.30 2.08  68.5  69.4  19.81 19.66 8.23  11.28
+ss_cold 182.98 175.78 186.61 185.82 4.10  77.3  82.5  18.17 16.73 7.97  10.42
+ss_hot  175.78 173.82 174.97 180.79 3.22  81.4  76.6  15.04 16.52 10.14 14.43
+ff_cold 99.01  93.37  101.19 100.45 6.04  61.2  63.8  24.63 23.79 6.95  9.06
+ff_hot  91.13  90.23  93.41  99.04  5.69  64.3  61.6  20.25 21.39 8.80  12.51
+======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
+
+Noise is in nV/rtHz. Settling agrees within 6.04 % against the 15 % of
+model_settling. Phase margin agrees within 5.2 deg and UGB within 9 %, in
+both directions.
+
+6.3 The model's noise reads low
+-------------------------------
+The model's noise is 23 to 31 % below .noise at every corner (6.2). The kit's
+holistic thermal noise model (tnoimod = 1) gives the weak-inversion pair more
+noise than gamma = 2/3 of the first-stage expression. make noise-split at tt
+gives 6.40 nV/rtHz of thermal noise per pair device, against 4.09 nV/rtHz
+from the expression, and the white level fitted to .noise at tt is
+10.35 nV/rtHz. The expression was kept as the plan gives it. The noise row is
+judged on .noise alone, so nothing is gated by the model's figure.
+
+6.4 A doubled vbn diode in the planted circuit fault
+----------------------------------------------------
+The planted fault vbn_diode_doubled (tests/faults/vbn_diode_doubled.patch)
+draws the vbn diode of tobra_bias with two fingers of the unit. The beta
+multiplier's ratio falls from four to two and the tail mirrors half the
+diode's width per unit, so the reference falls from 10 to 4.4 uA and the tail
+by the same factor. tobra_bias stays a schematic, so every bench sees the
+slip. The table gives the model bench at tt, clean at commit 6cdaacd and with
+the patch applied to a copy of the same commit (signoff sim
+signoff/tobra_drive.toml model --corner tt in each).
+
+=============================== ====== =========
+Figure                          Clean  With fault
+=============================== ====== =========
+Model UGB (MHz)                 19.81  2.73
+Transistor UGB (MHz)            19.66  2.71
+Model rising settling (ns)      131.93 416.79
+Transistor rising settling (ns) 129.24 401.38
+Model phase margin (deg)        68.5   86.1
+Model input noise (nV/rtHz)     8.23   15.25
+Model settling error (%)        2.08   3.84
+=============================== ====== =========
+
+The model follows the fault within 4 %. The faults check catches it with
+unity_gain_bandwidth, whose loop testbench is the shortest that the slip
+moves: 2.0 to 3.8 MHz over the five corners against the 10 MHz limit
+(signoff run signoff/tobra_drive.toml --only faults at commit 7bb1987).
