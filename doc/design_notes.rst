@@ -585,9 +585,9 @@ judged on .noise alone, so nothing is gated by the model's figure.
 ----------------------------------------------------
 The planted fault vbn_diode_doubled (tests/faults/vbn_diode_doubled.patch)
 draws the vbn diode of tobra_bias with two fingers of the unit. The beta
-multiplier's ratio falls from four to two and the tail mirrors half the
-diode's width per unit, so the reference falls from 10 to 4.4 uA and the tail
-by the same factor. tobra_bias stays a schematic, so every bench sees the
+multiplier's ratio falls from four to two, so the reference falls from 10 to
+4.4 uA (iref_ua of the loop testbench at tt). The tail's six units now mirror
+a diode of two, so the tail falls from about 60 to about 13 uA. tobra_bias stays a schematic, so every bench sees the
 slip. The table gives the model bench at tt, clean at commit 6cdaacd and with
 the patch applied to a copy of the same commit (signoff sim
 signoff/tobra_drive.toml model --corner tt in each).
