@@ -9,13 +9,13 @@ tobra-drive design notes
 
 Each note records one failure met while the design was built, with its cause
 and its fix. Sections 1 to 3 cover the blocks, Section 4 the runs made outside
-CI, and Section 5 the layout of the amplifier core. Figures of the first cut,
-which was judged on its schematic, come from the sign-off run of commit
-d869e95 (make test), figures of the drawn core from the run of commit a844c40
-(bash .ci/run on a clean clone), and figures of an intermediate design from
-signoff sim runs of that design at the corner named. Runs outside CI are given
-with the command that made them, run from the project's root unless a scratch
-deck is named.
+CI, Section 5 the layout of the amplifier core and Section 6 the model of the
+buffer. Figures of the first cut, which was judged on its schematic, come from
+the sign-off run of commit d869e95 (make test), figures of the drawn core from
+the run of commit a844c40 (bash .ci/run on a clean clone), and figures of an
+intermediate design from signoff sim runs of that design at the corner named.
+Runs outside CI are given with the command that made them, run from the
+project's root unless a scratch deck is named.
 
 1. Amplifier (tobra_amp)
 ========================
@@ -243,6 +243,37 @@ from the charge injected at the edge and not from a short precharge. The
 wake-up limit of 2 us holds with a wide margin. A smaller kick (a dummy
 switch, a slower pre edge) would let the output settle ahead of the edge at
 ss_hot too, and only then would a shorter DRIVE give a faster wake-up there.
+
+3.6 The gate-level sequencer miscounted under the default truncation tolerance
+-----------------------------------------------------------------------------
+The supply testbench runs the flow's routed sequencer as kit-cell
+transistors (build/flow/tobra_seq.spice, made by flow/netlist_to_spice.py).
+Under ngspice's default truncation tolerance (trtol 7) its count did not
+follow the clock, because the long time steps let its flops switch within
+one step. The testbench sets trtol to 1. It also voids idd_on_ma unless ready
+rises between 1.7 and 1.85 us, around the 26th clock edge after en at
+1.77 us, so a sequencer that miscounts fails active_current instead of
+passing unseen.
+
+3.7 The power-down current lacked the sequencer's share
+-------------------------------------------------------
+While the supply testbench ran the sequencer by d_cosim, the logic drew
+nothing from VDD, and idd_off_ua read 0.067 uA at tt, 0.085 uA at ss_cold and
+0.070 uA at ff_hot (commit 111eb7c). It did not rise with temperature, which
+the leakage of the rest of the macro alone does not explain; that was not
+traced further. With the gate-level sequencer and the clock running,
+signoff sim signoff/tobra_drive.toml supply at commit 3d92fcc gives
+0.217 uA at tt and 0.702 uA at ff_hot, against the 10 uA limit, and active
+current of 0.682 and 0.977 mA. ready rose at 1.772 us at both corners.
+
+3.8 Ready decoded one phase early in the planted logic fault
+------------------------------------------------------------
+The planted fault ready_early (tests/faults/ready_early.patch) decodes ready
+from the upper phase bit alone, which COUPLE sets too, so ready rises six
+cycles (375 ns) early. In a scratch copy of commit 3d92fcc with the patch
+applied, bash bench/sequencer.sh counted 3562 failures in 14162 checks, and
+no unknown output, against 0 failures without it. The faults check catches
+it with sequencer_bench.
 
 4. Runs outside CI
 ==================
