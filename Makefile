@@ -10,7 +10,7 @@ CONFIG       := signoff/tobra_drive.toml
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER       ?= tt
 
-BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply
+BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply model
 
 PYTHON_EXE   ?= python3
 VENV         := build/venv

@@ -394,9 +394,17 @@ It falls with the flicker noise to its lowest value, 10.9 nV/rtHz near
 
    Input-referred noise at tt, from .noise (run P).
 
-The offset histogram of the model's mismatch population beside the 40
-transistor samples at ss_cold is to be filled from the model's offset record
-(doc/plot_offset.png, made by make plots once the model is connected).
+The offset at 1.15 V input at ss_cold is shown below: 100,000 samples of
+the model's mismatch population (seed 1, as the offset record) beside the 40
+transistor samples of the mismatch row. The model's sigma is 0.95 mV and the
+transistors' 0.93 mV.
+
+.. figure:: plot_offset.png
+
+   Offset at ss_cold and 1.15 V input, model and transistor samples
+   (doc/plots.py at commit 6ec7a9c, which runs signoff sim
+   signoff/tobra_drive.toml model --corner ss_cold -j 1 and mismatch
+   --corner ss_cold -j 1).
 
 5. Operating sequence
 =====================
@@ -474,9 +482,11 @@ Section 3.5).
 
 The amplifier core (tobra_amp) is drawn by layout/tobra_amp.py with
 klayout.db and measures 111.0 um by 267.0 um (29,643 um^2, the
-tobra_amp.area_um2 figure of run A). tobra_bias, the kit buffers and the
-sequencer are not drawn yet, so only the core's ports have a place. They
-are labelled on vertical met3 trunks along the core's left edge, as listed
+tobra_amp.area_um2 figure of run A). The sequencer is placed and routed on
+its own by the stock OpenROAD flow for sky130hd, in a 60 um by 60 um block
+(flow/config.mk, make flow). tobra_bias and the four kit buffers are not
+drawn, and the macro has no top-level layout yet, so only the core's ports
+have a place. They are labelled on vertical met3 trunks along the core's left edge, as listed
 below with the origin at the lower left corner.
 
 ====== ===== ============ ==============
@@ -572,21 +582,27 @@ caught them.
      - lvs of tobra_amp
      - fails LVS (run A)
    * - vbn_diode_doubled
-     - the vbn diode of tobra_bias drawn twice as wide, which lowers the tail
-       current
+     - the vbn diode of tobra_bias drawn with two units, which lowers the
+       tail current from about 60 to about 13 uA
      - unity_gain_bandwidth
-     - to be filled from the final sign-off run, with the model's figure
-       before and after
-   * - logic fault
-     - a slip in rtl/tobra_seq.sv
+     - FAULTS_VBN. At tt the model's UGB falls from 19.81 to 2.73 MHz and
+       the transistors' from 19.66 to 2.71 MHz, and the model's rising
+       settling rises from 131.93 to 416.79 ns (signoff sim
+       signoff/tobra_drive.toml model --corner tt, clean at commit 6cdaacd
+       and with the patch on a copy; design notes, 6.4)
+   * - ready_early
+     - ready decoded in rtl/tobra_seq.sv from the upper phase bit alone,
+       which COUPLE sets too, so ready rises six cycles early
      - sequencer_bench
-     - to be filled from the final sign-off run
+     - FAULTS_READY. bash bench/sequencer.sh on a patched copy of commit
+       3d92fcc counts 3562 failures in 14162 checks (design notes, 3.8)
 
 8.4 Long records
 ----------------
 
-The long records come from the model and are run outside CI. Their results
-are given below.
+The long records come from the model, not from transistor simulation, and
+are run outside CI. Their commands and full results are in doc/records.rst.
+Their results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -595,10 +611,14 @@ are given below.
    * - Record
      - Result
      - Run
-   * - Settling over at least 10,000 random steps within 1.0 V to 1.3 V
-     - to be filled from the model's records
-     - to be filled from the model's records
-   * - Offset over at least 100,000 mismatch samples, against the sigma of
-       the 40 transistor samples (0.93 mV, run C)
-     - to be filled from the model's records
-     - to be filled from the model's records
+   * - Settling over 10,000 random steps within 1.0 V to 1.3 V, at ss_cold
+     - mean 117.41 ns, 95 % of steps within 167.71 ns, worst 185.37 ns
+       (1.2959 V to 1.0007 V); no step over the 300 ns of the settling
+       rows, and every step settled
+     - make record-settling at commit 6ff8fcc (model records, Section 1)
+   * - Offset over 100,000 mismatch samples at ss_cold and 1.15 V input,
+       against the 40 transistor samples of the mismatch row
+     - model sigma 0.9507 mV against 0.9263 mV for the transistors, whose
+       95 % interval is 0.7588 to 1.1894 mV; largest model offset 4.211 mV,
+       no sample beyond 10 mV
+     - make record-offset at commit 6ff8fcc (model records, Section 2)

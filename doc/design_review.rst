@@ -12,7 +12,7 @@ tobra-drive design review
 
 The plan was reviewed by reading and hand calculation before design work
 started (DR-1 to DR-8), and the first cut and the work orders for the drawn
-core were reviewed the same way (DR-9 to DR-15). Each finding was shown by a
+core were reviewed the same way (DR-9 to DR-16). Each finding was shown by a
 failing case. The table gives the fix now in the design, or the reason for
 none, and the test or run that covers the finding. Figures come from the
 sign-off run of commit a844c40 (bash .ci/run on a clean clone, which runs
@@ -50,9 +50,15 @@ listed with their commands in the design notes, Section 4.
        power-on reset holds it low, and a power-on clear would be one more
        analog block with its own ramp corners. The rule that en stays low
        until VDD is within range is stated in the README, Section 5.
-     - The Icarus reset run, which starts from unknown state with en low, is
-       not built yet and stands in signoff/pending (sequencer_reset). The
-       power-up rule is in the README.
+     - The sequencer bench in CI (bench/sequencer.sh): the reset run starts
+       Icarus with eight copies of the sequencer, every register unknown and
+       en low, raises en in seven of them at their own times (some before
+       the clock starts), and checks every output each nanosecond for 4 us
+       against the reference sequence, counting any unknown or
+       high-impedance value. 0 failures and 0 unknown outputs (rows
+       sequencer_reset and sequencer_bench). The power-up rule is in
+       the README, Section 5, and the datasheet, Section 6. The case is
+       recorded as a rule, not a fix.
    * - DR-3 a dead reference passes the start-up measure
      - The start-up injector removed. A reference that never starts stays
        within 1 % of its own near-zero end value, so a settling time taken
@@ -74,9 +80,10 @@ listed with their commands in the design notes, Section 4.
        latch-based clock gate (sky130_fd_sc_hd__dlclkp_1), so nothing
        toggles in power-down. idd_off_ua is averaged from 6.1 us to 6.6 us
        after en falls.
-     - supply in CI: 0.070 uA at ff_hot, limit 10 uA. The figure still lacks
-       the sequencer's own current, which stands in signoff/pending
-       (idd_off_logic) until the gate-level sequencer runs as transistors.
+     - supply in CI at every corner, with the flow's routed sequencer as
+       kit-cell transistors and the clock running: 0.702 uA at worst
+       (ff_hot), limit 10 uA. With the sequencer by d_cosim it read
+       0.070 uA at ff_hot (design notes, 3.7).
    * - DR-5 noise needs a large input pair
      - noise at tt, 1 MHz, with 40 um^2 input devices: flicker alone gives
        13 to 15 nV/rtHz.
@@ -156,7 +163,8 @@ listed with their commands in the design notes, Section 4.
        than 5 ns at its bridge, ahead of the kit buffer, is counted
        (undefined_outputs), and a count above zero voids both toggle
        figures. The reset run of the sequencer, which applies the same rule,
-       is not built yet (signoff/pending, sequencer_reset).
+       applies the unknown and high-impedance rule to every output on every
+       cycle, in Icarus.
      - toggle in CI at every corner: no undefined output, wake-up 1.267 us
        and ready margin 354 ns at worst (ss_hot). A scratch copy with
        seq_pre held at VDD/2 for 10 ns counted 1 and voided both figures
@@ -194,21 +202,49 @@ listed with their commands in the design notes, Section 4.
      - Every bench of signoff/tobra_drive.toml reads only ports, nets and
        the devices of tobra_bias. noise prints only vn_1mhz_nv and iref_ua.
        The per-device split is bench/noise_split.sp, run on the schematic by
-       make noise-split through bench/split.toml. The model's own reads are
-       part of the model, which is not built yet (signoff/pending,
-       model_settling).
+       make noise-split through bench/split.toml. The model bench finds each
+       group of the core in $SIGNOFF_NETLIST by its gate net and the set of
+       its channel nets, sums gm, gds, current and capacitances over its
+       fingers, follows Rb's strips by their nets, and stops on an empty
+       group or a missing parameter.
      - loop, mismatch and noise in CI on the extracted core: mismatch yield
        1 (40 samples at ss_cold), noise 11.28 nV/rtHz at tt. make
        noise-split at tt: the pair 7.09 nV/rtHz each, the mirror 3.20 and
-       3.27, Rb 1.45.
+       3.27, Rb 1.45. model in CI at every corner on the extracted core:
+       settling agrees with the transistors within 2.08 to 6.04 %, limit
+       15 %. make model-test: a renumbered, finger-split netlist
+       (tests/cases/renumbered.spice) gives the same groups, and a netlist
+       without M2 (tests/cases/no_pair.spice) stops the model.
    * - DR-15 a planted fault in a drawn source is never simulated
      - A layout fault that patches layout/tobra_amp.py. The copy in which
        signoff plants it still holds the clean GDS, so nothing fails.
      - high
      - The layout fault pair_drain_to_a (half of M1's fingers strapped to
        node a) is a fault of signoff/tobra_amp.toml whose build is make -B
-       gds, so the copy draws its own GDS. The model fault that must move a
-       model figure waits for the model (signoff/pending, fault_model).
+       gds, so the copy draws its own GDS. The fault that moves a model
+       figure, vbn_diode_doubled, patches tobra_bias, which stays a
+       schematic, so every bench sees it: the vbn diode of two units halves
+       the beta multiplier's ratio, and the tail falls from about 60 to
+       about 13 uA.
      - faults check of signoff/tobra_amp.toml in CI: pair_drain_to_a fails
        lvs. faults check of signoff/tobra_drive.toml: no_startup fails
-       bias_startup at all five corners.
+       bias_startup at all five corners, vbn_diode_doubled fails
+       unity_gain_bandwidth (model UGB 19.81 to 2.73 MHz at tt, design
+       notes, 6.4), and ready_early fails sequencer_bench (design notes,
+       3.8).
+   * - DR-16 the gate-level sequencer must exist before the benches run
+     - A clean clone in CI. A flow run inside the flow bench would leave its
+       netlist in that bench's folder, while the supply bench beside it
+       includes a gate-level file that does not exist yet.
+     - high
+     - make build runs the flow (make flow, flow/run.sh through the stock
+       OpenROAD flow for sky130hd, slow and fast corners, 5 % derate, the
+       clock gate kept as sky130_fd_sc_hd__dlclkp_1) and the conversion of
+       its routed netlist into kit-cell SPICE (make sequencer-spice,
+       flow/netlist_to_spice.py) under build/flow, and .ci/run runs make
+       test, which builds before signoff. The flow bench times and checks
+       that routed result, and the supply bench includes that SPICE file.
+     - .ci/run on a clean clone: flow setup slack 5.911 ns (slow), hold
+       slack 0.117 ns (fast), no routing, antenna, DRC or electrical
+       violation, and supply met at every corner with the gate-level
+       sequencer.

@@ -57,18 +57,32 @@ are not built yet (Section 7).
 
 The project needs these tools of the EDA image: `signoff` (the sign-off
 command), ngspice 45 with d_cosim and the Icarus interface (ivlng), Icarus
-Verilog 13, Magic and netgen (run by signoff), KLayout with its Python module
-in the interpreter named by `PYTHON_EXE`, and the sky130A kit under
-`PDK_ROOT`. Two commands cover normal use.
+Verilog 13, Magic and netgen (run by signoff), OpenROAD and Yosys with the
+stock OpenROAD flow for sky130hd under `FLOW_HOME`, KLayout with its Python
+module in the interpreter named by `PYTHON_EXE`, and the sky130A kit under
+`PDK_ROOT`. The model and the plots use NumPy, SciPy and Matplotlib, pinned in
+requirements.txt, which `make venv` installs into build/venv. Two commands
+cover normal use.
 
 | Command | What it does |
 |---|---|
 | `make run` | builds the sequencer and simulates the whole macro at typical, printing its figures |
-| `make test` | builds everything and runs `signoff run` on every configuration in signoff/, then prints signoff/pending; this is the test command, and CI runs it through `.ci/run` |
+| `make test` | builds everything, runs the model's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending; this is the test command, and CI runs it through `.ci/run` |
+
+`make build` makes, under build/: the Python environment, the sequencer's RTL
+for d_cosim, the GDS of the amplifier core, the sequencer through the stock
+OpenROAD flow (`make flow`, flow/run.sh, about 75 s) and its routed netlist as
+a SPICE subcircuit of kit cells (`make sequencer-spice`,
+flow/netlist_to_spice.py). These come before signoff, because the flow and
+supply benches read them.
 
 `make BENCH CORNER=NAME` runs one testbench at one corner (for example
 `make step CORNER=ss_hot`). The testbenches are loop, step, mismatch, noise,
-hiz, bias, m5leak, wake, toggle, macro and supply.
+hiz, bias, m5leak, wake, toggle, macro, supply and model. The sequencer and
+flow benches have no corners: `signoff sim signoff/tobra_drive.toml
+sequencer` runs the sequencer's self-checking testbench and its reset run in
+Icarus, and `signoff sim signoff/tobra_drive.toml flow` times and checks the
+routed sequencer.
 
 The following targets serve design work and are not part of CI.
 
@@ -76,6 +90,10 @@ The following targets serve design work and are not part of CI.
 |---|---|
 | `make gds` | draws the amplifier core with layout/tobra_amp.py into build/gds/tobra_amp.gds (also part of `make build`) |
 | `make picture` | renders doc/tobra_amp_layout.png from that GDS with layout/picture.py |
+| `make plots` | runs the benches once at each corner, one run at a time, and draws the datasheet's plots (doc/plot_*.png) with doc/plots.py |
+| `make model-test` | runs the model's unit tests (tests/test_model.py, also part of `make test`) |
+| `make record-settling` | the model's settling record over 10,000 random steps at ss_cold (doc/records.rst) |
+| `make record-offset` | the model's offset record over 100,000 mismatch samples at ss_cold, beside the 40 transistor samples (doc/records.rst) |
 | `make noise-split` | prints each amplifier device's share of the input noise on the schematic (bench/noise_split.sp through bench/split.toml); CORNER=NAME picks the corner |
 | `make crossings` | runs the bias, loop, step, hiz and wake testbenches once at each of nine crossings of process, supply, temperature and passives (bench/crossings.toml), one run at a time, with each log in build/crossings |
 | `make crossings-drawn` | runs loop and step at the same nine crossings on the extracted amplifier core (bench/crossings_drawn.toml) |
@@ -109,8 +127,9 @@ and the sequencer is synthesisable SystemVerilog.
 |---|---|---|
 | tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch |
 | tobra_bias | netlist/tobra_bias.spice | beta-multiplier reference (10 uA at tt), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
-| tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, counter and phase state machine |
-| tobra_drive | netlist/tobra_drive.spice | top level; runs tobra_seq by d_cosim (Icarus) and drives each control line through a kit buffer |
+| tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, counter and phase state machine; flow/ takes it through the stock OpenROAD flow for sky130hd |
+| tobra_drive | netlist/tobra_drive.spice | top level; drives each control line through a kit buffer. A testbench includes one view of tobra_seq ahead of it: the RTL by d_cosim (netlist/tobra_seq_cosim.spice), or, in the supply testbench, the routed kit cells (build/flow/tobra_seq.spice) |
+| model | model/tobra_model.py, model/tobra_bench.py | the buffer's small-signal model: transfer function, slew-limited settling, input noise and offset spread, from the parameters that ngspice reports at a corner |
 
 ## 4. Operating sequence
 
@@ -161,11 +180,10 @@ own tap ring. The picture is generated by `make picture`.
 
 ## 7. Open items
 
-signoff/pending lists every row that is not met and every part that is not
-built yet, with its reason, and CI prints it. At present it holds the Python
-model, the sequencer's testbench and reset run, the sequencer's OpenROAD flow,
-two planted faults still to come, the DC gain stretch goal, which is missed at
-1.3 V input at the slow corners, and the missing logic share of the
-power-down current. The design review and its covering
-runs are in doc/design_review.rst, and design failures with their causes and
-fixes are in doc/design_notes.rst.
+signoff/pending lists every row that is not met, with its reason, and CI
+prints it. It now holds one row: the DC gain stretch goal, which is missed at
+1.3 V input at the slow corners and which three recorded attempts did not
+reach (design notes, 1.11). The design review and its covering runs are in
+doc/design_review.rst, design failures with their causes and fixes in
+doc/design_notes.rst, the model's long records in doc/records.rst, and the
+datasheet in doc/datasheet.rst.
