@@ -107,31 +107,30 @@ Source       Netlists
 Layout       tobra_amp extracted from its layout, tobra_bias as its schematic
 Layout, RTL  as Layout, with tobra_seq as RTL in Icarus through d_cosim and the
              four kit buffers as transistors
+Layout, GL   as Layout, with tobra_seq as the flow's routed kit cells in
+             transistors and the four kit buffers as transistors
 RTL          tobra_seq in Icarus
 Flow         tobra_seq as routed by the OpenROAD flow
 Model        the Python model, fed from simulations at the same corner
 ============ ==================================================================
 
-The runs that made the figures are listed below. Run A gives the minimum
-and maximum of every row of the specification. Between commits a844c40 and 111eb7c no netlist or RTL changed,
-the layout script still draws the same GDS, and the benches changed only by
-the curve files that they write, which moved no printed figure at tt.
+The runs that made the figures are listed below. Run A gives the minimum,
+typical and maximum of every row of the specification, from the figures that
+signoff keeps for each corner (spec/values.csv of the run). The benches that
+runs P and C simulate did not change between their commits and commit
+e3c2694, and run C's 40 offsets equal those of run A's mismatch row.
 
 === ===========================================================================
 Run Command
 === ===========================================================================
-A   bash .ci/run on a clean clone of commit a844c40, which runs make test
+A   bash .ci/run on a clean clone of commit e3c2694, which runs make test
     (signoff run on signoff/tobra_drive.toml and signoff/tobra_amp.toml)
-B   signoff sim signoff/tobra_drive.toml BENCH --corner tt, one bench at a
-    time, for hiz, bias and toggle on commit 4dca414 and for supply on commit
-    111eb7c
 P   make plots (doc/plots.py) with the benches of commit 111eb7c, which runs
     signoff sim signoff/tobra_drive.toml BENCH --corner C -j 1 for loop at
-    the five corners and for step, wake and noise at tt
+    the five corners and for step, wake and noise at tt; the offset plot
+    at commit 6ec7a9c
 C   signoff sim signoff/tobra_drive.toml mismatch --corner ss_cold at commit
     111eb7c (40 samples)
-D   signoff sim signoff/tobra_drive.toml supply --corner ss_cold at commit
-    111eb7c
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -206,10 +205,10 @@ Settling, 1.0 V to 1.3 V            <= 300      90.2   129.2  175.8  ns   ss_col
 Settling, 1.3 V to 1.0 V            <= 300      99.0   135.3  185.8  ns   ss_cold  Layout      A, P
 Wake-up                             <= 2        0.649  0.804  1.216  us   ss_hot   Layout, RTL A, P
 Ready after settling                >= 0        354.5  766.7  921.6  ns   ss_hot   Layout, RTL A, P
-Wake-up after en toggles            <= 2        0.686  0.828  1.267  us   ss_hot   Layout, RTL A, B
-Ready after settling, en toggles    >= 0        354.4  784.0  932.5  ns   ss_hot   Layout, RTL A, B
+Wake-up after en toggles            <= 2        0.686  0.828  1.267  us   ss_hot   Layout, RTL A
+Ready after settling, en toggles    >= 0        354.4  784.0  932.5  ns   ss_hot   Layout, RTL A
 Output error after ready            <= 10       0.063  0.169  0.440  mV   ff_hot   Layout, RTL A
-Bias start-up                       <= 1000     122.4  141.5  231.9  ns   ss_hot   Layout      A, B
+Bias start-up                       <= 1000     122.4  141.5  231.9  ns   ss_hot   Layout      A
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 
 The output error at tt is also a row of its own, judged at tt alone ahead of
@@ -218,141 +217,77 @@ the corners, with the same 0.169 mV.
 3.4 Supply current and power-down
 ---------------------------------
 
-The active current is read with 1.3 V input, so it includes the 65 uA of the
-load. The power-down current is averaged from 6.1 us to 6.6 us after en
-falls, and the output current in power-down is read with the output held at
-VSS and at VDD. The supply figures are listed below.
+The supply testbench runs the sequencer as the flow's routed kit cells in
+transistors, with the 16 MHz clock running at the clk pin throughout, so both
+currents include the logic and its clock gate. The active current is read
+with 1.3 V input once ready has risen, so it includes the 65 uA of the load.
+The power-down current is averaged from 6.1 us to 6.6 us after en falls, and
+the output current in power-down is read with the output held at VSS and at
+VDD. The supply figures are listed below.
 
-=================================== =========== ======= ======= ======= ==== ======== =========== ====
-Parameter                           Limit       Min     Typ     Max     Unit Worst at Source      Runs
-=================================== =========== ======= ======= ======= ==== ======== =========== ====
-Active supply current               <= 2.2              0.678           mA   tt only  Layout, RTL A, B
-Power-down current at ff_hot        <= 10       0.070           0.070   uA   ff_hot   Layout, RTL A
-Output current with en low          <= 1        7.1e-5  7.1e-5  0.0031  uA   ff_hot   Layout      A, B
-=================================== =========== ======= ======= ======= ==== ======== =========== ====
+=================================== =========== ======= ======= ======= ==== ======== ========== ====
+Parameter                           Limit       Min     Typ     Max     Unit Worst at Source     Runs
+=================================== =========== ======= ======= ======= ==== ======== ========== ====
+Active supply current               <= 2.2              0.682           mA   tt only  Layout, GL A
+Power-down current                  <= 10               0.217   0.702   uA   ff_hot   Layout, GL A
+Output current with en low          <= 1        7.1e-5  7.1e-5  0.0031  uA   ff_hot   Layout     A
+=================================== =========== ======= ======= ======= ==== ======== ========== ====
 
-The power-down row is judged at ff_hot alone. The same bench gives
-0.067 uA at tt (run B) and 0.085 uA at ss_cold (run D), so the reading does
-not rise with temperature and is not set by leakage. Its cause has not been
-traced. The figure also lacks the sequencer's own current, because the
-sequencer runs by d_cosim and draws nothing from VDD. The supply testbench
-will run the gate-level sequencer as kit-cell transistors in its place, and
-the figure with the logic's share is given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 30 10 20
-
-   * - Parameter
-     - Limit
-     - Value at ff_hot
-     - Unit
-     - Source and run
-   * - Power-down current, gate-level sequencer included
-     - <= 10
-     - to be filled from the final sign-off run
-     - uA
-     - Layout, gate-level sequencer, to be filled from the final sign-off run
+The active current row is judged at tt and the power-down row at ff_hot; run
+A simulates the supply testbench at those two corners only. At ff_hot the
+active current is 0.977 mA, and the same run gives the power-down current at
+tt. ready rose 1.772 us after en at both corners. While the sequencer ran by
+d_cosim and drew nothing from VDD, the power-down current read 0.067 uA at
+tt and 0.070 uA at ff_hot (design notes, 3.7).
 
 3.5 Model and logic
 -------------------
 
 The model's settling time is compared with the transistors' at every corner,
-and the sequencer is judged by its own self-checking testbench, its reset run
-and its flow. These figures are not available yet, and their cells are
-marked.
+and the sequencer is judged by its own self-checking testbench, its reset
+run and its flow. The figures are listed below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 9 9 9 9 8 22
+=================================== =========== ====== ====== ====== ==== ======== ============= ====
+Parameter                           Limit       Min    Typ    Max    Unit Worst at Source        Runs
+=================================== =========== ====== ====== ====== ==== ======== ============= ====
+Model settling against transistors  <= 15       2.08   2.08   6.04   %    ff_cold  Model, Layout A
+Sequencer testbench, failed checks  <= 0               0                           RTL           A
+Sequencer reset run, unknown output <= 0               0                           RTL           A
+Setup slack, slow and fast          >= 0        5.911         7.353  ns   slow     Flow          A
+Hold slack, slow and fast           >= 0        0.117         0.588  ns   fast     Flow          A
+Routing and DRC violations          <= 0               0                           Flow          A
+=================================== =========== ====== ====== ====== ==== ======== ============= ====
 
-   * - Parameter
-     - Limit
-     - Min
-     - Typ
-     - Max
-     - Unit
-     - Source and run
-   * - Model settling against the transistors
-     - <= 15
-     - to be filled from the final sign-off run
-     - to be filled from the final sign-off run
-     - to be filled from the final sign-off run
-     - %
-     - Model and Layout, to be filled from the final sign-off run
-   * - Sequencer testbench, failed checks
-     - <= 0
-     -
-     - to be filled from the final sign-off run
-     -
-     -
-     - RTL, to be filled from the final sign-off run
-   * - Sequencer reset run, unknown outputs
-     - <= 0
-     -
-     - to be filled from the final sign-off run
-     -
-     -
-     - RTL, to be filled from the final sign-off run
-   * - Setup slack, slow and fast, 5 % derate
-     - >= 0
-     -
-     - to be filled from the final sign-off run
-     -
-     - ns
-     - Flow, to be filled from the final sign-off run
-   * - Hold slack, slow and fast, 5 % derate
-     - >= 0
-     -
-     - to be filled from the final sign-off run
-     -
-     - ns
-     - Flow, to be filled from the final sign-off run
-   * - Routing and DRC violations
-     - <= 0
-     -
-     - to be filled from the final sign-off run
-     -
-     -
-     - Flow, to be filled from the final sign-off run
+The model's settling error is the larger of its rising and falling
+disagreements with the step testbench. The sequencer's testbench made 14162
+checks over 12000 cycles with 1115 rises of en (seed 20261225), and none
+failed; its reset run counts failures and unknown outputs together with it.
+The flow's slacks come from OpenSTA on the routed sequencer at the kit's slow
+(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 %
+derate. Min is the worse of the two corners and Max the better. The
+violations count the routing DRC, antenna nets, the kit's KLayout DRC of the
+routed GDS and the slew, capacitance and fanout limits, each 0.
 
-The model's own figures at each corner are given beside the transistors'
-below.
+The model's figures at each corner are given beside the transistors' below,
+from the model bench of run A. Phase margin and UGB are the worst of 1.0,
+1.15 and 1.3 V input for both, and noise is taken at 1 MHz and 1.15 V input,
+the transistors' from .noise.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 12 22 22 22 22
+======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
+Corner  Rise M Rise T Fall M Fall T Error PM M  PM T  UGB M UGB T Noise Noise
+        (ns)   (ns)   (ns)   (ns)   (%)   (deg) (deg) (MHz) (MHz) M     T
+======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
+tt      131.93 129.24 134.62 135.30 2.08  68.5  69.4  19.81 19.66 8.23  11.28
+ss_cold 182.98 175.78 186.61 185.82 4.10  77.3  82.5  18.17 16.73 7.97  10.42
+ss_hot  175.78 173.82 174.97 180.79 3.22  81.4  76.6  15.04 16.52 10.14 14.43
+ff_cold 99.01  93.37  101.19 100.45 6.04  61.2  63.8  24.63 23.79 6.95  9.06
+ff_hot  91.13  90.23  93.41  99.04  5.69  64.3  61.6  20.25 21.39 8.80  12.51
+======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
 
-   * - Corner
-     - Settling, model and transistors (ns)
-     - Phase margin, model and transistors (deg)
-     - UGB, model and transistors (MHz)
-     - Noise at 1 MHz, model and .noise (nV/rtHz)
-   * - tt
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-   * - ss_cold
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-   * - ss_hot
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-   * - ff_cold
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-   * - ff_hot
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
-     - to be filled from the final sign-off run (model bench)
+M is the model and T the transistors; noise is in nV/rtHz. The model's noise
+reads 23 to 31 % below .noise, because the kit's thermal noise model gives
+the weak-inversion pair more noise than the first-stage expression (design
+notes, 6.3). No row judges the model's noise.
 
 4. Typical curves
 =================
@@ -472,10 +407,11 @@ en must stay low while VDD ramps and until VDD is within its range
 high during the ramp its registers can start in any state and ready can be
 high while the reference is still off (design review, finding DR-2). en
 belongs to the chip's core domain, whose power-on reset holds it low. The
-reset run, which starts the sequencer in Icarus with every register unknown
-and en low, checks that en low alone brings every output to a known state.
-Its result is to be filled from the final sign-off run (row sequencer_reset,
-Section 3.5).
+reset run, which starts eight copies of the sequencer in Icarus with every
+register unknown and en low, checks that en low alone brings every output to
+a known state, and that each copy whose en then rises runs the sequence. In
+run A it counted no failure and no unknown or high-impedance output (row
+sequencer_reset, Section 3.5).
 
 7. Layout
 =========
@@ -526,11 +462,18 @@ between out and the Rz-Cc node (design notes, Section 5.6).
 
 signoff run judges both configurations in CI. signoff/tobra_amp.toml holds
 the drawn core to Magic and KLayout DRC, netgen LVS and its extraction, and
-to the phase margin row at the five corners, and ended SIGNOFF PASS in run A
-(design review, finding DR-13). signoff/tobra_drive.toml holds every row of
-Section 3 at its corners on the extracted core. The verdict of both
-configurations with the model, the sequencer bench and the flow in place is
-to be filled from the final sign-off run.
+to the phase margin row at the five corners (design review, finding DR-13).
+signoff/tobra_drive.toml holds every row of
+Section 3 at its corners on the extracted core, with the model bench, the
+sequencer bench and the flow bench, and plants three faults (Section 8.3).
+In run A both configurations ended SIGNOFF PASS: signoff/tobra_amp.toml with
+DRC, LVS, extraction, the phase margin row, its corner list and its fault
+passed, and
+signoff/tobra_drive.toml with its 21 rows and its three faults passed. The
+DC gain stretch row is printed as missed (60.67 dB at ss_hot against 66 dB)
+and gates nothing. It stands in signoff/pending as out of reach after three
+recorded attempts (design notes, 1.11). make test took 422 s of the run,
+with the flow and the model's 22 unit tests included.
 
 8.2 Crossings
 -------------
@@ -585,7 +528,8 @@ caught them.
      - the vbn diode of tobra_bias drawn with two units, which lowers the
        tail current from about 60 to about 13 uA
      - unity_gain_bandwidth
-     - FAULTS_VBN. At tt the model's UGB falls from 19.81 to 2.73 MHz and
+     - fails at all five corners in run A, 1.99 to 3.78 MHz against the
+       10 MHz limit. At tt the model's UGB falls from 19.81 to 2.73 MHz and
        the transistors' from 19.66 to 2.71 MHz, and the model's rising
        settling rises from 131.93 to 416.79 ns (signoff sim
        signoff/tobra_drive.toml model --corner tt, clean at commit 6cdaacd
@@ -594,8 +538,7 @@ caught them.
      - ready decoded in rtl/tobra_seq.sv from the upper phase bit alone,
        which COUPLE sets too, so ready rises six cycles early
      - sequencer_bench
-     - FAULTS_READY. bash bench/sequencer.sh on a patched copy of commit
-       3d92fcc counts 3562 failures in 14162 checks (design notes, 3.8)
+     - fails in run A with 3562 failed checks of 14162 (design notes, 3.8)
 
 8.4 Long records
 ----------------

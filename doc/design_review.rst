@@ -15,7 +15,7 @@ started (DR-1 to DR-8), and the first cut and the work orders for the drawn
 core were reviewed the same way (DR-9 to DR-16). Each finding was shown by a
 failing case. The table gives the fix now in the design, or the reason for
 none, and the test or run that covers the finding. Figures come from the
-sign-off run of commit a844c40 (bash .ci/run on a clean clone, which runs
+sign-off run of commit e3c2694 (bash .ci/run on a clean clone, which runs
 make test), in which every bench simulates the extracted amplifier core and
 the schematic of tobra_bias, unless another run is named. Runs outside CI are
 listed with their commands in the design notes, Section 4.
@@ -80,10 +80,11 @@ listed with their commands in the design notes, Section 4.
        latch-based clock gate (sky130_fd_sc_hd__dlclkp_1), so nothing
        toggles in power-down. idd_off_ua is averaged from 6.1 us to 6.6 us
        after en falls.
-     - supply in CI at every corner, with the flow's routed sequencer as
-       kit-cell transistors and the clock running: 0.702 uA at worst
-       (ff_hot), limit 10 uA. With the sequencer by d_cosim it read
-       0.070 uA at ff_hot (design notes, 3.7).
+     - supply in CI at tt and ff_hot, the corners of its two rows, with the
+       flow's routed sequencer as kit-cell transistors and the clock
+       running: 0.702 uA at ff_hot and 0.217 uA at tt, limit 10 uA. With
+       the sequencer by d_cosim it read 0.070 uA at ff_hot (design notes,
+       3.7).
    * - DR-5 noise needs a large input pair
      - noise at tt, 1 MHz, with 40 um^2 input devices: flicker alone gives
        13 to 15 nV/rtHz.
@@ -246,5 +247,5 @@ listed with their commands in the design notes, Section 4.
        that routed result, and the supply bench includes that SPICE file.
      - .ci/run on a clean clone: flow setup slack 5.911 ns (slow), hold
        slack 0.117 ns (fast), no routing, antenna, DRC or electrical
-       violation, and supply met at every corner with the gate-level
+       violation, and supply met at tt and ff_hot with the gate-level
        sequencer.

@@ -19,13 +19,16 @@ gm5 + gm6, while its quiescent current is set by a mirror.
 ```
 
 The results below are spec/table.md of `bash .ci/run`, which runs
-`make test`, on a clean clone of commit a844c40. Every bench simulates the
-amplifier core as extracted from its layout, and the bias block as a
-schematic. signoff marks every row "on the schematic" because tobra_bias is
-still a schematic, so the last column names the netlists that each figure
-comes from. The DC gain stretch goal is missed at 1.3 V input at the slow
-corners and stands in signoff/pending. The last six rows wait for parts that
-are not built yet (Section 7).
+`make test`, on a clean clone of commit e3c2694; both configurations ended
+SIGNOFF PASS. Every bench simulates the amplifier core as extracted from its
+layout, and the bias block as a schematic. signoff marks these rows "on the
+schematic" because tobra_bias is still a schematic, so the last column names
+the netlists that each figure comes from. The DC gain stretch goal is missed
+at 1.3 V input at the slow corners, gates nothing, and stands in
+signoff/pending as out of reach after three recorded attempts (Section 7).
+The sequencer and flow benches have no analog corner, and signoff lists
+their rows under tt; the flow's slacks are the worse of its slow and fast
+Liberty corners (datasheet, Section 3.5).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -35,8 +38,8 @@ are not built yet (Section 7).
 | Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 185.82 | ns | ss_cold | 99.043 | 185.82 | met on the schematic | core extracted, bias schematic |
 | Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | core extracted, bias schematic |
 | Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.2161 | us | ss_hot | 0.64913 | 1.2161 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Active supply current | at most 2.2 | 0.67814 | mA | tt | 0.67814 | 0.67814 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Power-down supply current | at most 10 | 0.069821 | uA | ff_hot | 0.069821 | 0.069821 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
+| Active supply current | at most 2.2 | 0.6824 | mA | tt | 0.6824 | 0.6824 | met on the schematic | core extracted, bias schematic, sequencer as routed kit cells |
+| Power-down supply current | at most 10 | 0.7024 | uA | ff_hot | 0.7024 | 0.7024 | met on the schematic | core extracted, bias schematic, sequencer as routed kit cells |
 | DC open-loop gain | at least 66 | 60.667 | dB | ss_hot | 60.667 | 71.108 | missed on the schematic (stretch) | core extracted, bias schematic |
 | Input-referred noise at 1 MHz | at most 12 | 11.279 | nV/rtHz | tt | 11.279 | 11.279 | met on the schematic (stretch) | core extracted, bias schematic |
 | Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0031447 | uA | ff_hot | 7.0878e-05 | 0.0031447 | met on the schematic | core extracted, bias schematic |
@@ -46,12 +49,12 @@ are not built yet (Section 7).
 | Whole macro, largest output error after ready, typical | at most 10 | 0.16941 | mV | tt | 0.16941 | 0.16941 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
 | Whole macro, largest output error after ready | at most 10 | 0.44012 | mV | ff_hot | 0.0634 | 0.44012 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
 | Bias start-up, enable to reference current within 1 percent | at most 1000 | 231.87 | ns | ss_hot | 122.38 | 231.87 | met on the schematic | core extracted, bias schematic |
-| Model settling time against the transistors | at most 15 |  | % |  |  |  | not measured | not built |
-| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured | not built |
-| Sequencer reset test in Icarus, unknown outputs | at most 0 |  |  |  |  |  | not measured | not built |
-| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Sequencer routing and DRC violations | at most 0 |  |  |  |  |  | not measured | not built |
+| Model settling time against the transistors | at most 15 | 6.042 | % | ff_cold | 2.082 | 6.042 | met on the schematic | model, and the core extracted, bias schematic |
+| Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
+| Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
+| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 | 5.9105 | ns | tt | 5.9105 | 5.9105 | met | routed sequencer |
+| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 | 0.1172 | ns | tt | 0.1172 | 0.1172 | met | routed sequencer |
+| Sequencer routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
 
 ## 1. Set-up
 
