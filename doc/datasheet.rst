@@ -116,9 +116,13 @@ Model        the Python model, fed from simulations at the same corner
 
 The runs that made the figures are listed below. Run A gives the minimum,
 typical and maximum of every row of the specification, from the figures that
-signoff keeps for each corner (spec/values.csv of the run). The benches that
-runs P and C simulate did not change between their commits and commit
-e3c2694, and run C's 40 offsets equal those of run A's mismatch row.
+signoff keeps for each corner (spec/values.csv of the run). Between commit
+111eb7c and commit e3c2694 the loop, step, noise and mismatch testbenches
+and the amplifier and bias netlists did not change. The wake testbench
+changed only in that it includes the d_cosim sequencer from a file of its
+own (netlist/tobra_seq_cosim.spice), and run A gives the same wake-up and
+ready margin at tt as run P. Run C's 40 offsets equal those of run A's
+mismatch row.
 
 === ===========================================================================
 Run Command
