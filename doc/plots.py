@@ -248,12 +248,14 @@ def model_offsets():
     """Offsets in mV at 1.15 V input of the model's mismatch population at
     ss_cold, with the sample count and seed of the offset record."""
     sys.path.insert(0, str(Path("model").resolve()))
-    from tobra_model import Buffer, load_parameters
+    from tobra_model import ModelError
+    from tobra_records import buffers
 
-    parameters = simulate("model", "ss_cold") / "parameters_1v15.toml"
-    if not parameters.is_file():
-        sys.exit(f"the model bench left no {parameters}")
-    buffer = Buffer(load_parameters(str(parameters)))
+    run = simulate("model", "ss_cold")
+    try:
+        buffer = buffers(str(run))[1.15]
+    except ModelError as error:
+        sys.exit(f"the model bench's parameters in {run}: {error}")
     return buffer.offset_samples(OFFSET_SAMPLES, OFFSET_SEED) * 1e3
 
 
