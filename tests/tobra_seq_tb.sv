@@ -21,6 +21,10 @@ package tobra_seq_reference;
     // Past READY the count no longer matters
     localparam int EDGE_LIMIT = 1000;
 
+    // 16 MHz clock
+    localparam real PERIOD_NS = 62.5;
+    localparam int  PERIOD_PS = 62500;
+
     // An en rise this close to a clock rise may or may not see that edge
     localparam real GUARD_NS = 2.0;
 
@@ -45,7 +49,7 @@ endpackage
 
 module tobra_seq_clock #(
     parameter real START_NS  = 20.0,
-    parameter real PERIOD_NS = 62.5
+    parameter real PERIOD_NS = tobra_seq_reference::PERIOD_NS
 ) (
     output logic clk
 );
@@ -71,7 +75,6 @@ module tobra_seq_tb;
 
     import tobra_seq_reference::*;
 
-    localparam real PERIOD_NS  = 62.5;
     localparam real CLOCK_RISE = 20.0;
     localparam int  CYCLES     = 12000;
 
@@ -149,13 +152,13 @@ module tobra_seq_tb;
         if (kind == 0)
             return 3000 + {$random(seed)} % 40000;
         else if (kind < 3)
-            return 3000 + {$random(seed)} % 62500;
+            return 3000 + {$random(seed)} % PERIOD_PS;
         else if (!level)
-            return 3000 + {$random(seed)} % (4 * 62500);
+            return 3000 + {$random(seed)} % (4 * PERIOD_PS);
         else if (kind < 6)
-            return 3000 + {$random(seed)} % (COUPLE_END * 62500);
+            return 3000 + {$random(seed)} % (COUPLE_END * PERIOD_PS);
         else
-            return 3000 + {$random(seed)} % ((COUPLE_END + 10) * 62500);
+            return 3000 + {$random(seed)} % ((COUPLE_END + 10) * PERIOD_PS);
     endfunction
 
     // en is assigned low at time 0 rather than by its declaration, which makes
@@ -166,11 +169,11 @@ module tobra_seq_tb;
         alive = 2'b11;
         edge_count[0] = 0;
         edge_count[1] = 0;
-        #(100.0 + ({$random(seed)} % 62500) / 1000.0);
+        #(100.0 + ({$random(seed)} % PERIOD_PS) / 1000.0);
         while (!done) begin
             drive_en(1'b1);
             wait_ps = hold_ps(1'b1);
-            if (wait_ps < 62500)
+            if (wait_ps < PERIOD_PS)
                 short_pulses += 1;
             #(wait_ps / 1000.0);
             drive_en(1'b0);
@@ -270,7 +273,6 @@ module tobra_seq_reset_tb;
 
     import tobra_seq_reference::*;
 
-    localparam real PERIOD_NS   = 62.5;
     localparam real CLOCK_START = 200.0;
     localparam int  COPIES      = 8;
     localparam real RUN_NS      = 4000.0;
