@@ -30,10 +30,12 @@ rload   out     0       20k
 vinj    inn     out     dc 0 ac 1
 iinj    0       inn     dc 0 ac 0
 
+.include reference_copy.spice
+
 .nodeset v(vbn)=0.65 v(vbff)=0.75 v(xbias.pg)=0.7 v(xbias.kick)=0
 
 .control
-save v(out) v(inn) v(inp) i(vinj) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(inn) v(inp) i(vinj) @m.xmcopy.msky130_fd_pr__nfet_01v8[id]
 let pm_worst   = 1e3
 let ugb_worst  = 1e3
 let gain_worst = 1e3
@@ -55,7 +57,7 @@ foreach level 1.0 1.15 1.3
   alter vin dc = $level
 
   op
-  let iref_ua = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+  let iref_ua = @m.xmcopy.msky130_fd_pr__nfet_01v8[id]*1e6
   let offset_mv = (v(out) - v(inp))*1e3
   echo "offset_mv_$name = $&offset_mv"
   if $level eq 1.15

@@ -4,12 +4,13 @@
 * ----------------------------------------------------------------------------
 
 .include noise_fixture.spice
+.include reference_copy.spice
 
 * The per-device split is bench/noise_split.sp (make noise-split), because
 * the extracted core names its devices afresh
 .control
 op
-let iref_ua = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let iref_ua = @m.xmcopy.msky130_fd_pr__nfet_01v8[id]*1e6
 echo "iref_ua = $&iref_ua"
 
 noise v(out) vin lin 1 1meg 1meg
