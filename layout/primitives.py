@@ -262,9 +262,10 @@ def row_length(gate_count, length):
 # Simple blocks: one or more arrays over a stack of buses
 # ----------------------------------------------------------------------------
 
-def block(x0, y0, arrays, bus_nets, ring_net, lifts=None):
+def block(x0, y0, arrays, bus_nets, ring_net, lifts=None, short_buses=False):
     """Arrays side by side with aligned tops; each entry is (width, length,
-    gates, regions, device kind, gate net)."""
+    gates, regions, device kind, gate net). With short_buses, each bus ends
+    just past the last strap that it takes."""
     lifts = lifts or [0.0] * len(arrays)
     bus_y = {net: y0 + RING_GAP + BUS / 2 + k * BUS_PITCH
              for k, net in enumerate(bus_nets)}
@@ -285,8 +286,12 @@ def block(x0, y0, arrays, bus_nets, ring_net, lifts=None):
         x += span + 2.0
     right = x - 2.0 + RING_GAP
     inner_top = max(a["bar"][3] for a in built) + RING_GAP
+    ends = {}
+    for array in built:
+        for cx, net in zip(array["centres"], array["regions"]):
+            ends[net] = max(ends.get(net, x0), cx + 0.5)
     for net, y in bus_y.items():
-        hbus(net, x0, right, y)
+        hbus(net, x0, ends.get(net, right) if short_buses else right, y)
     ring = tap_ring(x0, y0, right, inner_top, ring_net)
 
     # Fingers over 12 um get a tap strip under them as well, since the ring
