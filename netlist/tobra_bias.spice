@@ -2,6 +2,15 @@
 * ----------------------------------------------------------------------------
 * tobra_bias.spice    beta-multiplier reference with start-up and boost
 * ----------------------------------------------------------------------------
+*
+* Power-down (bias_en low, pre high):
+*   en_b          driven to vdd by the enable inverter
+*   pg, pgb       clamped to vdd by xmcp1 and xmcp2, so every PMOS is off
+*   vbn, vbff     clamped to vss by xmcn1 and xmcn2
+*   src, rs1      to vss through Rs
+*   kick          clamped to vss by xmsn2, so the injector is off
+*   sup           to kick through xmsp2, whose gate is at vss
+*   nbn           to vbff through xmsb
 
 .subckt tobra_bias vdd vss bias_en pre vbn vbff
 
@@ -19,7 +28,8 @@ xmin   en_b bias_en vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 nf=1
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 
-* PMOS mirror unit w=16 l=1, wide for headroom at ss_cold (Vsg 1.2 V)
+* PMOS mirror, a finger pair round each drain, wide for headroom at ss_cold
+* (Vsg 1.2 V)
 xmp1   vbn  pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
 +      ad=2.32   as=4.64   pd=16.58  ps=33.16
 xmp2   pg   pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
@@ -29,12 +39,20 @@ xmp2   pg   pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
 xmn1   vbn  vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* K = 4, four fingers of the vbn unit
-xmn2   pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=32   l=1   nf=4
-+      ad=4.64   as=6.96   pd=33.16  ps=49.74
+* K = 4 units of the diode, placed round it as KKDKK
+xmn2a  pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
++      ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmn2b  pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
++      ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmn2c  pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
++      ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmn2d  pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
++      ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* Rs about 5.9 kOhm for 10 uA, since the vbn unit runs in moderate inversion
-xrs    src  vss     vss       sky130_fd_pr__res_high_po w=1.41 l=24.8
+* Rs about 5.9 kOhm for 10 uA, since the vbn unit runs in moderate
+* inversion, in two strips of 12.4 um
+xrs1   src  rs1     vss       sky130_fd_pr__res_high_po_1p41 l=12.4
+xrs2   rs1  vss     vss       sky130_fd_pr__res_high_po_1p41 l=12.4
 
 * ----------------------------------------------------------------------------
 * Start-up injector
@@ -65,7 +83,7 @@ xminj  pg   kick    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1
 xmp3   vbff pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
 +      ad=2.32   as=4.64   pd=16.58  ps=33.16
 
-* the unit that M6 repeats
+* the unit that M6 repeats, at the end of the boost units' row
 xmnf   vbff vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1
 +      ad=0.58   as=0.58   pd=4.58   ps=4.58
 
@@ -94,15 +112,8 @@ xmsu   pgb  pre     vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
 * ----------------------------------------------------------------------------
 * Power-down clamps
 * ----------------------------------------------------------------------------
-* With bias_en low (pre high) every node is held as follows:
-*   en_b           driven to vdd by the enable inverter
-*   pg, pgb        clamped to vdd by xmcp1 and xmcp2, so every PMOS is off
-*   vbn, vbff      clamped to vss by xmcn1 and xmcn2
-*   src            to vss through Rs
-*   kick           clamped to vss by xmsn2, so the injector is off
-*   sup            to kick through xmsp2, whose gate is at vss
-*   nbn            to vbff through xmsb
 
+* long channels, off while bias_en is high
 xmcp1  pg   bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmcp2  pgb  bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 nf=1
@@ -111,22 +122,5 @@ xmcn1  vbn  en_b    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmcn2  vbff en_b    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.5 nf=1
 +      ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-cw_bias_en bias_en vss 5f
-cw_pre     pre     vss 5f
-cw_en_b    en_b    vss 5f
-cw_pg      pg      vss 10f
-cw_pgb     pgb     vss 8f
-cw_vbn     vbn     vss 10f
-cw_src     src     vss 3f
-cw_sup     sup     vss 1f
-cw_kick    kick    vss 3f
-cw_vbff    vbff    vss 10f
-cw_nbn     nbn     vss 3f
-cw_vdd     vdd     vss 20f
 
 .ends tobra_bias
