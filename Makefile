@@ -36,7 +36,7 @@ rtl: build/rtl/tobra_seq.vvp
 
 venv: $(VENV)/installed
 
-gds: build/gds/tobra_amp.gds
+gds: build/gds/tobra_amp.gds build/gds/tobra_bias.gds
 
 # Kit cells come in as libraries, so only the clock gate is elaborated
 build/rtl/tobra_seq.vvp: rtl/tobra_seq.sv
@@ -75,16 +75,16 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # ----------------------------------------------------------------------------
-# Layout of the amplifier core
+# Layouts of the amplifier core and the bias reference
 # ----------------------------------------------------------------------------
 
-build/gds/tobra_amp.gds: layout/tobra_amp.py
+build/gds/%.gds: layout/%.py layout/primitives.py
 	$(PYTHON_EXE) $< $@
 
-picture: doc/tobra_amp_layout.png
+picture: doc/tobra_amp_layout.png doc/tobra_bias_layout.png
 
-doc/tobra_amp_layout.png: build/gds/tobra_amp.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< tobra_amp $@
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $* $@
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI, one run at a time
