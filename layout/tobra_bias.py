@@ -20,7 +20,7 @@ DIODE_UNITS, K_UNITS            = 1,     4
 # PMOS mirror, each of the vbn, pg and vbff legs in finger pairs
 MIRROR_W, MIRROR_L, MIRROR_NF   = 16.0,  1.0, 2
 
-RS_W, RS_STRIP, RS_STRIPS       = 1.41,  12.4, 2
+RS_W, RS_STRIP, RS_STRIPS       = 1.41,  24.8, 1
 
 VBFF_W,   VBFF_L                = 2.0,   0.5
 BOOST_UNITS                     = 10      # even, so the row ends on vss
@@ -122,7 +122,8 @@ def mirror_row(x0, y0):
 # ----------------------------------------------------------------------------
 
 def rs_strips(x0, y0):
-    """Rs as straight strips joined in met1 at alternate ends."""
+    """Rs as straight strips joined in met1 at alternate ends, from src to
+    vss."""
     bus_nets = ["vss", "src"]
     bus_y = {net: y0 + RING_GAP + BUS / 2 + k * BUS_PITCH
              for k, net in enumerate(bus_nets)}
@@ -137,9 +138,17 @@ def rs_strips(x0, y0):
         end = 1 if k % 2 == 0 else 0
         low, high = strips[k][end], strips[k + 1][end]
         box("m1", low[0] - RS_W / 2, low[1], high[0] + RS_W / 2, low[2])
-    first, last = strips[0][0], strips[-1][0 if RS_STRIPS % 2 == 0 else 1]
+    first = strips[0][0]
     strap(first[0], first[1], bus_y["src"])
-    strap(last[0], last[1], bus_y["vss"])
+
+    # An odd count ends at the top, which is tied straight up to the ring
+    inner_top = top_y + 0.2 + RING_GAP
+    if RS_STRIPS % 2 == 0:
+        last = strips[-1][0]
+        strap(last[0], last[1], bus_y["vss"])
+    else:
+        last = strips[-1][1]
+        box("m1", last[0] - RS_W / 2, last[1], last[0] + RS_W / 2, inner_top + 0.1)
 
     end = x + (RS_STRIPS - 1) * pitch + RS_W
     for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
@@ -147,7 +156,7 @@ def rs_strips(x0, y0):
     right = end + 0.5
     for net, y in bus_y.items():
         hbus(net, x0, right, y)
-    ring = tap_ring(x0, y0, right + RING_GAP, top_y + 0.2 + RING_GAP, "vss")
+    ring = tap_ring(x0, y0, right + RING_GAP, inner_top, "vss")
     ring_tie("vss", bus_y["vss"], x0)
     return ring
 

@@ -7,7 +7,7 @@
 *   en_b          driven to vdd by the enable inverter
 *   pg, pgb       clamped to vdd by xmcp1 and xmcp2, so every PMOS is off
 *   vbn, vbff     clamped to vss by xmcn1 and xmcn2
-*   src, rs1      to vss through Rs
+*   src           to vss through Rs
 *   kick          clamped to vss by xmsn2, so the injector is off
 *   sup           to kick through xmsp2, whose gate is at vss
 *   nbn           to vbff through xmsb
@@ -50,9 +50,8 @@ xmn2d  pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
 +      ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * Rs about 5.9 kOhm for 10 uA, since the vbn unit runs in moderate
-* inversion, in two strips of 12.4 um
-xrs1   src  rs1     vss       sky130_fd_pr__res_high_po_1p41 l=12.4
-xrs2   rs1  vss     vss       sky130_fd_pr__res_high_po_1p41 l=12.4
+* inversion. One strip, because each strip adds its contact resistance.
+xrs    src  vss     vss       sky130_fd_pr__res_high_po_1p41 l=24.8
 
 * ----------------------------------------------------------------------------
 * Start-up injector
