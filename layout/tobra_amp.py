@@ -13,7 +13,7 @@ import klayout.db as db
 
 PAIR_W,   PAIR_L,   PAIR_NF   = 180.0, 1.5, 16
 MIRROR_W, MIRROR_L, MIRROR_NF = 42.0,  1.5, 4
-TAIL_W,   TAIL_L,   TAIL_UNITS = 8.0,  1.0, 6
+TAIL_W,   TAIL_L,   TAIL_UNITS = 16.0, 2.0, 6
 M5_W,     M5_L,     M5_NF     = 768.0, 1.2, 32
 HEADER_W, HEADER_L, HEADER_NF = 500.0, 0.25, 20
 M6_W,     M6_L,     M6_NF     = 100.0, 0.5, 50

@@ -44,18 +44,18 @@ xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=4
 +      ad=6.09  as=9.135 pd=43.16  ps=64.74
 
 * Tail, six copies of the vbn diode for 60 uA, for the pair's thermal noise
-xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt2   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt3   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt4   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt5   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt2   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt3   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt4   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt5   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ----------------------------------------------------------------------------
 * Output stage

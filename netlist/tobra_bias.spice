@@ -19,22 +19,26 @@ xmin   en_b bias_en vss  vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.5 nf=1
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 
-* PMOS mirror unit w=16 l=1, wide for headroom at ss_cold (Vsg 1.2 V)
-xmp1   vbn  pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
-+      ad=2.32   as=4.64   pd=16.58  ps=33.16
-xmp2   pg   pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
-+      ad=2.32   as=4.64   pd=16.58  ps=33.16
-
-* vbn diode, the unit that the amplifier's tail repeats
-xmn1   vbn  vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=8    l=1   nf=1
-+      ad=2.32   as=2.32   pd=16.58  ps=16.58
-
-* K = 4, four fingers of the vbn unit
-xmn2   pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=32   l=1   nf=4
+* PMOS mirror unit w=32 l=2 in four fingers of 8. Four times the area of
+* w=16 l=1 halves the legs' mismatch, which set most of the reference's
+* spread, and W/L 16 keeps Vsg at 1.23 V at ss_cold.
+xmp1   vbn  pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=32   l=2   nf=4
++      ad=4.64   as=6.96   pd=33.16  ps=49.74
+xmp2   pg   pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=32   l=2   nf=4
 +      ad=4.64   as=6.96   pd=33.16  ps=49.74
 
-* Rs about 5.9 kOhm for 10 uA, since the vbn unit runs in moderate inversion
-xrs    src  vss     vss       sky130_fd_pr__res_high_po w=1.41 l=24.8
+* vbn diode, the unit that the amplifier's tail repeats. Four times the
+* area of w=8 l=1 at the same W/L halves its threshold spread.
+xmn1   vbn  vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=16   l=2   nf=1
++      ad=4.64   as=4.64   pd=32.58  ps=32.58
+
+* K = 8, eight fingers of the vbn unit around the diode
+xmn2   pg   vbn     src  vss  sky130_fd_pr__nfet_01v8 w=128  l=2   nf=8
++      ad=18.56  as=23.2   pd=130.32 ps=162.9
+
+* Rs about 8.4 kOhm for 10 uA at tt, since the vbn unit runs in moderate
+* inversion
+xrs    src  vss     vss       sky130_fd_pr__res_high_po w=1.41 l=35.1
 
 * ----------------------------------------------------------------------------
 * Start-up injector
@@ -46,28 +50,31 @@ xmsp1  sup  en_b    vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1   nf=1
 xmsp2  kick vbn     sup  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=10  nf=1
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* vbn sense, drops the kick once the vbn diode carries 0.1 to 2.3 uA
+* vbn sense, drops the kick once the vbn diode carries 0.2 to 3.7 uA
 xmsn1  kick vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=1   nf=1
 +      ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmsn2  kick en_b    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-* Injector, pulls the PMOS gate line down by tens of microamps. It sinks to
-* vss rather than into vbn, because a pg-to-vbn short can hold both diodes
-* in a stable low-current state at ss_cold.
-xminj  pg   kick    vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1   nf=1
-+      ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* Injector, pulls the PMOS gate line down by 50 to 150 uA. It sinks to vss
+* rather than into vbn, because a pg-to-vbn short can hold both diodes in a
+* stable low-current state at ss_cold. w=1 brings pg down in time with the
+* larger mirror and vbn units.
+xminj  pg   kick    vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=1   nf=1
++      ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * vbff leg
 * ----------------------------------------------------------------------------
 
-xmp3   vbff pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=16   l=1   nf=2
-+      ad=2.32   as=4.64   pd=16.58  ps=33.16
+* two PMOS units, 20 uA for two vbff fingers
+xmp3   vbff pg      vdd  vdd  sky130_fd_pr__pfet_01v8 w=64   l=2   nf=8
++      ad=9.28   as=11.6   pd=66.32  ps=82.9
 
-* the unit that M6 repeats
-xmnf   vbff vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1
-+      ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Two fingers of the unit that M6 repeats, at 10 uA each. One finger alone
+* spread M6's current by 6.6 % (sigma) at ss_cold.
+xmnf   vbff vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=4    l=0.5 nf=2
++      ad=0.58   as=1.16   pd=4.58   ps=9.16
 
 * ----------------------------------------------------------------------------
 * Boost leg, ten units while pre is high
@@ -76,8 +83,10 @@ xmnf   vbff vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1
 * The boost PMOS is switched at its gate and the NMOS units at their drains,
 * so no switch drop sits in either current's Vgs. An NMOS switch in the PMOS
 * drain was tried and starved the boost at ss_cold, which moved vbff.
-xmpb   vbff pgb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=160  l=1   nf=20
-+      ad=23.2   as=25.52  pd=165.8  ps=182.4
+* l=1 rather than the unit's l=2 keeps pg light during start-up. w=128
+* gives 100 uA at tt and holds vbff within 4 mV of its unboosted level.
+xmpb   vbff pgb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=128  l=1   nf=16
++      ad=18.56  as=20.88  pd=132.64 ps=149.22
 xmnb   nbn  vbff    vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5 nf=10
 +      ad=2.9    as=3.48   pd=22.9   ps=27.48
 
