@@ -24,7 +24,7 @@ INV_W,    INV_L               = 2.0,   0.5
 CC_SIDE, CC_ROWS = 21.54, 3
 CF_SIDE, CF_ROWS = 17.405, 2
 RB_W, RB_STRIP, RB_STRIPS = 0.35, 34.0, 6
-RZ_W, RZ_STRIP = 1.41, 5.9
+RZ_W, RZ_STRIP = 1.41, 6.3
 
 # ----------------------------------------------------------------------------
 # Layers (GDS layer, datatype)

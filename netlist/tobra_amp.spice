@@ -104,8 +104,11 @@ xrb6   rb5    g    vss   sky130_fd_pr__res_high_po_0p35 l=34
 * Compensation
 * ----------------------------------------------------------------------------
 
-* Rz, 1.6 kOhm, puts the zero near the unity-gain frequency
-xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=5.9
+* Rz, 1.73 kOhm, puts the zero below the unity-gain frequency. The loop gain
+* is nearly flat between the two, so Rz sets how far the crossing sits above
+* 10 MHz under mismatch at the slow corners, and 2 kOhm cost phase margin at
+* ff_hot.
+xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=6.3
 
 * Cc, 8.5 pF in nine units of 21.54 um, the model total of the former 65 um
 * plate, for 60 deg at ff_hot with the 60 uA tail. The bottom plate is on out.
