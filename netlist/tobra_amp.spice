@@ -44,18 +44,18 @@ xm4    a      mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1.5 nf=4
 +      ad=6.09  as=9.135 pd=43.16  ps=64.74
 
 * Tail, six copies of the vbn diode for 60 uA, for the pair's thermal noise
-xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt2   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt3   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt4   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt5   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=8   l=1   nf=1
-+      ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt1   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt2   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt3   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt4   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt5   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
+xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
++      ad=4.64  as=4.64  pd=32.58  ps=32.58
 
 * ----------------------------------------------------------------------------
 * Output stage
@@ -104,8 +104,11 @@ xrb6   rb5    g    vss   sky130_fd_pr__res_high_po_0p35 l=34
 * Compensation
 * ----------------------------------------------------------------------------
 
-* Rz, 1.6 kOhm, puts the zero near the unity-gain frequency
-xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=5.9
+* Rz, 1.73 kOhm, puts the zero below the unity-gain frequency. The loop gain
+* is nearly flat between the two, so Rz sets how far the crossing sits above
+* 10 MHz under mismatch at the slow corners, and 2 kOhm cost phase margin at
+* ff_hot.
+xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=6.3
 
 * Cc, 8.5 pF in nine units of 21.54 um, the model total of the former 65 um
 * plate, for 60 deg at ff_hot with the 60 uA tail. The bottom plate is on out.
