@@ -14,17 +14,19 @@ from primitives import (BAR_GAP, BAR_H, BUS, BUS_PITCH, RING_GAP, alternate,
 # ----------------------------------------------------------------------------
 
 # vbn unit, repeated for the diode and the K device
-UNIT_W,   UNIT_L                = 8.0,   1.0
-DIODE_UNITS, K_UNITS            = 1,     4
+UNIT_W,   UNIT_L                = 16.0,  2.0
+DIODE_UNITS, K_UNITS            = 1,     8
 
-# PMOS mirror, each of the vbn, pg and vbff legs in finger pairs
-MIRROR_W, MIRROR_L, MIRROR_NF   = 16.0,  1.0, 2
+# PMOS mirror unit, once in the vbn and pg legs and twice in the vbff leg
+MIRROR_W, MIRROR_L, MIRROR_NF   = 32.0,  2.0, 4
+VBFF_LEG_UNITS                  = 2
 
-RS_W, RS_STRIP, RS_STRIPS       = 1.41,  24.8, 1
+RS_W, RS_STRIP, RS_STRIPS       = 1.41,  35.1, 1
 
-VBFF_W,   VBFF_L                = 2.0,   0.5
-BOOST_UNITS                     = 10      # even, so the row ends on vss
-BOOST_P_W, BOOST_P_L, BOOST_P_NF = 160.0, 1.0, 20
+# vbff unit, the finger that M6 repeats
+VBFF_W,   VBFF_L,   VBFF_NF     = 2.0,   0.5, 2
+BOOST_UNITS                     = 10
+BOOST_P_W, BOOST_P_L, BOOST_P_NF = 128.0, 1.0, 16
 DRAIN_SW_W, DRAIN_SW_L          = 10.0,  0.15
 GATE_SW_W, GATE_SW_L            = 1.0,   0.5
 
@@ -34,7 +36,7 @@ KICK_EN_W,    KICK_EN_L         = 0.42,  1.0
 KICK_UP_W,    KICK_UP_L         = 0.42,  10.0
 KICK_SENSE_W, KICK_SENSE_L      = 2.0,   1.0
 KICK_OFF_W,   KICK_OFF_L        = 0.42,  0.5
-INJECT_W,     INJECT_L          = 0.42,  1.0
+INJECT_W,     INJECT_L          = 1.0,   1.0
 
 canvas = start("tobra_bias")
 
@@ -101,11 +103,18 @@ def reference_array(x0, y0):
 
 def mirror_row(x0, y0):
     """The three PMOS legs in finger pairs round their drains, sharing vdd,
-    with a dummy at each end. The pg diode sits in the middle, and a second
-    pair of each leg comes in mirrored order (ABCCBA)."""
+    with a dummy at each end. The left half is dealt round robin and the
+    right half mirrors it, so every leg has its centroid in the middle
+    (CABCCBAC for one unit in A and B and two in C)."""
     drains = {"A": "vbn", "B": "pg", "C": "vbff"}
-    order = "".join("ABC" if pair % 2 == 0 else "CBA"
-                    for pair in range(MIRROR_NF // 2))
+    half_pairs = {"C": VBFF_LEG_UNITS * MIRROR_NF // 4,
+                  "A": MIRROR_NF // 4, "B": MIRROR_NF // 4}
+    half = ""
+    while len(half) < sum(half_pairs.values()):
+        for letter, count in half_pairs.items():
+            if half.count(letter) < count:
+                half += letter
+    order = half + half[::-1]
     gates, regions = ["vdd"], ["vdd", "vdd"]
     for letter in order:
         gates += ["pg", "pg"]
@@ -227,10 +236,16 @@ def main(path):
     y = ring[3] + BLOCK_GAP
     right = max(right, ring[2])
 
-    # vbff unit at the end of the boost units' row, and the drain switch
-    vbff_regions = alternate(BOOST_UNITS, "vss", "nbn") + ["vbff"]
+    # vbff fingers in the middle of the boost units' row, and the drain switch
+    pairs = BOOST_UNITS // 2
+    order = (["nbn"] * (pairs // 2) + ["vbff"] * (VBFF_NF // 2)
+             + ["nbn"] * (pairs - pairs // 2))
+    vbff_regions = ["vss"]
+    for drain in order:
+        vbff_regions += [drain, "vss"]
     ring, _ = block(x0, y, [
-        (VBFF_W, VBFF_L, ["vbff"] * (BOOST_UNITS + 1), vbff_regions, n, "vbff"),
+        (VBFF_W, VBFF_L, ["vbff"] * (len(vbff_regions) - 1), vbff_regions, n,
+         "vbff"),
         (DRAIN_SW_W, DRAIN_SW_L, ["pre"], ["nbn", "vbff"], n, "pre"),
     ], ["vss", "nbn", "vbff"], "vss", lifts=[0.0, GATE_RISE], short_buses=True)
     y = ring[3] + BLOCK_GAP
