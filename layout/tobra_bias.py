@@ -198,12 +198,12 @@ def main(path):
     n = "n"
     p = "p"
 
-    ring = rs_strips(x0, y)
-    y = ring[3] + BLOCK_GAP
-
+    # Rs beside the reference array. Its vss and src buses sit at the heights
+    # of the array's own, so their runs to the trunks lie on the same nets.
     ring = reference_array(x0, y)
-    y = ring[3] + BLOCK_GAP
-    right = max(right, ring[2])
+    rs_ring = rs_strips(ring[2] + BLOCK_GAP, y)
+    y = max(ring[3], rs_ring[3]) + BLOCK_GAP
+    right = max(right, rs_ring[2])
 
     ring = mirror_row(x0, y)
     y = ring[3] + BLOCK_GAP
