@@ -13,10 +13,11 @@ from scipy import optimize
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tobra_extract import (extract_parameters, find_groups, find_passives,
-                           print_lines, read_printed, read_subcircuit,
-                           write_parameters)
-from tobra_model import Buffer, ModelError, load_parameters, settle_error_pct
+from tobra_extract import (device_values, extract_parameters, find_groups,
+                           find_passives, print_lines, read_printed,
+                           read_subcircuit, write_parameters)
+from tobra_model import (BOLTZMANN, Buffer, ModelError, load_parameters,
+                         noise_error_pct, settle_error_pct)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = {"1v0": 1.0, "1v15": 1.15, "1v3": 1.3}
@@ -27,6 +28,10 @@ LOAD = {"cl": 50e-12, "rl": 20e3}
 FIT_LOW = 100.0
 FIT_HIGH = 1e6
 NOISE_AT = 1e6
+
+# A lone finger must carry its group's current per finger within this share,
+# or it is not at the group's operating point
+LONE_CURRENT_TOLERANCE = 0.02
 
 
 # ----------------------------------------------------------------------------
@@ -86,6 +91,68 @@ def noise_deck():
         ".endc",
     ]
     return deck("noise.sp    input-referred noise spectrum", body)
+
+
+def lone_noise_deck(templates, printed):
+    """One finger of each first-stage group alone, its source at 0 V and its
+    other terminals at the voltages that the finger has in the buffer."""
+    header = os.environ["SIGNOFF_HEADER"]
+    lines = ["* lone.sp    channel noise of one finger of each first-stage group",
+             f".include {header}", ""]
+    for group, device in templates.items():
+        values = device_values(device, printed)
+        sign = -1.0 if "pfet" in device.model else 1.0
+        sizes = " ".join(f"{key}={value}" for key, value in device.values.items())
+        lines += [
+            f"vg_{group} g_{group} 0 dc {sign * values['vgs']:.6f} ac 1",
+            f"vd_{group} d_{group} 0 dc {sign * values['vds']:.6f}",
+            f"vb_{group} b_{group} 0 dc {sign * values['vbs']:.6f}",
+            f"vs_{group} d_{group} dx_{group} 0",
+            f"h_{group} sense_{group} 0 vs_{group} 1",
+            f"x{group} dx_{group} g_{group} 0 b_{group} {device.model} {sizes}",
+            "",
+        ]
+
+    # The H source turns the drain current into volts, so each noise run
+    # reads the finger's channel noise in A/rtHz
+    lines.append(".control")
+    lines.append("op")
+    for group, device in templates.items():
+        base = device.model.split("__")[-1]
+        path = f"m.x{group}.msky130_fd_pr__{base}"
+        lines += [f"let gm_{group} = @{path}[gm]",
+                  f"let id_{group} = abs(@{path}[id])",
+                  f"echo \"lone_gm_{group} = $&gm_{group}\"",
+                  f"echo \"lone_id_{group} = $&id_{group}\""]
+    for group, device in templates.items():
+        base = device.model.split("__")[-1]
+        lines += [f"noise v(sense_{group}) vg_{group} lin 1 {NOISE_AT:g} {NOISE_AT:g} 1",
+                  f"let channel = onoise.m.x{group}.msky130_fd_pr__{base}.id",
+                  f"echo \"lone_channel_{group} = $&channel\""]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def excess_noise(devices, printed, temperature):
+    """Channel noise over 4kT gm of the pair and of the mirror, each the
+    mean of its two groups, from .noise of one lone finger of each."""
+    groups = find_groups(devices)
+    templates = {group: groups[group][0] for group in ("m1", "m2", "m3", "m4")}
+    log = run("model_lone", lone_noise_deck(templates, printed))
+    gammas = {}
+    for group in templates:
+        members = groups[group]
+        share = sum(abs(device_values(device, printed)["id"])
+                    for device in members) / len(members)
+        current = figure(log, f"lone_id_{group}")
+        if abs(current / share - 1) > LONE_CURRENT_TOLERANCE:
+            raise ModelError(f"the lone finger of {group} carries {current:.4g} A "
+                             f"against {share:.4g} A in the buffer")
+        gm = figure(log, f"lone_gm_{group}")
+        channel = figure(log, f"lone_channel_{group}")
+        gammas[group] = channel ** 2 / (4 * BOLTZMANN * temperature * gm)
+    return {"gamma_pair": (gammas["m1"] + gammas["m2"]) / 2,
+            "gamma_mirror": (gammas["m3"] + gammas["m4"]) / 2}
 
 
 def run(name, text):
@@ -163,6 +230,8 @@ def main():
 
     noise_log = run("model_noise", noise_deck())
     noise = fit_flicker(os.path.join(directory, "noise_spectrum.txt"))
+    noise.update(excess_noise(devices, printed["1v15"],
+                              operating["temp"] + 273.15))
     transistor_noise = figure(noise_log, "vn_1mhz_nv")
 
     # Parameter files, one for each input level
@@ -207,6 +276,7 @@ def main():
             print(f"{name} {kind} (MHz): {text}")
 
     error = settle_error_pct(model, transistor)
+    noise_error = noise_error_pct(model["noise"], transistor_noise)
     print(f"model_settle_rise_ns = {model['rise']:.4f}")
     print(f"settle_rise_ns = {transistor['rise']:.4f}")
     print(f"model_settle_fall_ns = {model['fall']:.4f}")
@@ -218,6 +288,9 @@ def main():
     print(f"model_noise_nv = {model['noise']:.3f}")
     print(f"model_thermal_nv = {thermal:.3f}")
     print(f"vn_1mhz_nv = {transistor_noise:.3f}")
+    print(f"gamma_pair = {noise['gamma_pair']:.4f}")
+    print(f"gamma_mirror = {noise['gamma_mirror']:.4f}")
+    print(f"noise_error_pct = {noise_error:.3f}")
     print(f"model_offset_sigma_mv = {offset:.4f}")
     print(f"settle_error_pct = {error:.3f}")
 

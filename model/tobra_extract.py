@@ -29,8 +29,9 @@ GROUP_NETS = {
 # The feedback wire of every testbench, so inn is the output
 NET_ALIAS = {"inn": "out"}
 
-MOSFET_PARAMETERS = ["gm", "gds", "gmbs", "id", "vds", "cgs", "cgd", "cgb",
-                     "cdg", "capbd", "capbs", "cgso", "cgdo", "cgbo"]
+MOSFET_PARAMETERS = ["gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "cgs",
+                     "cgd", "cgb", "cdg", "capbd", "capbs", "cgso", "cgdo",
+                     "cgbo"]
 
 
 class Device:

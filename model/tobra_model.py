@@ -18,7 +18,8 @@ GROUP_KEYS = ["gm", "gds", "gmbs", "id", "cgs", "cgd", "cgb", "cdg", "cdb",
               "csb", "fingers", "width", "length"]
 PASSIVES = ["cc", "cf", "rz", "rb", "cl", "rl"]
 OPERATING = ["level", "vdd", "temp"]
-NOISE = ["flicker_coefficient", "flicker_exponent", "white_fit"]
+NOISE = ["flicker_coefficient", "flicker_exponent", "white_fit", "gamma_pair",
+         "gamma_mirror"]
 
 # Nodes of the model. The mirror node is kept because its pole, near 3.5
 # times the unity-gain frequency, costs several degrees of phase margin and
@@ -97,8 +98,14 @@ def load_parameters(path):
             raise ModelError(f"{path}: group {group} has no gm")
     if "noise" in parameters:
         for key in NOISE:
-            if not isinstance(parameters["noise"].get(key), (int, float)):
+            value = parameters["noise"].get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise ModelError(f"{path}: [noise] {key} missing or not a number")
+            if not math.isfinite(value):
+                raise ModelError(f"{path}: [noise] {key} is not finite")
+        for key in ("gamma_pair", "gamma_mirror"):
+            if parameters["noise"][key] <= 0:
+                raise ModelError(f"{path}: [noise] {key} is not positive")
     return parameters
 
 
@@ -276,6 +283,13 @@ def settle_error_pct(model, transistor):
     return max(errors)
 
 
+def noise_error_pct(model, transistor):
+    """Signed disagreement of the input noise, in percent of .noise."""
+    if transistor <= 0:
+        raise ModelError("the transistors' noise is not positive")
+    return (model - transistor) / transistor * 100
+
+
 # ----------------------------------------------------------------------------
 # The buffer
 # ----------------------------------------------------------------------------
@@ -424,16 +438,27 @@ class Buffer:
 
     # Noise
     def thermal_noise(self):
-        """First-stage thermal noise, V^2/Hz at the input."""
+        """First-stage thermal noise, V^2/Hz at the input.
+
+        Each pair device adds 4kT gamma_pair / gm1 and each mirror device
+        4kT gamma_mirror gm3 / gm1^2. The gammas are the kit's channel noise
+        over 4kT gm at each group's own operating point, well above the 2/3
+        of strong inversion for this pair in moderate inversion.
+        """
+        noise = self.noise_parameters()
         temperature = self.parameters["operating"]["temp"] + 273.15
         gm_mirror = (self.group("m3")["gm"] + self.group("m4")["gm"]) / 2
-        return (16 * BOLTZMANN * temperature / (3 * self.gm_pair)
-                * (1 + gm_mirror / self.gm_pair))
+        return (8 * BOLTZMANN * temperature / self.gm_pair
+                * (noise["gamma_pair"]
+                   + noise["gamma_mirror"] * gm_mirror / self.gm_pair))
+
+    def noise_parameters(self):
+        if "noise" not in self.parameters:
+            raise ModelError("no noise parameters in the parameter file")
+        return self.parameters["noise"]
 
     def input_noise(self, frequency):
-        if "noise" not in self.parameters:
-            raise ModelError("no flicker fit in the parameters")
-        noise = self.parameters["noise"]
+        noise = self.noise_parameters()
         flicker = noise["flicker_coefficient"] / frequency ** noise["flicker_exponent"]
         return math.sqrt(self.thermal_noise() + flicker)
 

@@ -18,9 +18,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 from tobra_extract import (MOSFET_PARAMETERS, find_groups, find_passives,
                            group_parameters, instance_paths, read_subcircuit,
                            stray_capacitances)
-from tobra_model import (EDGE, FINE_STEP, Buffer, ModelError, Network,
-                         load_parameters, settle_error_pct, settling_times,
-                         worst_settling)
+from tobra_model import (BOLTZMANN, EDGE, FINE_STEP, Buffer, ModelError,
+                         Network, load_parameters, noise_error_pct,
+                         settle_error_pct, settling_times, worst_settling)
 
 
 def case(name):
@@ -71,6 +71,7 @@ class RenumberedNetlist(unittest.TestCase):
         printed = {}
         for device in groups["m2"]:
             values = {"gm": 1e-5, "gds": 1e-7, "gmbs": 2e-6, "id": 2e-6,
+                      "vgs": 0.6, "vbs": -0.4,
                       "cgs": -60e-15, "cgd": 0.0, "cgb": -10e-15, "cdg": -25e-15,
                       "capbd": 3e-15, "capbs": 4e-15, "cgso": 3e-15, "cgdo": 3e-15,
                       "cgbo": 0.0}
@@ -241,6 +242,107 @@ class FlickerFit(unittest.TestCase):
         self.assertAlmostEqual(fit["flicker_exponent"], exponent, delta=0.01)
         self.assertAlmostEqual(fit["white_fit"] / white, 1.0, delta=0.02)
         self.assertAlmostEqual(fit["flicker_coefficient"] / coefficient, 1.0, delta=0.1)
+
+
+# ----------------------------------------------------------------------------
+# First-stage thermal noise
+# ----------------------------------------------------------------------------
+
+# The transistors' .noise at 1 MHz in the run that wrote the tt fixture
+TYPICAL_NOISE_NV = 11.279
+
+
+class ThermalNoise(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.parameters = load_parameters(case("parameters_tt_1v15.toml"))
+        cls.buffer = Buffer(cls.parameters)
+
+    def test_term_by_hand(self):
+        kt = BOLTZMANN * (27 + 273.15)
+        gm1 = (self.parameters["m1"]["gm"] + self.parameters["m2"]["gm"]) / 2
+        gm3 = (self.parameters["m3"]["gm"] + self.parameters["m4"]["gm"]) / 2
+        noise = self.parameters["noise"]
+        expected = (2 * 4 * kt * noise["gamma_pair"] / gm1
+                    + 2 * 4 * kt * noise["gamma_mirror"] * gm3 / gm1 ** 2)
+        self.assertAlmostEqual(self.buffer.thermal_noise() / expected, 1.0, places=12)
+
+    def test_strong_inversion_limit(self):
+        # With gamma 2/3 for all four devices the term is 16kT/(3 gm1)(1 + gm3/gm1)
+        changed = copy.deepcopy(self.parameters)
+        changed["noise"]["gamma_pair"] = 2 / 3
+        changed["noise"]["gamma_mirror"] = 2 / 3
+        buffer = Buffer(changed)
+        kt = BOLTZMANN * (27 + 273.15)
+        gm1, gm3 = buffer.gm_pair, (changed["m3"]["gm"] + changed["m4"]["gm"]) / 2
+        expected = 16 * kt / (3 * gm1) * (1 + gm3 / gm1)
+        self.assertAlmostEqual(buffer.thermal_noise() / expected, 1.0, places=12)
+
+    def test_pair_in_moderate_inversion_is_noisier(self):
+        self.assertGreater(self.parameters["noise"]["gamma_pair"], 1.0)
+
+    def test_model_against_transistors(self):
+        model = self.buffer.input_noise(1e6) * 1e9
+        error = noise_error_pct(model, TYPICAL_NOISE_NV)
+        self.assertLess(abs(error), 15)
+
+    def test_error_is_signed(self):
+        self.assertAlmostEqual(noise_error_pct(8.0, 10.0), -20.0)
+        self.assertAlmostEqual(noise_error_pct(11.0, 10.0), 10.0)
+
+    def test_missing_gamma_fails(self):
+        text = open(case("parameters_tt_1v15.toml")).read()
+        for key in ("gamma_pair", "gamma_mirror"):
+            with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
+                handle.write("\n".join(line for line in text.splitlines()
+                                       if not line.startswith(key)))
+            try:
+                with self.assertRaises(ModelError):
+                    load_parameters(handle.name)
+            finally:
+                os.unlink(handle.name)
+
+    def test_negative_gamma_fails(self):
+        text = open(case("parameters_tt_1v15.toml")).read()
+        with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
+            handle.write(text.replace("gamma_mirror = ", "gamma_mirror = -"))
+        try:
+            with self.assertRaises(ModelError):
+                load_parameters(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+    def test_no_noise_section_fails(self):
+        buffer = Buffer(load_parameters(case("parameters_tt_1v3.toml")))
+        with self.assertRaises(ModelError):
+            buffer.thermal_noise()
+
+
+class LoneFingerDeck(unittest.TestCase):
+    def test_bias_and_sizes_of_each_finger(self):
+        from tobra_bench import lone_noise_deck
+        devices = read_subcircuit(case("renumbered.spice"))
+        groups = find_groups(devices)
+        templates = {group: groups[group][0] for group in ("m1", "m2", "m3", "m4")}
+        printed = {}
+        for device in templates.values():
+            values = {parameter: 0.0 for parameter in MOSFET_PARAMETERS}
+            values.update({"vgs": 0.65, "vds": 0.5, "vbs": -0.4})
+            for parameter, path in instance_paths(device).items():
+                printed[path.lower()] = values[parameter]
+        os.environ.setdefault("SIGNOFF_HEADER", "header.spice")
+        lines = lone_noise_deck(templates, printed).splitlines()
+
+        # The NMOS pair is biased as printed, the PMOS mirror with every
+        # voltage negated, because ngspice prints PMOS voltages as NMOS ones
+        self.assertIn("vg_m1 g_m1 0 dc 0.650000 ac 1", lines)
+        self.assertIn("vb_m2 b_m2 0 dc -0.400000", lines)
+        self.assertIn("vg_m3 g_m3 0 dc -0.650000 ac 1", lines)
+        self.assertIn("vd_m4 d_m4 0 dc -0.500000", lines)
+        finger = [line for line in lines if line.startswith("xm3 ")][0]
+        self.assertIn("sky130_fd_pr__pfet_01v8_lvt", finger)
+        self.assertIn("w=10.5", finger)
+        self.assertIn("l=1.5", finger)
 
 
 # ----------------------------------------------------------------------------
