@@ -117,6 +117,41 @@ let wake_us         = vecmax(wake)
 let ready_margin_ns = vecmin(margin)
 let g_error_mv      = vecmax(g_err)
 print wake_us ready_margin_ns g_error_mv
+
+* ----------------------------------------------------------------------------
+* Power-down glitch
+* ----------------------------------------------------------------------------
+
+* Departure of vout from the load's own decay in the 200 ns after en falls.
+* The decay starts from vout 5 ns ahead of the edge. Its time constant is
+* fitted between 1 us and 3 us after the edge, where every device of the
+* output stage is off, because Cc's share of the load moves with the cap
+* corner; the fit must land between 0.8 us and 2 us.
+let t_off  = -1
+let v_off  = -1
+let v_one  = -1
+let v_three = -1
+meas tran t_off when v(en)=vhalf fall=1 td=seg_end[0]-1u
+let pd_glitch_mv = 1e3
+let pd_tau_us    = -1
+if t_off > seg_end[0] - 1u and t_off < start[1] - 3.5u
+  meas tran v_off   find v(vout) at=t_off-5n
+  meas tran v_one   find v(vout) at=t_off+1u
+  meas tran v_three find v(vout) at=t_off+3u
+  if v_three > 1m and v_one > v_three and v_off > v_one
+    let tau = 2u / ln(v_one / v_three)
+    let pd_tau_us = tau * 1e6
+    if tau > 0.8u and tau < 2u
+      let decay     = v_off * exp(-(time - t_off) / tau)
+      let departure = abs(v(vout) - decay) * (time ge t_off) * (time le t_off + 200n)
+      let pd_glitch = 1
+      meas tran pd_glitch max departure from=t_off to=t_off+200n
+      let pd_glitch_mv = pd_glitch * 1e3
+    end
+  end
+end
+echo "pd_tau_us = $&pd_tau_us"
+echo "pd_glitch_mv = $&pd_glitch_mv"
 .endc
 
 .end
