@@ -21,7 +21,9 @@ HEADER_W, HEADER_L, HEADER_NF = 500.0, 0.25, 20
 M6_W,     M6_L,     M6_NF     = 100.0, 0.5, 50
 PRE_W,    PRE_L               = 4.0,   0.15
 CLAMP_W,  CLAMP_L             = 1.0,   0.15
-INV_W,    INV_L               = 2.0,   0.5
+INV_N_W,  INV_N_L             = 2.0,   0.5
+INV_P_W,  INV_P_L,  INV_P_NF  = 20.0,  0.15, 4
+G_OFF_W,  G_OFF_L,  G_OFF_NF  = 16.0,  0.5,  4
 
 CC_SIDE, CC_ROWS = 21.54, 3
 CF_SIDE, CF_ROWS = 17.405, 2
@@ -190,11 +192,14 @@ def main(path):
     p = "p"
     lvt = "lvt"
 
-    # Precharge switch and the inverter's NMOS
+    # Precharge switch, the inverter's NMOS and the G pull-down, each gate
+    # bar at its own height so that the bars' met2 runs to the trunks pass
     ring, _ = block(x0, y, [
         (PRE_W, PRE_L, ["pre"], ["vbff", "g"], n, "pre"),
-        (INV_W, INV_L, ["out_en"], ["vss", "en_n"], n, "out_en"),
-    ], ["vss", "en_n", "g", "vbff"], "vss", lifts=[0.0, 0.8])
+        (INV_N_W, INV_N_L, ["out_en"], ["vss", "en_n"], n, "out_en"),
+        (G_OFF_W / G_OFF_NF, G_OFF_L, ["en_n"] * G_OFF_NF,
+         alternate(G_OFF_NF, "vss", "g"), n, "en_n"),
+    ], ["vss", "en_n", "g", "vbff"], "vss", lifts=[0.0, 0.8, 1.6])
     y = ring[3] + BLOCK_GAP
 
     # Tail, six units side by side
@@ -220,7 +225,8 @@ def main(path):
     ring, _ = block(x0, y, [
         (CLAMP_W, CLAMP_L, ["out_en"], ["vdd", "a"], p, "out_en"),
         (CLAMP_W, CLAMP_L, ["out_en"], ["vdd", "mirror"], p, "out_en"),
-        (INV_W, INV_L, ["out_en"], ["vdd", "en_n"], p, "out_en"),
+        (INV_P_W / INV_P_NF, INV_P_L, ["out_en"] * INV_P_NF,
+         alternate(INV_P_NF, "vdd", "en_n"), p, "out_en"),
     ], ["vdd", "a", "mirror", "en_n"], "vdd", lifts=[0.0, 0.0, 0.8])
     y = ring[3] + BLOCK_GAP
 

@@ -5,7 +5,8 @@
 *
 * Power-down (out_en low, pre high, vbn and vbff clamped to vss by tobra_bias):
 *   a, mirror     pulled to vdd by mca and mcm, so m3, m4 and m5 are off
-*   g             tied to vbff (at vss) through mpre, so m6 is off
+*   g             pulled to vss by mgd, and tied to vbff (at vss) through
+*                 mpre, so m6 is off
 *   zc            through rz to a
 *   rb1 to rb5    along rb between vbff and g
 *   tail          through the input pair to the clamped drains
@@ -129,10 +130,20 @@ xmca   a      out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
 xmcm   mirror out_en vdd vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1
 +      ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* Header gate driver, long channels for low leakage
-xmip   en_n   out_en vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.5 nf=1
-+      ad=0.58  as=0.58  pd=4.58   ps=4.58
+* Header gate driver. The pull-up charges the header's gate within 1 ns at
+* ss_hot, so M5 stops with M6; it is off only while out_en is high, so its
+* leakage costs nothing. The pull-down keeps a long channel, because it is
+* the one that leaks in power-down.
+xmip   en_n   out_en vdd vdd sky130_fd_pr__pfet_01v8 w=20  l=0.15 nf=4
++      ad=2.9   as=4.35  pd=21.16  ps=31.74
 xmin   en_n   out_en vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5 nf=1
 +      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* G pull-down on en_n, so M6 turns off from the header's own edge and
+* neither output device outlives the other. w=16 takes G below threshold
+* within 1 ns at ss_hot; l=0.5 keeps its leakage out of G, which Rb biases
+* through about 1.2 MOhm.
+xmgd   g      en_n   vss vss sky130_fd_pr__nfet_01v8 w=16  l=0.5 nf=4
++      ad=2.32  as=3.48  pd=17.16  ps=25.74
 
 .ends tobra_amp
