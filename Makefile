@@ -19,7 +19,7 @@ PYTHON       := $(VENV)/bin/python
 CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_high \
                     sf_cold sf_hot fs_cold fs_hot_low
 CROSSING_BENCHES := bias loop step hiz wake
-DRAWN_BENCHES    := loop step
+DRAWN_BENCHES    := bias loop step hiz wake
 
 .PHONY: all build rtl gds venv picture plots run test crossings crossings-drawn clean noise-split $(BENCHES) \
         flow sequencer-spice
@@ -133,7 +133,7 @@ endef
 crossings: build
 	$(call run_crossings,bench/crossings.toml,$(CROSSING_BENCHES),)
 
-# The amplifier's crossings again, on the extracted core
+# The crossings again, on both extracted blocks
 crossings-drawn: build
 	$(call run_crossings,bench/crossings_drawn.toml,$(DRAWN_BENCHES),.drawn)
 
