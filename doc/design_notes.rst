@@ -170,6 +170,68 @@ edge and the settling instant with vector operations, and takes the injector's
 current as what the gate line loses beside xmn2, so the figure exists even when
 the injector is removed.
 
+2.6 The reference's PMOS legs set the bandwidth's spread over mismatch
+----------------------------------------------------------------------
+The 40 mismatch samples at ss_cold crossed unity gain from 9.98 to 25.6 MHz
+at 1.0 V input (signoff sim signoff/tobra_drive.toml mismatch --corner
+ss_cold --samples 40 at commit b403dab), one below the 10 MHz limit. The
+crossing followed the reference current (correlation 0.95, with a sigma of
+7.8 % in iref) roughly as its 2.6th power, because it lies on a stretch of
+the loop gain that falls only about 8 dB a decade above the Rz-Cc zero.
+
+Scratch decks with mismatch off moved the threshold of one device at a time
+by 1 mV and ran the operating point and the loop testbench's AC analysis at
+1.0 V input. Each result was scaled by the kit's threshold spread for that
+device's area. At ss_cold this predicted 4.20 MHz of UGB sigma against
+4.12 MHz measured on the schematic, and 7.3 % of iref sigma against 7.8 %.
+The table gives each device's share of the UGB variance at commit b403dab.
+
+============================================= =====
+Device                                        Share
+============================================= =====
+PMOS legs of the reference, xmp2 and xmp1     62 %
+vbn diode xmn1, through iref and the tail     31 %
+vbff unit xmnf, which M6 repeats fifty times  3.8 %
+K device xmn2                                 2.3 %
+the six tail units together                   1.0 %
+vbff leg xmp3, mirror M3 and M4, input pair   under 1 %
+============================================= =====
+
+The PMOS mirror unit became w=32 l=2 in four fingers (four times the area at
+the same W/L, which keeps 1.23 V of source-gate voltage at ss_cold), the
+vbn unit w=16 l=2 with the six tail units to match, and K went from 4 to 8
+with Rs at 8.4 kOhm. The vbff reference became two fingers of M6's unit fed
+by two PMOS units, so M6 is unchanged. Rz was then raised (note 1.12). The
+spread after both changes is given in the datasheet, Section 3.2.
+
+2.7 The larger units slowed the start-up
+----------------------------------------
+With the new units the gate lines carry four times the gate area. With the
+injector still at w=0.42, the bias testbench on a scratch deck gave 339 ns
+at ss_hot and 345 ns at ss_cold, and the reference overshot to 1.3 times its
+end value after the injector released. The injector is now w=1, which gave
+about 307 ns on the schematic. Lower PMOS W/L (24/3, 16/4, 32/4) cut the
+spread a little more but slowed the start-up to 373 to 505 ns. An NMOS unit
+at W/L 2 (8/4) pushed the reference into strong inversion, with 9.0 uA at
+ss_cold and 14.0 uA at ss_hot, and was not used.
+
+2.8 The boost PMOS out of ratio with the new unit
+-------------------------------------------------
+The boost PMOS kept w=160 l=1 against the new l=2 unit, gave 127 uA instead
+of 100 uA and held vbff 17 mV high while boosted. At w=128 l=1 it gives
+100 uA at tt and vbff stays within 4.8 mV of its unboosted level over the
+corners. The l=1 length keeps pg light during start-up. Ten matched l=2
+units would remove the offset but would add about 640 um^2 of gate to pg.
+
+2.9 The start-up ends close to DRIVE at ss_hot
+----------------------------------------------
+On the extracted block the reference settles within 1 % about 360 ns after
+bias_en rises at ss_hot (bias row of the final run). bias_en rises after the
+two synchroniser cycles, so the reference settles about 485 ns after en,
+15 ns ahead of the DRIVE phase at 500 ns. Every wake-up row holds, because
+the output's settling is judged at the end of COUPLE. A faster kick
+pull-up (xmsp2, w=0.42 l=10) is the lever if this margin is needed.
+
 3. Sequencer and top level (tobra_seq, tobra_drive)
 ===================================================
 
@@ -639,3 +701,55 @@ The model follows the fault within 4 %. The faults check catches it with
 unity_gain_bandwidth, whose loop testbench is the shortest that the slip
 moves: 2.0 to 3.8 MHz over the five corners against the 10 MHz limit
 (signoff run signoff/tobra_drive.toml --only faults at commit 7bb1987).
+
+7. Layout of the bias reference
+===============================
+
+The bias reference is drawn by layout/tobra_bias.py, which writes
+build/gds/tobra_bias.gds (make gds) with the primitives that it shares with
+the core's script (layout/primitives.py). Moving those primitives out of
+layout/tobra_amp.py left the core's GDS unchanged: a klayout.db XOR of every
+layer of build/gds/tobra_amp.gds, drawn at commits b403dab and 8c2814e, found
+no difference on any of the 23 layers, and the nine labels were equal. The
+check was a scratch script and is not committed.
+
+7.1 Implant spacing between the reference islands
+-------------------------------------------------
+The diode and the eight K units are islands of diffusion in one row. At a
+gap of 0.6 um KLayout's DRC found six nsdm.1 errors between them. The gap is
+0.7 um.
+
+7.2 Rs in two strips lost 5 % of the reference
+----------------------------------------------
+Rs was first drawn as two strips in series. Each strip adds the resistance of
+its two contact heads, so the reference fell from 9.976 to 9.447 uA at tt.
+Rs is one straight strip of 35.1 um.
+
+7.3 The kick node's wiring slowed the start-up
+----------------------------------------------
+The first floorplan put 29.5 fF on kick, which the weak pull-up (xmsp2,
+w=0.42 l=10) charges, and the extracted block started in 306 ns at ss_hot at
+the sizes before note 2.6. Placing the start-up devices beside their trunks
+on short buses brought kick to 12.7 fF and the start-up to 272 ns at those
+sizes.
+
+7.4 The benches' reference copy
+-------------------------------
+Extraction renames the devices of tobra_bias (design review, DR-22), so the
+loop, noise and bias testbenches read the reference current from a copy of
+the vbn unit on the testbench's side (bench/reference_copy.spice). Its first
+version took its gate straight from vbn and loaded it, which moved the
+start-up at tt from 141.5 to 151.5 ns. A voltage-controlled source now holds
+the copy's gate and drain at vbn. Read through a 0 V source, the copy also
+carried its capacitive current, so the start-up read 148.5 ns and the end
+value was 0.05 % off. The testbenches read the copy's channel current by
+name instead. The copy draws its own mismatch, so in a mismatch sample
+iref_ua reads like one tail unit's current. On the schematic at commit
+72af689 every figure of the loop, noise and bias testbenches at tt, and the
+start-up at all five corners, equals that of commit b403dab.
+
+7.5 Two signoff commands in one work tree
+-----------------------------------------
+Two signoff sim commands started at once in the same work tree wrote into
+the same run folders under build/signoff, and one printed stale figures.
+Every figure of the bias work comes from commands run one at a time.
