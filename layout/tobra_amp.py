@@ -15,7 +15,7 @@ from primitives import (BAR_GAP, BAR_H, BUS, BUS_PITCH, RING_GAP, alternate,
 
 PAIR_W,   PAIR_L,   PAIR_NF   = 180.0, 1.5, 16
 MIRROR_W, MIRROR_L, MIRROR_NF = 42.0,  1.5, 4
-TAIL_W,   TAIL_L,   TAIL_UNITS = 8.0,  1.0, 6
+TAIL_W,   TAIL_L,   TAIL_UNITS = 16.0, 2.0, 6
 M5_W,     M5_L,     M5_NF     = 768.0, 1.2, 32
 HEADER_W, HEADER_L, HEADER_NF = 500.0, 0.25, 20
 M6_W,     M6_L,     M6_NF     = 100.0, 0.5, 50
@@ -28,7 +28,7 @@ G_OFF_W,  G_OFF_L,  G_OFF_NF  = 16.0,  0.5,  4
 CC_SIDE, CC_ROWS = 21.54, 3
 CF_SIDE, CF_ROWS = 17.405, 2
 RB_W, RB_STRIP, RB_STRIPS = 0.35, 34.0, 6
-RZ_W, RZ_STRIP = 1.41, 5.9
+RZ_W, RZ_STRIP = 1.41, 6.3
 
 canvas = start("tobra_amp")
 
