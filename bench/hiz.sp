@@ -28,9 +28,7 @@ rhold   hold_s  out     50
 save i(vhold)
 tran 10n 20u 0 10n
 
-* Read each level 9.5 us after it was set. The open Rz switch leaves zc on
-* Cc alone, so the step to VDD lifts za above VDD and the reading still holds
-* its decay through the switch's junctions, which counts against the row.
+* Read each level 9.5 us after it was set, when Cc has settled
 let at_vss = 1e9
 let at_vdd = 1e9
 meas tran at_vss find i(vhold) at=9.5u

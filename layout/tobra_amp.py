@@ -24,13 +24,11 @@ CLAMP_W,  CLAMP_L             = 1.0,   0.15
 INV_N_W,  INV_N_L             = 2.0,   0.5
 INV_P_W,  INV_P_L,  INV_P_NF  = 20.0,  0.15, 4
 G_OFF_W,  G_OFF_L,  G_OFF_NF  = 16.0,  0.5,  4
-RZ_P_W,   RZ_P_L,   RZ_P_NF   = 60.0,  0.18, 12
-RZ_N_W,   RZ_N_L,   RZ_N_NF   = 60.0,  0.15, 12
 
 CC_SIDE, CC_ROWS = 21.54, 3
 CF_SIDE, CF_ROWS = 17.405, 2
 RB_W, RB_STRIP, RB_STRIPS = 0.35, 34.0, 6
-RZ_W, RZ_STRIP = 1.41, 5.25
+RZ_W, RZ_STRIP = 1.41, 6.3
 
 canvas = start("tobra_amp")
 
@@ -106,7 +104,7 @@ def input_pair(x0, y0):
 
 def resistors(x0, y0):
     """Rb as strips joined in met1 at alternate ends, and Rz beside it."""
-    bus_nets = ["vbff", "g", "za", "vss"]
+    bus_nets = ["vbff", "g", "a", "vss"]
     bus_y = {net: y0 + RING_GAP + BUS / 2 + k * BUS_PITCH
              for k, net in enumerate(bus_nets)}
     bottom = y0 + RING_GAP + len(bus_nets) * BUS_PITCH + 0.8
@@ -126,7 +124,7 @@ def resistors(x0, y0):
 
     rz_x = x + RB_STRIPS * pitch + 1.0
     rz_pads, rz_top = resistor_strip(rz_x, bottom, RZ_W, RZ_STRIP)
-    strap(rz_pads[0][0], rz_pads[0][1], bus_y["za"])
+    strap(rz_pads[0][0], rz_pads[0][1], bus_y["a"])
     right = rz_x + RZ_W + 0.5
     zc_y = rz_top + 0.9
     strap(rz_pads[1][0], rz_pads[1][2], zc_y)
@@ -175,7 +173,7 @@ def mim_array(x0, y0, side, rows):
 TRUNKS = [("out", 2.0), ("zc", 0.8), ("vdd", 2.0), ("vss", 2.0), ("inp", 0.8),
           ("inn", 0.8), ("vbn", 0.8), ("vbff", 0.8), ("out_en", 0.8),
           ("pre", 0.8), ("en_n", 0.8), ("tail", 0.8), ("mirror", 0.8),
-          ("za", 0.8), ("g", 0.8), ("a", 0.8)]
+          ("g", 0.8), ("a", 0.8)]
 TRUNK_SPACE = 0.8
 PORTS = ["vdd", "vss", "inp", "inn", "out", "vbn", "vbff", "out_en", "pre"]
 BLOCK_GAP = 2.5
@@ -194,20 +192,14 @@ def main(path):
     p = "p"
     lvt = "lvt"
 
-    # Precharge switch, the inverter's NMOS, the G pull-down and the Rz
-    # switch's NMOS, each gate net's bar at its own height so that the bars'
-    # met2 runs to the trunks pass. The two out_en bars share a height.
-    ring, arrays = block(x0, y, [
+    # Precharge switch, the inverter's NMOS and the G pull-down, each gate
+    # bar at its own height so that the bars' met2 runs to the trunks pass
+    ring, _ = block(x0, y, [
         (PRE_W, PRE_L, ["pre"], ["vbff", "g"], n, "pre"),
         (INV_N_W, INV_N_L, ["out_en"], ["vss", "en_n"], n, "out_en"),
         (G_OFF_W / G_OFF_NF, G_OFF_L, ["en_n"] * G_OFF_NF,
          alternate(G_OFF_NF, "vss", "g"), n, "en_n"),
-        (RZ_N_W / RZ_N_NF, RZ_N_L, ["out_en"] * RZ_N_NF,
-         alternate(RZ_N_NF, "a", "za"), n, "out_en"),
-    ], ["vss", "en_n", "g", "vbff", "a", "za"], "vss", lifts=[0.0, 0.8, 1.6, 0.8])
-    switch = arrays[-1]
-    box("lvtn", switch["x"][0] - 0.2, switch["bottom"] - 0.2,
-        switch["x"][1] + 0.2, switch["top"] + 0.2)
+    ], ["vss", "en_n", "g", "vbff"], "vss", lifts=[0.0, 0.8, 1.6])
     y = ring[3] + BLOCK_GAP
 
     # Tail, six units side by side
@@ -229,15 +221,13 @@ def main(path):
     ], ["vdd", "mirror", "a"], "vdd")
     y = ring[3] + BLOCK_GAP
 
-    # Power-down clamps, the inverter's PMOS and the Rz switch's PMOS
+    # Power-down clamps and the inverter's PMOS
     ring, _ = block(x0, y, [
         (CLAMP_W, CLAMP_L, ["out_en"], ["vdd", "a"], p, "out_en"),
         (CLAMP_W, CLAMP_L, ["out_en"], ["vdd", "mirror"], p, "out_en"),
         (INV_P_W / INV_P_NF, INV_P_L, ["out_en"] * INV_P_NF,
          alternate(INV_P_NF, "vdd", "en_n"), p, "out_en"),
-        (RZ_P_W / RZ_P_NF, RZ_P_L, ["en_n"] * RZ_P_NF,
-         alternate(RZ_P_NF, "a", "za"), p, "en_n"),
-    ], ["vdd", "a", "mirror", "en_n", "za"], "vdd", lifts=[0.0, 0.0, 0.8, 1.6])
+    ], ["vdd", "a", "mirror", "en_n"], "vdd", lifts=[0.0, 0.0, 0.8])
     y = ring[3] + BLOCK_GAP
 
     # Header and M5
@@ -293,8 +283,7 @@ def main(path):
     box("m4", zc_x - 0.4, cc_collector - 0.5, cc_plate[0] + PLATE + CC_SIDE / 2, cc_collector + 0.5)
 
     g_x, a_x = trunk_x["g"], trunk_x["a"]
-    # a turns toward Cf just above the Rz bus
-    a_jog = max(reach["a"][1], reach["za"][1]) + 1.0
+    a_jog = reach["a"][1] + 1.0
     g_jog = a_jog + 2.0
     cf_left = cf_plate[0] + PLATE + CF_SIDE / 2
     a_drop = cf_left + 2.0

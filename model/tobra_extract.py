@@ -26,9 +26,8 @@ GROUP_NETS = {
     "m6":     ("g",      {"out", "vss"}),
 }
 
-# The feedback wire of every testbench, so inn is the output. The Rz switch
-# joins za to a while the amplifier is on, so za is lumped into a.
-NET_ALIAS = {"inn": "out", "za": "a"}
+# The feedback wire of every testbench, so inn is the output
+NET_ALIAS = {"inn": "out"}
 
 MOSFET_PARAMETERS = ["gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "cgs",
                      "cgd", "cgb", "cdg", "capbd", "capbs", "cgso", "cgdo",
@@ -145,7 +144,7 @@ def find_passives(devices):
         "cc": [device for device in mims if set(device.nets) == {"zc", "out"}],
         "cf": [device for device in mims if set(device.nets) == {"a", "g"}],
         "rz": [device for device in resistors
-               if {net(name) for name in device.nets[:2]} == {"a", "zc"}],
+               if set(device.nets[:2]) == {"a", "zc"}],
         "rb": resistor_chain(resistors, "vbff", "g"),
     }
     for name, members in passives.items():
@@ -297,18 +296,6 @@ def stray_capacitances(devices, grouped, printed):
     return strays
 
 
-def switch_resistance(devices, printed):
-    """On-resistance of the Rz switch, whose channels join a to za."""
-    switch = [device for device in devices if device.kind == "mosfet"
-              and {device.nets[0], device.nets[2]} == {"a", "za"}]
-    if not switch:
-        return 0.0
-    conductance = sum(device_values(device, printed)["gds"] for device in switch)
-    if conductance <= 0:
-        raise ModelError("the Rz switch does not conduct at the operating point")
-    return 1 / conductance
-
-
 def extract_parameters(devices, printed, load):
     groups = find_groups(devices)
     passives = find_passives(devices)
@@ -324,7 +311,6 @@ def extract_parameters(devices, printed, load):
     for name in ("rz", "rb"):
         values[name] = sum(sum(device_values(device, printed).values())
                            for device in passives[name])
-    values["rz"] += switch_resistance(devices, printed)
     values.update(load)
     parameters["passive"] = values
 

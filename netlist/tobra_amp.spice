@@ -7,8 +7,7 @@
 *   a, mirror     pulled to vdd by mca and mcm, so m3, m4 and m5 are off
 *   g             pulled to vss by mgd, and tied to vbff (at vss) through
 *                 mpre, so m6 is off
-*   zc            cut from a by mzp and mzn, so it holds Cc's charge and
-*                 follows out
+*   zc            through rz to a
 *   rb1 to rb5    along rb between vbff and g
 *   tail          through the input pair to the clamped drains
 *   en_n          driven to vdd by the out_en inverter, so the header is off
@@ -106,26 +105,11 @@ xrb6   rb5    g    vss   sky130_fd_pr__res_high_po_0p35 l=34
 * Compensation
 * ----------------------------------------------------------------------------
 
-* Rz switch, open while out_en is low, so that zc keeps Cc's charge and the
-* clamp's pull of a to vdd stays off the output. It sits on a's side of Rz,
-* where the level moves little during output steps. The low-Vt NMOS carries
-* at ss_cold, where a sits near 0.8 V and the PMOS is off, and the PMOS at
-* the other corners. 60 um each gives 85 to 330 Ohm over the corners, at most
-* a sixth of the sum with Rz; twice the width cost up to 1.2 deg of phase
-* margin through its capacitance on a. l=0.18 holds the PMOS's leakage into
-* zc at ff_hot to about 15 nA, against 0.8 uA at l=0.15.
-xmzp   za     en_n   a   vdd sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=12
-+      ad=8.7   as=10.15 pd=63.48  ps=74.06
-xmzn   za     out_en a   vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12
-+      ad=8.7   as=10.15 pd=63.48  ps=74.06
-
-* Rz, 1.49 kOhm, with the switch's 245 Ohm at tt the former 1.73 kOhm that
-* puts the zero below the unity-gain frequency. The loop gain is nearly flat
-* between the two, so the sum sets how far the crossing sits above 10 MHz
-* under mismatch at the slow corners, and 2 kOhm cost phase margin at ff_hot.
-* The switch's share is largest at the slow corners and smallest at ff_hot,
-* the harmless direction at both ends.
-xrz    za     zc   vss   sky130_fd_pr__res_high_po_1p41 l=5.25
+* Rz, 1.73 kOhm, puts the zero below the unity-gain frequency. The loop gain
+* is nearly flat between the two, so Rz sets how far the crossing sits above
+* 10 MHz under mismatch at the slow corners, and 2 kOhm cost phase margin at
+* ff_hot.
+xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=6.3
 
 * Cc, 8.5 pF in nine units of 21.54 um, the model total of the former 65 um
 * plate, for 60 deg at ff_hot with the 60 uA tail. The bottom plate is on out.

@@ -17,7 +17,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 from tobra_extract import (MOSFET_PARAMETERS, find_groups, find_passives,
                            group_parameters, instance_paths, read_subcircuit,
-                           stray_capacitances, switch_resistance)
+                           stray_capacitances)
 from tobra_model import (BOLTZMANN, EDGE, FINE_STEP, Buffer, ModelError,
                          Network, load_parameters, noise_error_pct,
                          settle_error_pct, settling_times, worst_settling)
@@ -122,35 +122,6 @@ class RenumberedNetlist(unittest.TestCase):
         devices = read_subcircuit(case("no_pair.spice"))
         with self.assertRaises(ModelError):
             find_groups(devices)
-
-
-class SwitchedRz(unittest.TestCase):
-    def setUp(self):
-        self.devices = read_subcircuit(case("switched_rz.spice"))
-
-    def printed(self, gds):
-        values = {}
-        for device in self.devices:
-            if device.name in gds:
-                for parameter, path in instance_paths(device).items():
-                    values[path.lower()] = gds[device.name] if parameter == "gds" else 0.0
-        return values
-
-    def test_rz_found_through_the_switch(self):
-        passives = find_passives(self.devices)
-        self.assertEqual([d.name for d in passives["rz"]], ["x11"])
-
-    def test_switch_channels_add_in_parallel(self):
-        resistance = switch_resistance(self.devices, self.printed({"x27": 3e-3, "x28": 1e-3}))
-        self.assertAlmostEqual(resistance, 250.0)
-
-    def test_core_without_switch_adds_nothing(self):
-        devices = read_subcircuit(case("renumbered.spice"))
-        self.assertEqual(switch_resistance(devices, {}), 0.0)
-
-    def test_open_switch_fails(self):
-        with self.assertRaises(ModelError):
-            switch_resistance(self.devices, self.printed({"x27": 0.0, "x28": 0.0}))
 
 
 # ----------------------------------------------------------------------------
