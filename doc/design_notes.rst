@@ -9,10 +9,12 @@ tobra-drive design notes
 
 Each note records one failure met while the design was built, with its cause
 and its fix. Sections 1 to 3 cover the blocks, Section 4 the runs made outside
-CI, Section 5 the layout of the amplifier core and Section 6 the model of the
-buffer. Figures of the first cut, which was judged on its schematic, come from
-the sign-off run of commit d869e95 (make test), figures of the drawn core from
-the run of commit a844c40 (bash .ci/run on a clean clone), and figures of an
+CI, Section 5 the layout of the amplifier core, Section 6 the model of the
+buffer and Section 7 the layout of the bias reference. Figures of the first
+cut, which was judged on its schematic, come from the sign-off run of commit
+d869e95 (make test), figures of the drawn core from the run of commit a844c40
+(bash .ci/run on a clean clone), figures with both analog blocks drawn from
+the run of commit 24d9f1d (bash .ci/run on a clean clone), and figures of an
 intermediate design from signoff sim runs of that design at the corner named.
 Runs outside CI are given with the command that made them, run from the
 project's root unless a scratch deck is named.
@@ -135,6 +137,78 @@ points above come from a scratch operating-point deck of the amplifier and
 tobra_bias, run with signoff sim --schematic in the same copies. Only the
 loop testbench was run on the copies.
 
+1.12 Rz raised for margin on the loop gain's flat stretch
+---------------------------------------------------------
+With the matched reference of note 2.6 and Rz at 1.6 kOhm, the lowest of the
+40 mismatch samples still crossed unity gain at 12.86 MHz at ss_cold. Rz was
+raised to 1.73 kOhm (l=6.3), which lifts the flat stretch of the loop gain
+above the zero. On the extracted core (commit 70710c2) the phase margin at
+ff_hot fell from 60.7 to 56.6 deg. In signoff run signoff/tobra_drive.toml
+at commit 0e0f7d8, with the bias still a schematic, the lowest sample rose
+to 14.63 MHz at ss_cold and 17.38 MHz at ss_hot.
+
+1.13 The output jumped when en fell
+-----------------------------------
+When en fell, the precharge switch took G to VSS within a few nanoseconds,
+while the header waited on its w=2 driver and M5 drove about 0.5 mA into the
+load for some 10 ns. The wake testbench now prints pd_glitch_mv, the largest
+departure of vout from the load's own decay in the 200 ns after en falls. The
+decay starts from vout 5 ns before the edge, and its time constant is fitted
+between 1 us and 3 us after the edge, because Cc's share of the load moves
+with the capacitor corner. A plain largest move would read the decay
+itself. pd_glitch_mv was 157 to 184 mV at commit a394fce.
+
+The header's pull-up became w=20 l=0.15, which charges the header's gate
+within 1 ns at ss_hot, and a new NMOS (xmgd, w=16 l=0.5) pulls G to VSS from
+the same en_n edge. Both output devices then stop within about 1 ns of each
+other, and the departure 20 ns after the edge fell from 111 mV to -0.1 mV at
+ss_hot on a scratch deck. pd_glitch_mv still read 71 to 95 mV (commit
+9678ee8). Node A rises from VDD - Vsg5 to VDD under the out_en clamp, which
+moves zc through Rz, and Cc puts that charge on the output, about
+Cc dA/(CL + Cc). A weaker A clamp let the input pair pull A down instead.
+
+1.14 A switch in series with Rz was tried and taken out
+-------------------------------------------------------
+To keep the clamp's charge off the output, a transmission gate (xmzp,
+pfet_01v8 w=60 l=0.18, gate on en_n, and xmzn, nfet_01v8_lvt w=60 l=0.15,
+gate on out_en) was placed between A and Rz, on a new net za, with Rz cut to
+1.49 kOhm so that Rz and the switch's 245 Ohm gave the former 1.73 kOhm at
+tt. It opened at power-down, so zc kept Cc's charge and followed the output.
+A PMOS alone is off at ss_cold, where A sits at 0.78 to 0.81 V, hence the
+low-Vt NMOS. The table gives pd_glitch_mv of signoff sim
+signoff/tobra_drive.toml wake at each corner without the switch (commit
+8f49d6d) and with it (commit 6f3a717), an ideal switch on the schematic,
+and two wider A clamps with the switch (scratch edits of the schematic).
+
+=================== ===== ======= ====== ======= ======
+pd_glitch_mv (mV)   tt    ss_cold ss_hot ff_cold ff_hot
+=================== ===== ======= ====== ======= ======
+Without the switch  89.3  94.8    80.5   87.2    71.0
+With the switch     19.1  10.5    18.7   18.4    26.7
+Ideal switch        15.3  10.0    18.1   15.1    25.1
+A clamp w=8         9.8   6.4     11.0   9.0     18.1
+A clamp w=16        7.5   19.6    8.5    6.1     12.7
+=================== ===== ======= ====== ======= ======
+
+Every row held at the five corners (bash .ci/run on a clean clone of commit
+a90bf3b, SIGNOFF PASS on all three configurations). The crossings did not
+hold. At fs_cold (1.62 V, -40 C) node A sits at 1.02 V, where the NMOS is
+off (6 uS) and the PMOS alone gives 1.07 kOhm, so Rz and the switch came to
+2.56 kOhm, and make crossings-drawn at commit a90bf3b gave 31.2 deg of phase
+margin there, and 53.9 deg at ss_hot_low. A PMOS three times as wide, with
+Rz at l=5.7, still gave 51.2 deg at fs_cold on the schematic (signoff sim
+bench/crossings.toml loop --corner fs_cold on a scratch copy). Near 1 V at
+the low supply neither half of a transmission gate has gate drive, and a
+low-Vt PMOS would leak Cc's charge back onto the output within a
+microsecond, so the switch was taken out.
+
+The glitch that stays is the clamp's charge through Cc, 71 to 95 mV
+(datasheet, Section 3.3). With the switch, the rest came from the output
+stage: once the header opens, hsrc and A fall together, and M5 drains hsrc
+into the load after M6 has stopped (0.96, 0.55 and 0.23 mA at 2.0, 2.5 and
+3.0 ns after the edge at ff_hot). Both parts are left open against the goal
+of about 10 mV, which gates nothing.
+
 2. Bias reference (tobra_bias)
 ==============================
 
@@ -148,7 +222,8 @@ from the gate line to vss, and the PMOS devices were made wider.
 2.2 PMOS mirror headroom at ss_cold
 -----------------------------------
 A w=8 l=2 PMOS needed 1.38 V of source-gate voltage at 10 uA at ss_cold. The
-mirror unit became w=16 l=1.
+mirror unit became w=16 l=1. It is now w=32 l=2 in four fingers, at the same W/L, for
+matching (note 2.6).
 
 2.3 The boost leg starved at ss_cold
 ------------------------------------
@@ -168,7 +243,10 @@ With meas crossings, a reference that never started left the measure without a
 crossing, and the run was void instead of failing. The testbench now finds the
 edge and the settling instant with vector operations, and takes the injector's
 current as what the gate line loses beside xmn2, so the figure exists even when
-the injector is removed.
+the injector is removed. Since the bias block is drawn, its devices are
+renamed by the extraction, so the injector now counts as off when v(kick)
+ends below 100 mV, and the reference is read from a copy of the vbn unit on
+the testbench's side (note 7.4).
 
 2.6 The reference's PMOS legs set the bandwidth's spread over mismatch
 ----------------------------------------------------------------------
@@ -225,12 +303,12 @@ units would remove the offset but would add about 640 um^2 of gate to pg.
 
 2.9 The start-up ends close to DRIVE at ss_hot
 ----------------------------------------------
-On the extracted block the reference settles within 1 % about 360 ns after
-bias_en rises at ss_hot (bias row of the final run). bias_en rises after the
-two synchroniser cycles, so the reference settles about 485 ns after en,
-15 ns ahead of the DRIVE phase at 500 ns. Every wake-up row holds, because
-the output's settling is judged at the end of COUPLE. A faster kick
-pull-up (xmsp2, w=0.42 l=10) is the lever if this margin is needed.
+On the extracted block the reference settles within 1 % 360 ns after
+bias_en rises at ss_hot (bias testbench of the run of commit 24d9f1d).
+DRIVE starts six clock cycles (375 ns) after bias_en, so the reference
+settles about 15 ns ahead of it. Every wake-up row holds with a ready margin of 369 ns or
+more. A stronger kick pull-up (xmsp2, w=0.42 l=10) is the lever if more
+margin is needed.
 
 3. Sequencer and top level (tobra_seq, tobra_drive)
 ===================================================
@@ -523,6 +601,45 @@ undefined_seq_out_en = 0 and undefined_outputs = 1, and voided both figures.
 A second copy with seq_pre held twice for 10 ns and seq_out_en for 6 ns
 printed 2, 1 and 3.
 
+4.11 Crossings on both extracted blocks
+---------------------------------------
+The bias, loop, step, hiz and wake testbenches were run again at the nine
+crossings with both analog blocks extracted, by make crossings-drawn at
+commit 24d9f1d. Its configuration (bench/crossings_drawn.toml) adds the
+layouts of tobra_bias and tobra_amp to that of note 4.8. The table gives the
+reference current and start-up time, the phase margin and UGB as the worst
+of the three input levels, the DC gain at 1.0 V and 1.3 V input, both
+settling times, the larger output current in power-down, the wake-up time
+and ready margin as the worst of 1.0 V and 1.3 V input, and the power-down
+glitch.
+
+================ ===== ======== ===== ===== ====== ====== ===== ===== ======= ======= ====== ======
+Crossing         Iref  Start-up PM    UGB   Gain   Gain   Rise  Fall  Hiz     Wake-up Ready  Glitch
+                 (uA)  (ns)     (deg) (MHz) 1.0 V  1.3 V  (ns)  (ns)  (uA)    (us)    (ns)   (mV)
+================ ===== ======== ===== ===== ====== ====== ===== ===== ======= ======= ====== ======
+ss_cold_low      9.87  315.7    68.0  23.2  70.31  65.51  97.9  107.3 0.00042 0.816   755.6  91.9
+ff_hot_1v62      14.52 292.2    60.7  21.2  65.30  54.85  94.5  105.0 0.0037  0.693   877.7  68.7
+ff_hot_1v62_high 10.38 333.2    65.5  18.7  64.77  57.13  178.2 185.5 0.0066  0.806   765.3  66.8
+ss_hot_low       14.79 317.9    61.3  22.1  68.58  58.01  93.1  103.3 0.00050 1.213   357.6  81.7
+ff_cold_high     7.24  282.7    66.1  20.4  70.40  70.33  177.1 187.4 0.00078 1.206   364.6  94.0
+sf_cold          8.09  331.6    73.1  21.3  69.45  62.79  138.4 146.9 0.0037  0.979   592.0  97.2
+sf_hot           12.13 327.3    64.1  21.1  68.40  58.97  134.4 141.0 0.0033  0.761   809.3  87.6
+fs_cold          8.13  318.6    70.1  19.1  69.90  66.22  138.3 147.3 0.0028  0.928   643.0  79.5
+fs_hot_low       14.68 301.6    61.6  19.9  62.35  51.72  95.0  103.6 0.0043  0.753   818.2  63.0
+================ ===== ======== ===== ===== ====== ====== ===== ===== ======= ======= ====== ======
+
+Every binding row holds at every crossing. The lowest phase margin is
+60.7 deg at ff_hot_1v62, 5.2 deg below the lowest of note 4.9 at the larger Rz of
+note 1.12, and the lowest UGB 18.7 MHz, 3.1 MHz above it with the matched
+reference. The dc_gain stretch row is missed at seven crossings, as in note
+4.9, and holds at ff_cold_high and fs_cold. The start-up is 283 to 333 ns,
+about 100 ns slower than on the schematic of note 4.8 at the larger units
+(note 2.7). The wake-up again falls into two groups: where the kick at the
+pre edge exceeds 1 mV (1.09 to 1.16 mV at ss_hot_low and ff_cold_high), it
+ends about 20 ns after that edge, and elsewhere at 0.69 to 0.98 us. The
+same 45 runs at commit a90bf3b, with the Rz switch of note 1.14, gave
+31.2 deg at fs_cold, and every other figure there within the limits.
+
 5. Layout of the amplifier core
 ===============================
 
@@ -664,15 +781,22 @@ Noise is in nV/rtHz. Settling agrees within 6.04 % against the 15 % of
 model_settling. Phase margin agrees within 5.2 deg and UGB within 9 %, in
 both directions.
 
-6.3 The model's noise reads low
--------------------------------
-The model's noise is 23 to 31 % below .noise at every corner (6.2). The kit's
-holistic thermal noise model (tnoimod = 1) gives the weak-inversion pair more
-noise than gamma = 2/3 of the first-stage expression. make noise-split at tt
-gives 6.40 nV/rtHz of thermal noise per pair device, against 4.09 nV/rtHz
-from the expression, and the white level fitted to .noise at tt is
-10.35 nV/rtHz. The expression was kept as the plan gives it. The noise row is
-judged on .noise alone, so nothing is gated by the model's figure.
+6.3 The model's noise read low
+------------------------------
+The model's noise was 23 to 31 % below .noise at every corner (6.2). The
+first-stage expression took gamma = 2/3 for the pair and the mirror, while
+the kit's holistic thermal noise model (tnoimod = 1) gives the pair, in
+moderate inversion, far more. The model bench now biases one lone finger of
+M1 to M4 at its group's own operating point in a small deck, runs .noise,
+and takes gamma as the channel noise over 4kT gm. The deck fails when the
+finger's current differs from its group's current per finger by more than
+2 %. The thermal term is 8kT/gm1 (gamma_pair + gamma_mirror gm3/gm1), and
+the bench prints noise_error_pct, the model less .noise in percent of
+.noise, which the row model_noise holds within 15 % either way. The kit gives
+the pair 1.44 to 1.81 and the mirror 0.90 to 0.99 over the corners, and the
+model now reads about 2 % low (datasheet, Section 3.5). The rest is what the
+model leaves out: Rb, the bias block, the testbench's source resistor and
+M6.
 
 6.4 A doubled vbn diode in the planted circuit fault
 ----------------------------------------------------

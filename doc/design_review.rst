@@ -12,13 +12,18 @@ tobra-drive design review
 
 The plan was reviewed by reading and hand calculation before design work
 started (DR-1 to DR-8), and the first cut and the work orders for the drawn
-core were reviewed the same way (DR-9 to DR-16). Each finding was shown by a
-failing case. The table gives the fix now in the design, or the reason for
-none, and the test or run that covers the finding. Figures come from the
-sign-off run of commit e3c2694 (bash .ci/run on a clean clone, which runs
-make test), in which every bench simulates the extracted amplifier core and
-the schematic of tobra_bias, unless another run is named. Runs outside CI are
-listed with their commands in the design notes, Section 4.
+core were reviewed the same way (DR-9 to DR-16). The built macro and the
+orders for the stages beyond the specification were reviewed next (DR-17 to
+DR-26). Each finding was shown by a failing case. The table gives the fix now
+in the design, or the reason for none, and the test or run that covers the
+finding. Figures of DR-1 to DR-16 come from the sign-off run of commit
+e3c2694, in which every bench simulates the extracted amplifier core and the
+schematic of tobra_bias. Figures of DR-17 to DR-25 come from the sign-off
+run of commit 24d9f1d (bash .ci/run on a clean clone, which runs make test),
+in which every bench simulates both analog blocks as extracted. Another run
+is named where it is used. Runs outside CI are listed with their commands in
+the design notes, Section 4. DR-23, DR-24 and DR-26 belong to the load range
+and the offset trim, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +254,89 @@ listed with their commands in the design notes, Section 4.
        slack 0.117 ns (fast), no routing, antenna, DRC or electrical
        violation, and supply met at tt and ff_hot with the gate-level
        sequencer.
+   * - DR-17 the unity-gain frequency over mismatch
+     - signoff sim signoff/tobra_drive.toml mismatch --corner ss_cold, 40
+       samples at commit b403dab: the crossing spread from 9.98 to 25.6 MHz
+       at 1.0 V input, one sample below 10 MHz, following the reference
+       current (sigma 7.8 %) on a flat stretch of the loop gain.
+     - medium
+     - One device at a time was shifted by its threshold spread (design
+       notes, 2.6). The reference's PMOS legs held 62 % of the variance and
+       the vbn diode 31 %. The PMOS unit is now w=32 l=2, the vbn unit and
+       the six tail units w=16 l=2, K is 8 with the diode in the middle of
+       one row of equal units, and the vbff reference is two fingers of M6's
+       unit. Rz went from 1.6 to 1.73 kOhm to lift the flat stretch (design
+       notes, 1.12), which cost phase margin at ff_hot (61.6 to 56.6 deg).
+     - Row mismatch_bandwidth in CI, every one of 40 samples at ss_cold and
+       ss_hot: lowest 15.87 MHz (ss_cold) and 17.79 MHz (ss_hot), limit
+       10 MHz. The spread at ss_cold is 15.87 to 22.53 MHz (sigma
+       1.52 MHz). phase_margin at every corner: 56.6 deg at worst (ff_hot).
+       The crossings hold 60.7 deg and 18.7 MHz or more (design notes,
+       4.11).
+   * - DR-18 the model's noise reads low
+     - model at every corner: 8.23 against 11.28 nV/rtHz at tt, 10.14
+       against 14.43 at ss_hot (commit b403dab).
+     - medium
+     - The model bench takes gamma of the pair and the mirror from .noise of
+       one lone finger of each group at its own operating point, and the
+       thermal term is 8kT/gm1 (gamma_pair + gamma_mirror gm3/gm1). It prints
+       noise_error_pct, the model less .noise in percent (design notes,
+       6.3).
+     - Row model_noise in CI at every corner, within 15 % either way:
+       -2.04 to -1.76 %. make model-test covers the term (31 tests).
+   * - DR-19 the output jumps when en falls
+     - wake at ss_hot: 20 ns after en falls, vout rose from 1.300 to
+       1.392 V, because G was pulled down within nanoseconds while M5 waited
+       for the header's small driver.
+     - low
+     - The header's pull-up is now w=20 l=0.15 and a new NMOS on en_n pulls
+       G down from the same edge, so both output devices stop within about
+       1 ns (design notes, 1.13). What stays is the charge that the A clamp
+       puts through Rz and Cc onto the output. A switch in series with Rz
+       removed most of it but lost the phase margin at the fs_cold crossing
+       (31.2 deg), and was taken out (design notes, 1.14). The goal of
+       about 10 mV is not met and gates nothing.
+     - pd_glitch_mv of wake in CI at every corner: 71.0 (ff_hot) to
+       94.8 mV (ss_cold), against 157 to 184 mV before the fix. The
+       datasheet states it (Section 6).
+   * - DR-20 the bias faults stop reaching the benches once it is drawn
+     - no_startup and vbn_diode_doubled patched netlist/tobra_bias.spice,
+       while every bench simulates the extraction of the unchanged GDS.
+     - high
+     - Both faults patch layout/tobra_bias.py and the schematic together,
+       so LVS still matches, and name make -B gds as their build.
+     - faults check of signoff/tobra_drive.toml in CI: no_startup fails
+       bias_startup, vbn_diode_doubled (the diode drawn as two units, so K
+       falls to four) fails unity_gain_bandwidth.
+   * - DR-21 the datasheet lacks a buffer user's characteristics
+     - A user choosing the buffer finds no slew rate, closed-loop bandwidth,
+       PSRR or output impedance.
+     - low
+     - Built by the load-range stage, which adds those benches in both
+       ranges.
+     - Not built yet.
+   * - DR-22 benches read bias devices by name
+     - loop, mismatch, noise and bias once tobra_bias has its layout key:
+       the extraction renames xmn1, xmp2 and xmn2, and the runs are void.
+     - high
+     - The loop, noise and bias testbenches read the reference from a copy
+       of the vbn unit on the testbench's side, held at vbn by a
+       voltage-controlled source (bench/reference_copy.spice). The bias
+       testbench takes its target from the .nodeset operating point of the
+       same deck, and the injector counts as off when v(kick) ends below
+       100 mV. pg and kick are labelled on met3 in the layout's top cell.
+       noise_split still reads devices by name, through signoff sim
+       --schematic.
+     - loop, mismatch, noise and bias in CI with both blocks extracted:
+       bias start-up 244.7 to 359.9 ns, limit 1000 ns. On the schematic at
+       commit 72af689 every figure equals that of commit b403dab (design
+       notes, 7.4).
+   * - DR-25 the power-down glitch measure reads the load's decay
+     - wake at every corner: the largest move in 200 ns reads the decay
+       through the load itself, 157 to 204 mV with no glitch at all.
+     - low
+     - pd_glitch_mv is the departure from an exponential decay that starts
+       from vout 5 ns before the edge, with its time constant fitted between
+       1 us and 3 us after the edge. A missing edge or a fit outside 0.8 to
+       2 us leaves the figure at 1000 mV.
+     - wake in CI at every corner: fitted time constant 1.18 to 1.23 us.
