@@ -19,42 +19,46 @@ gm5 + gm6, while its quiescent current is set by a mirror.
 ```
 
 The results below are spec/table.md of `bash .ci/run`, which runs
-`make test`, on a clean clone of commit e3c2694; both configurations ended
-SIGNOFF PASS. Every bench simulates the amplifier core as extracted from its
-layout, and the bias block as a schematic. signoff marks these rows "on the
-schematic" because tobra_bias is still a schematic, so the last column names
-the netlists that each figure comes from. The DC gain stretch goal is missed
-at 1.3 V input at the slow corners, gates nothing, and stands in
-signoff/pending as out of reach after three recorded attempts (Section 7).
-The sequencer and flow benches have no analog corner, and signoff lists
-their rows under tt; the flow's slacks are the worse of its slow and fast
-Liberty corners (datasheet, Section 3.5).
+`make test`, on a clean clone of commit 24d9f1d; all three configurations
+ended SIGNOFF PASS. Every bench simulates both analog blocks, tobra_amp and
+tobra_bias, as extracted from their layouts. signoff marks the whole-macro
+rows "on the schematic" because the kit buffers and the gate-level sequencer
+are simulated from the kit's SPICE netlists, with no layout extracted, so the
+last column names the netlists that each figure comes from. The DC gain
+stretch goal is missed at 1.3 V input at the slow corners, gates nothing, and
+stands in signoff/pending as out of reach after three recorded attempts
+(Section 7). The sequencer and flow benches have no analog corner, and
+signoff lists their rows under tt; the flow's slacks are the worse of its
+slow and fast Liberty corners (datasheet, Section 3.5). The last two rows are
+the project's own, beside the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 61.573 | deg | ff_hot | 61.573 | 82.517 | met on the schematic | core extracted, bias schematic |
-| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 16.52 | MHz | ss_hot | 16.52 | 23.785 | met on the schematic | core extracted, bias schematic |
-| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 175.78 | ns | ss_cold | 90.234 | 175.78 | met on the schematic | core extracted, bias schematic |
-| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 185.82 | ns | ss_cold | 99.043 | 185.82 | met on the schematic | core extracted, bias schematic |
-| Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met on the schematic | core extracted, bias schematic |
-| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.2161 | us | ss_hot | 0.64913 | 1.2161 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Active supply current | at most 2.2 | 0.6824 | mA | tt | 0.6824 | 0.6824 | met on the schematic | core extracted, bias schematic, sequencer as routed kit cells |
-| Power-down supply current | at most 10 | 0.7024 | uA | ff_hot | 0.7024 | 0.7024 | met on the schematic | core extracted, bias schematic, sequencer as routed kit cells |
-| DC open-loop gain | at least 66 | 60.667 | dB | ss_hot | 60.667 | 71.108 | missed on the schematic (stretch) | core extracted, bias schematic |
-| Input-referred noise at 1 MHz | at most 12 | 11.279 | nV/rtHz | tt | 11.279 | 11.279 | met on the schematic (stretch) | core extracted, bias schematic |
-| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0031447 | uA | ff_hot | 7.0878e-05 | 0.0031447 | met on the schematic | core extracted, bias schematic |
-| Ready rise after the output has settled within 1 mV | at least 0 | 354.47 | ns | ss_hot | 354.47 | 921.56 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2666 | us | ss_hot | 0.68611 | 1.2666 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Ready rise after settling, for every enable toggle | at least 0 | 354.38 | ns | ss_hot | 354.38 | 932.5 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Whole macro, largest output error after ready, typical | at most 10 | 0.16941 | mV | tt | 0.16941 | 0.16941 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Whole macro, largest output error after ready | at most 10 | 0.44012 | mV | ff_hot | 0.0634 | 0.44012 | met on the schematic | core extracted, bias schematic, sequencer by d_cosim |
-| Bias start-up, enable to reference current within 1 percent | at most 1000 | 231.87 | ns | ss_hot | 122.38 | 231.87 | met on the schematic | core extracted, bias schematic |
-| Model settling time against the transistors | at most 15 | 6.042 | % | ff_cold | 2.082 | 6.042 | met on the schematic | model, and the core extracted, bias schematic |
+| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 56.575 | deg | ff_hot | 56.575 | 75.566 | met | both blocks extracted |
+| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 18.721 | MHz | ss_cold | 18.721 | 24.342 | met | both blocks extracted |
+| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 179.66 | ns | ss_cold | 89.105 | 179.66 | met | both blocks extracted |
+| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 191.27 | ns | ss_cold | 103.39 | 191.27 | met | both blocks extracted |
+| Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met | both blocks extracted |
+| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.202 | us | ff_cold | 0.66193 | 1.202 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Active supply current | at most 2.2 | 0.69423 | mA | tt | 0.69423 | 0.69423 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| Power-down supply current | at most 10 | 0.67934 | uA | ff_hot | 0.67934 | 0.67934 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| DC open-loop gain | at least 66 | 60.515 | dB | ss_hot | 60.515 | 71.059 | missed (stretch) | both blocks extracted |
+| Input-referred noise at 1 MHz | at most 12 | 11.22 | nV/rtHz | tt | 11.22 | 11.22 | met (stretch) | both blocks extracted |
+| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0049956 | uA | ff_cold | 0.00047017 | 0.0049956 | met | both blocks extracted |
+| Ready rise after the output has settled within 1 mV | at least 0 | 368.89 | ns | ff_cold | 368.89 | 909.34 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2358 | us | ff_cold | 0.64646 | 1.2358 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Ready rise after settling, for every enable toggle | at least 0 | 368.23 | ns | ff_cold | 368.23 | 919.67 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Whole macro, largest output error after ready, typical | at most 10 | 0.17313 | mV | tt | 0.17313 | 0.17313 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Whole macro, largest output error after ready | at most 10 | 0.44651 | mV | ff_hot | 0.072719 | 0.44651 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Bias start-up, enable to reference current within 1 percent | at most 1000 | 359.88 | ns | ss_hot | 244.69 | 359.88 | met | both blocks extracted |
+| Model settling time against the transistors | at most 15 | 9.252 | % | ff_hot | 2.697 | 9.252 | met | model, and both blocks extracted |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
 | Sequencer setup slack, slow and fast, 5 percent derate | at least 0 | 5.9105 | ns | tt | 5.9105 | 5.9105 | met | routed sequencer |
 | Sequencer hold slack, slow and fast, 5 percent derate | at least 0 | 0.1172 | ns | tt | 0.1172 | 0.1172 | met | routed sequencer |
 | Sequencer routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
+| Unity-gain bandwidth of every one of 40 mismatch samples, 50 pF and 20 kOhm load | at least 10 | 15.868 | MHz | ss_cold sample 2 | 15.868 | 22.535 | met | both blocks extracted |
+| Model input noise at 1 MHz against .noise | at least -15, at most 15 | -2.044 | % | ff_cold | -2.044 | -1.756 | met | model, and both blocks extracted |
 
 ## 1. Set-up
 
@@ -73,7 +77,7 @@ cover normal use.
 | `make test` | builds everything, runs the model's tests and `signoff run` on every configuration in signoff/, then prints signoff/pending; this is the test command, and CI runs it through `.ci/run` |
 
 `make build` makes, under build/: the Python environment, the sequencer's RTL
-for d_cosim, the GDS of the amplifier core, the sequencer through the stock
+for d_cosim, the GDS of both analog blocks, the sequencer through the stock
 OpenROAD flow (`make flow`, flow/run.sh, about 75 s) and its routed netlist as
 a SPICE subcircuit of kit cells (`make sequencer-spice`,
 flow/netlist_to_spice.py). These come before signoff, because the flow and
@@ -91,15 +95,15 @@ The following targets serve design work and are not part of CI.
 
 | Command | What it does |
 |---|---|
-| `make gds` | draws the amplifier core with layout/tobra_amp.py into build/gds/tobra_amp.gds (also part of `make build`) |
-| `make picture` | renders doc/tobra_amp_layout.png from that GDS with layout/picture.py |
+| `make gds` | draws the amplifier core and the bias reference with layout/tobra_amp.py and layout/tobra_bias.py into build/gds/ (also part of `make build`) |
+| `make picture` | renders doc/tobra_amp_layout.png and doc/tobra_bias_layout.png from those GDS files with layout/picture.py |
 | `make plots` | runs the benches once at each corner, one run at a time, and draws the datasheet's plots (doc/plot_*.png) with doc/plots.py |
 | `make model-test` | runs the model's unit tests (tests/test_model.py, also part of `make test`) |
 | `make record-settling` | the model's settling record over 10,000 random steps at ss_cold (doc/records.rst) |
 | `make record-offset` | the model's offset record over 100,000 mismatch samples at ss_cold, beside the 40 transistor samples (doc/records.rst) |
 | `make noise-split` | prints each amplifier device's share of the input noise on the schematic (bench/noise_split.sp through bench/split.toml); CORNER=NAME picks the corner |
 | `make crossings` | runs the bias, loop, step, hiz and wake testbenches once at each of nine crossings of process, supply, temperature and passives (bench/crossings.toml), one run at a time, with each log in build/crossings |
-| `make crossings-drawn` | runs loop and step at the same nine crossings on the extracted amplifier core (bench/crossings_drawn.toml) |
+| `make crossings-drawn` | runs the same testbenches at the same nine crossings on both extracted blocks (bench/crossings_drawn.toml) |
 
 The results of both crossing runs are in the design notes, Section 4.
 
@@ -129,7 +133,7 @@ and the sequencer is synthesisable SystemVerilog.
 | Block | File | Function |
 |---|---|---|
 | tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch |
-| tobra_bias | netlist/tobra_bias.spice | beta-multiplier reference (10 uA at tt), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
+| tobra_bias | netlist/tobra_bias.spice, layout/tobra_bias.py | beta-multiplier reference (10 uA at tt, K = 8), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
 | tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, counter and phase state machine; flow/ takes it through the stock OpenROAD flow for sky130hd |
 | tobra_drive | netlist/tobra_drive.spice | top level; drives each control line through a kit buffer. A testbench includes one view of tobra_seq ahead of it: the RTL by d_cosim (netlist/tobra_seq_cosim.spice), or, in the supply testbench, the routed kit cells (build/flow/tobra_seq.spice) |
 | model | model/tobra_model.py, model/tobra_bench.py | the buffer's small-signal model: transfer function, slew-limited settling, input noise and offset spread, from the parameters that ngspice reports at a corner |
@@ -150,8 +154,10 @@ parameters of tobra_seq.
 en low clears every register asynchronously, and each analog control is also
 gated by the raw en, so power-down takes effect without a clock edge. In
 power-down the bias current is zero, node A is clamped to VDD, the header and
-M5 are off, and G is held at VSS through the precharge switch, so the output
-is high impedance.
+M5 are off, and G is held at VSS through its pull-down and the precharge
+switch, so the output is high impedance. The header and G take their edge
+from the same inverter on out_en, so M5 and M6 stop within about 1 ns of each
+other.
 
 ## 5. Power-up rule
 
@@ -162,31 +168,52 @@ whose power-on reset holds it low.
 
 ## 6. Layout
 
-The amplifier core (tobra_amp) is drawn by layout/tobra_amp.py with the
-klayout.db module, from layer rectangles, and measures 111.0 um by 267.0 um
-(29,643 um^2, the tobra_amp.area_um2 figure of `signoff run
-signoff/tobra_amp.toml`). Its own configuration, signoff/tobra_amp.toml,
-checks Magic and KLayout DRC, netgen LVS, the extraction and the phase margin
-of the drawn core at the five corners, and plants one layout fault. In
-signoff/tobra_drive.toml every bench simulates the extracted core, while
-tobra_bias stays a schematic.
+Both analog blocks are drawn with the klayout.db module from layer
+rectangles, by layout/tobra_amp.py and layout/tobra_bias.py, which share the
+primitives of layout/primitives.py (finger array, MIM unit, resistor strip,
+tap ring and via stack). The table gives their sizes, the area_um2 and
+wiring_fF figures of the run of commit 24d9f1d.
 
-The figure below shows the core. From the bottom, the blocks are the
-precharge switch with the inverter's NMOS, the six tail units, the input pair
-in two rows (ABBA over BAAB, with a dummy at each end), the interdigitated
-mirror, the clamps with the inverter's PMOS, the header beside M5, M6, and
-the Rb and Rz strips. The Cc and Cf arrays of MIM units sit at the top, and
-the met3 trunks that join the blocks run up the left side. Each block has its
-own tap ring. The picture is generated by `make picture`.
+| Block | Width (um) | Height (um) | Area (um^2) | Wiring (fF) |
+|---|---|---|---|---|
+| tobra_amp | 111.0 | 278.8 | 30,953 | 1,654 |
+| tobra_bias | 72.7 | 134.9 | 9,807 | 520 |
+
+Each block has its own configuration of kind analog, signoff/tobra_amp.toml
+and signoff/tobra_bias.toml, which checks Magic and KLayout DRC, netgen LVS,
+the extraction and one row of the block at the five corners (phase margin
+for the core, start-up for the reference). The core's configuration plants
+one layout fault. In signoff/tobra_drive.toml every bench simulates both
+blocks as extracted.
+
+The first figure shows the core. From the bottom, the blocks are the
+precharge switch and the G pull-down with the inverter's NMOS, the six tail
+units, the input pair in two rows (ABBA over BAAB, with a dummy at each
+end), the interdigitated mirror, the clamps with the header's gate driver,
+the header beside M5, M6, and the Rb and Rz strips. The Cc and Cf arrays of
+MIM units sit at the top, and the met3 trunks that join the blocks run up the
+left side. Each block has its own tap ring.
 
 ![Layout of tobra_amp](doc/tobra_amp_layout.png)
+
+The second figure shows the reference. From the bottom, the vbn diode sits
+in the middle of one row with the eight K units and a dummy at each end,
+with Rs as one strip beside them. Above them follow the three PMOS mirror
+legs interdigitated with dummies, the start-up, clamp and enable devices in
+two rows, the two vbff fingers in the middle of the boost leg's NMOS units,
+and the boost PMOS at the top. Every port and the inner nets pg and kick are labelled on
+met3 trunks on the left. Both pictures are generated by `make picture`.
+
+![Layout of tobra_bias](doc/tobra_bias_layout.png)
 
 ## 7. Open items
 
 signoff/pending lists every row that is not met, with its reason, and CI
 prints it. It now holds one row: the DC gain stretch goal, which is missed at
 1.3 V input at the slow corners and which three recorded attempts did not
-reach (design notes, 1.11). The design review and its covering runs are in
+reach (design notes, 1.11). The power-down glitch (71 to 95 mV) is above
+the review's goal of about 10 mV, which gates nothing (design notes, 1.13 and
+1.14). The design review and its covering runs are in
 doc/design_review.rst, design failures with their causes and fixes in
 doc/design_notes.rst, the model's long records in doc/records.rst, and the
 datasheet in doc/datasheet.rst.
