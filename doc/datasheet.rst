@@ -49,15 +49,34 @@ Device    Type              Size
 ========= ================= =============================
 M1, M2    nfet_01v8         180/1.5 um, 16 fingers each
 M3, M4    pfet_01v8_lvt     42/1.5 um, 4 fingers each
-Tail      nfet_01v8         six units of 8/1 um (60 uA)
+Tail      nfet_01v8         six units of 16/2 um (60 uA)
 M5        pfet_01v8_lvt     768/1.2 um, 32 fingers
 Header    pfet_01v8         500/0.25 um, 20 fingers
 M6        nfet_01v8         100/0.5 um, 50 fingers
 Cc        cap_mim_m3_1      8.5 pF in nine units
-Rz        res_high_po_1p41  1.6 kOhm
+Rz        res_high_po_1p41  1.73 kOhm
 Cf        cap_mim_m3_1      2.48 pF in four units
 Rb        res_high_po_0p35  204 um in six strips of 34 um
+Driver    pfet_01v8         20/0.15 um, header's pull-up
+G pull    nfet_01v8         16/0.5 um, on the header's gate
 ========= ================= =============================
+
+The main devices of the reference are listed below. The vbn unit is the one
+that the six tail units copy, and the vbff fingers are those that M6 repeats
+fifty times.
+
+=========== ================= ==========================================
+Device      Type              Size
+=========== ================= ==========================================
+PMOS legs   pfet_01v8         units of 32/2 um in four fingers, one each
+                              for vbn and pg and two for vbff
+vbn diode   nfet_01v8         one unit of 16/2 um
+K device    nfet_01v8         eight units of 16/2 um (K = 8)
+Rs          res_high_po_1p41  8.4 kOhm in one strip of 35.1 um
+vbff        nfet_01v8         two fingers of 2/0.5 um (20 uA)
+Boost       pfet_01v8         128/1 um (100 uA while pre is high)
+Injector    nfet_01v8         1/1 um
+=========== ================= ==========================================
 
 2. Pins
 =======
@@ -104,7 +123,7 @@ was simulated, as listed below.
 ============ ==================================================================
 Source       Netlists
 ============ ==================================================================
-Layout       tobra_amp extracted from its layout, tobra_bias as its schematic
+Layout       tobra_amp and tobra_bias extracted from their layouts
 Layout, RTL  as Layout, with tobra_seq as RTL in Icarus through d_cosim and the
              four kit buffers as transistors
 Layout, GL   as Layout, with tobra_seq as the flow's routed kit cells in
@@ -115,26 +134,21 @@ Model        the Python model, fed from simulations at the same corner
 ============ ==================================================================
 
 The runs that made the figures are listed below. Run A gives the minimum,
-typical and maximum of every row of the specification, from the figures that
-signoff keeps for each corner (spec/values.csv of the run). Between commit
-111eb7c and commit e3c2694 the loop, step, noise and mismatch testbenches
-and the amplifier and bias netlists did not change. The wake testbench
-changed only in that it includes the d_cosim sequencer from a file of its
-own (netlist/tobra_seq_cosim.spice), and run A gives the same wake-up and
-ready margin at tt as run P. Run C's 40 offsets equal those of run A's
-mismatch row.
+typical and maximum of every row, from the figures that signoff keeps for
+each corner (spec/values.csv of the run) and from each bench's log, and its
+model bench gives the model's figures. Run P draws the curves of Section 4
+on the same design.
 
 === ===========================================================================
 Run Command
 === ===========================================================================
-A   bash .ci/run on a clean clone of commit e3c2694, which runs make test
-    (signoff run on signoff/tobra_drive.toml and signoff/tobra_amp.toml)
-P   make plots (doc/plots.py) with the benches of commit 111eb7c, which runs
-    signoff sim signoff/tobra_drive.toml BENCH --corner C -j 1 for loop at
-    the five corners and for step, wake and noise at tt; the offset plot
-    at commit 6ec7a9c
-C   signoff sim signoff/tobra_drive.toml mismatch --corner ss_cold at commit
-    111eb7c (40 samples)
+A   bash .ci/run on a clean clone of commit 24d9f1d, which runs make test
+    (signoff run on signoff/tobra_amp.toml, signoff/tobra_bias.toml and
+    signoff/tobra_drive.toml)
+P   make plots (doc/plots.py) at commit 24d9f1d, which runs signoff sim
+    signoff/tobra_drive.toml BENCH --corner C -j 1 for loop at the five
+    corners, for step, wake and noise at tt, and for model and mismatch at
+    ss_cold
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -143,52 +157,61 @@ C   signoff sim signoff/tobra_drive.toml mismatch --corner ss_cold at commit
 The loop testbench breaks the loop at the feedback wire by double injection
 and takes each figure as the worst of 1.0, 1.15 and 1.3 V input. Noise comes
 from .noise at tt and 1.15 V input, and the offset is the untrimmed offset at
-1.15 V input. The small-signal figures are listed below.
+1.15 V input. The mismatch figures come from 40 fixed-seed samples at each
+corner named. The small-signal figures are listed below.
 
-=================================== =========== ====== ====== ====== ======= ======== ======= ========
-Parameter                           Limit       Min    Typ    Max    Unit    Worst at Source  Runs
-=================================== =========== ====== ====== ====== ======= ======== ======= ========
-Phase margin                        >= 50       61.57  69.40  82.52  deg     ff_hot   Layout  A, P
-Unity-gain bandwidth                >= 10       16.52  19.66  23.78  MHz     ss_hot   Layout  A, P
-DC open-loop gain (stretch)         >= 66       60.67  69.31  71.11  dB      ss_hot   Layout  A, P
-Input noise at 1 MHz (stretch)      <= 12              11.28         nV/rtHz tt only  Layout  A, P
-Mismatch yield at ss_cold           >= 0.95     1             1              ss_cold  Layout  A
-Offset, nominal devices                         0.026  0.140  0.396  mV      ff_hot   Layout  P
-Offset sigma, 40 samples at ss_cold             0.93          0.93   mV      ss_cold  Layout  C
-Bias reference current                          7.09   9.98   14.74  uA               Layout  P
-=================================== =========== ====== ====== ====== ======= ======== ======= ========
+=================================== =========== ====== ====== ====== ======= ======== ====== ====
+Parameter                           Limit       Min    Typ    Max    Unit    Worst at Source Runs
+=================================== =========== ====== ====== ====== ======= ======== ====== ====
+Phase margin                        >= 50       56.58  63.48  75.57  deg     ff_hot   Layout A
+Unity-gain bandwidth                >= 10       18.72  21.42  24.34  MHz     ss_cold  Layout A
+DC open-loop gain (stretch)         >= 66       60.51  69.31  71.06  dB      ss_hot   Layout A
+Input noise at 1 MHz (stretch)      <= 12              11.22         nV/rtHz tt only  Layout A
+Mismatch yield at ss_cold           >= 0.95     1             1              ss_cold  Layout A
+UGB of 40 samples, ss_cold          >= 10       15.87         22.53  MHz     ss_cold  Layout A
+UGB of 40 samples, ss_hot           >= 10       17.79         21.05  MHz     ss_hot   Layout A
+Offset, nominal devices                         0.026  0.142  0.402  mV      ff_hot   Layout A
+Offset sigma, 40 samples at ss_cold                    0.77          mV      ss_cold  Layout A
+Bias reference current                          7.03   9.99   14.91  uA               Layout A
+=================================== =========== ====== ====== ====== ======= ======== ====== ====
 
 The DC gain stretch goal is missed at ss_hot and ss_cold at 1.3 V input, where
 M5 is left about 0.31 V at a 1.3 V output on a 1.62 V supply and nears
 triode. Three attempts to win the gain back did not hold 66 dB at every
 corner (design notes, Section 1.11). The mismatch yield is the share of the
-40 fixed-seed samples at ss_cold with at least 45 deg of phase margin and an
-offset within 10 mV, and all 40 pass. Their offsets at 1.15 V input span
--2.05 mV to 1.84 mV. Note that the same 40 samples give a unity-gain
-bandwidth down to 9.98 MHz at 1.0 V input (run C), while the bandwidth row
-itself is judged without mismatch.
+40 samples at ss_cold with at least 45 deg of phase margin and an offset
+within 10 mV, and all 40 pass. Their offsets span -1.44 mV to 1.78 mV.
+
+Every one of the 40 samples must cross unity gain at 10 MHz or more at
+ss_cold and at ss_hot (row mismatch_bandwidth). The unity-gain frequency
+spreads with a sigma of 1.52 MHz at ss_cold (mean 18.88 MHz) and 0.71 MHz at
+ss_hot (mean 19.35 MHz), and the phase margin of the samples is 65.6 deg or
+more at ss_cold and 60.6 deg or more at ss_hot. The reference is matched for
+this (design notes, 2.6). Its current, read from a copy of the vbn unit on
+the testbench's side, spreads with a sigma of 3.8 % at ss_cold, which
+includes the copy's own mismatch.
 
 The table below gives the loop figures at each corner and input level from
-run P.
+run A.
 
 ======= ========= ======== ========= ========
 Corner  Input (V) PM (deg) UGB (MHz) Gain (dB)
 ======= ========= ======== ========= ========
-tt      1.0       73.37    19.66     70.25
-tt      1.15      71.18    20.53     70.09
-tt      1.3       69.40    21.23     69.31
-ss_cold 1.0       87.43    16.73     69.58
-ss_cold 1.15      84.48    17.90     68.90
-ss_cold 1.3       82.52    18.57     65.99
-ss_hot  1.0       78.71    16.52     68.16
-ss_hot  1.15      76.61    17.19     66.82
-ss_hot  1.3       78.19    16.82     60.67
-ff_cold 1.0       67.30    23.78     71.26
-ff_cold 1.15      65.45    24.71     71.27
-ff_cold 1.3       63.80    25.51     71.11
-ff_hot  1.0       64.31    21.39     66.41
-ff_hot  1.15      62.81    22.09     66.61
-ff_hot  1.3       61.57    22.65     66.43
+tt      1.0       67.49    21.42     70.26
+tt      1.15      65.24    22.23     70.10
+tt      1.3       63.48    22.86     69.31
+ss_cold 1.0       81.04    18.72     69.57
+ss_cold 1.15      77.67    19.85     68.89
+ss_cold 1.3       75.57    20.46     65.99
+ss_hot  1.0       67.91    19.29     68.21
+ss_hot  1.15      66.02    19.84     66.83
+ss_hot  1.3       68.01    19.43     60.51
+ff_cold 1.0       64.95    24.34     71.21
+ff_cold 1.15      63.02    25.24     71.22
+ff_cold 1.3       61.28    26.02     71.06
+ff_hot  1.0       59.34    23.09     66.42
+ff_hot  1.15      57.80    23.75     66.62
+ff_hot  1.3       56.58    24.28     66.44
 ======= ========= ======== ========= ========
 
 3.3 Transient characteristics
@@ -205,18 +228,30 @@ levels after ready. The transient figures are listed below.
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 Parameter                           Limit       Min    Typ    Max    Unit Worst at Source      Runs
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
-Settling, 1.0 V to 1.3 V            <= 300      90.2   129.2  175.8  ns   ss_cold  Layout      A, P
-Settling, 1.3 V to 1.0 V            <= 300      99.0   135.3  185.8  ns   ss_cold  Layout      A, P
-Wake-up                             <= 2        0.649  0.804  1.216  us   ss_hot   Layout, RTL A, P
-Ready after settling                >= 0        354.5  766.7  921.6  ns   ss_hot   Layout, RTL A, P
-Wake-up after en toggles            <= 2        0.686  0.828  1.267  us   ss_hot   Layout, RTL A
-Ready after settling, en toggles    >= 0        354.4  784.0  932.5  ns   ss_hot   Layout, RTL A
-Output error after ready            <= 10       0.063  0.169  0.440  mV   ff_hot   Layout, RTL A
-Bias start-up                       <= 1000     122.4  141.5  231.9  ns   ss_hot   Layout      A
+Settling, 1.0 V to 1.3 V            <= 300      89.1   131.5  179.7  ns   ss_cold  Layout      A
+Settling, 1.3 V to 1.0 V            <= 300      103.4  138.9  191.3  ns   ss_cold  Layout      A
+Wake-up                             <= 2        0.662  0.815  1.202  us   ff_cold  Layout, RTL A
+Ready after settling                >= 0        368.9  756.3  909.3  ns   ff_cold  Layout, RTL A
+Wake-up after en toggles            <= 2        0.646  0.797  1.236  us   ff_cold  Layout, RTL A
+Ready after settling, en toggles    >= 0        368.2  768.2  919.7  ns   ff_cold  Layout, RTL A
+Output error after ready            <= 10       0.073  0.173  0.447  mV   ff_hot   Layout, RTL A
+Bias start-up                       <= 1000     244.7  296.6  359.9  ns   ss_hot   Layout      A
+Output glitch at power-down                     71.0   89.2   94.8   mV   ss_cold  Layout, RTL A
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 
 The output error at tt is also a row of its own, judged at tt alone ahead of
-the corners, with the same 0.169 mV.
+the corners, with the same 0.173 mV. At ss_cold and ff_cold the kick at the
+pre edge (1.09 and 1.00 mV) lifts the output's error just above 1 mV, so
+wake-up ends about 5 ns after the pre edge that closes DRIVE, at 1.20 us, and
+the ready margin is 369 ns (design notes, 3.5). At the other corners the
+output settles ahead of the edge.
+
+The output glitch at power-down is the largest departure of vout from the
+load's own decay in the 200 ns after en falls, with the output at 1.3 V
+before. No row judges it, and it is above the goal of about 10 mV. M5 and M6
+stop within about 1 ns of each other, and what remains is the charge that
+the clamp on node A puts through Rz and Cc onto the output (design notes,
+1.13 and 1.14).
 
 3.4 Supply current and power-down
 ---------------------------------
@@ -232,14 +267,14 @@ VDD. The supply figures are listed below.
 =================================== =========== ======= ======= ======= ==== ======== ========== ====
 Parameter                           Limit       Min     Typ     Max     Unit Worst at Source     Runs
 =================================== =========== ======= ======= ======= ==== ======== ========== ====
-Active supply current               <= 2.2              0.682           mA   tt only  Layout, GL A
-Power-down current                  <= 10               0.217   0.702   uA   ff_hot   Layout, GL A
-Output current with en low          <= 1        7.1e-5  7.1e-5  0.0031  uA   ff_hot   Layout     A
+Active supply current               <= 2.2              0.694           mA   tt only  Layout, GL A
+Power-down current                  <= 10               0.210   0.679   uA   ff_hot   Layout, GL A
+Output current with en low          <= 1        0.00047 0.0020  0.0050  uA   ff_cold  Layout     A
 =================================== =========== ======= ======= ======= ==== ======== ========== ====
 
 The active current row is judged at tt and the power-down row at ff_hot; run
 A simulates the supply testbench at those two corners only. At ff_hot the
-active current is 0.977 mA, and the same run gives the power-down current at
+active current is 1.003 mA, and the same run gives the power-down current at
 tt. ready rose 1.772 us after en at both corners. While the sequencer ran by
 d_cosim and drew nothing from VDD, the power-down current read 0.067 uA at
 tt and 0.070 uA at ff_hot (design notes, 3.7).
@@ -254,7 +289,8 @@ run and its flow. The figures are listed below.
 =================================== =========== ====== ====== ====== ==== ======== ============= ====
 Parameter                           Limit       Min    Typ    Max    Unit Worst at Source        Runs
 =================================== =========== ====== ====== ====== ==== ======== ============= ====
-Model settling against transistors  <= 15       2.08   2.08   6.04   %    ff_cold  Model, Layout A
+Model settling against transistors  <= 15       2.70   2.70   9.25   %    ff_hot   Model, Layout A
+Model noise against .noise          -15 to 15   -2.04  -1.88  -1.76  %    ff_cold  Model, Layout A
 Sequencer testbench, failed checks  <= 0               0                           RTL           A
 Sequencer reset run, unknown output <= 0               0                           RTL           A
 Setup slack, slow and fast          >= 0        5.911         7.353  ns   slow     Flow          A
@@ -281,25 +317,26 @@ the transistors' from .noise.
 Corner  Rise M Rise T Fall M Fall T Error PM M  PM T  UGB M UGB T Noise Noise
         (ns)   (ns)   (ns)   (ns)   (%)   (deg) (deg) (MHz) (MHz) M     T
 ======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
-tt      131.93 129.24 134.62 135.30 2.08  68.5  69.4  19.81 19.66 8.23  11.28
-ss_cold 182.98 175.78 186.61 185.82 4.10  77.3  82.5  18.17 16.73 7.97  10.42
-ss_hot  175.78 173.82 174.97 180.79 3.22  81.4  76.6  15.04 16.52 10.14 14.43
-ff_cold 99.01  93.37  101.19 100.45 6.04  61.2  63.8  24.63 23.79 6.95  9.06
-ff_hot  91.13  90.23  93.41  99.04  5.69  64.3  61.6  20.25 21.39 8.80  12.51
+tt      135.03 131.48 137.65 138.95 2.70  62.7  63.5  21.49 21.42 11.01 11.22
+ss_cold 187.61 179.67 191.24 191.27 4.42  70.3  75.6  20.03 18.72 10.19 10.40
+ss_hot  177.50 175.58 176.46 183.14 3.65  71.6  66.0  17.86 19.29 13.97 14.22
+ff_cold 103.52 95.47  105.49 105.13 8.43  58.5  61.3  25.15 24.34 8.91  9.09
+ff_hot  91.15  89.11  93.82  103.39 9.25  59.9  56.6  21.88 23.09 12.19 12.40
 ======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
 
-M is the model and T the transistors; noise is in nV/rtHz. The model's noise
-reads 23 to 31 % below .noise, because the kit's thermal noise model gives
-the weak-inversion pair more noise than the first-stage expression (design
-notes, 6.3). No row judges the model's noise.
+M is the model and T the transistors; noise is in nV/rtHz. The model's
+thermal term takes the excess-noise factor gamma of the pair and the mirror
+from .noise of one lone finger of each at its own operating point. The kit
+gives the pair 1.44 (ss_cold) to 1.81 (ff_hot) and the mirror 0.90 to 0.99,
+and the model's noise reads 1.8 to 2.0 % below .noise (design notes, 6.3).
 
 4. Typical curves
 =================
 
 The curves are drawn by doc/plots.py (make plots) from the files that the
 loop, step, wake and noise testbenches write into their run folders. They
-come from run P, on the extracted core with tobra_bias as its schematic, and
-the wake-up curve also has the sequencer by d_cosim.
+come from run P, with both analog blocks extracted, and the wake-up curve
+also has the sequencer by d_cosim.
 
 The loop gain and phase at 1.15 V input at the five corners are shown below.
 The legend gives each corner's unity-gain frequency and phase margin at that
@@ -319,15 +356,15 @@ the 1 mV band, and the red line marks the printed settling time.
 
 The wake-up at tt with 1.3 V input is shown below, with en, pre and ready.
 The output starts to slew once DRIVE enables the output stage, settles
-within 1 mV at 0.804 us, and ready rises 767 ns later.
+within 1 mV at 0.815 us, and ready rises 756 ns later.
 
 .. figure:: plot_wake.png
 
    Wake-up at tt and 1.3 V input (run P).
 
 The input-referred noise spectrum at tt and 1.15 V input comes from .noise.
-It falls with the flicker noise to its lowest value, 10.9 nV/rtHz near
-2.5 MHz, and rises again toward the unity-gain frequency.
+It falls with the flicker noise to its lowest value, 10.8 nV/rtHz near
+3.2 MHz, and rises again toward the unity-gain frequency.
 
 .. figure:: plot_noise.png
 
@@ -336,14 +373,13 @@ It falls with the flicker noise to its lowest value, 10.9 nV/rtHz near
 The offset at 1.15 V input at ss_cold is shown below: 100,000 samples of
 the model's mismatch population (seed 1, as the offset record) beside the 40
 transistor samples of the mismatch row. The model's sigma is 0.95 mV and the
-transistors' 0.93 mV.
+transistors' 0.77 mV. With 40 samples, the 95 % interval of the transistors'
+sigma is 0.63 to 0.99 mV, which holds the model's figure.
 
 .. figure:: plot_offset.png
 
    Offset at ss_cold and 1.15 V input, model and transistor samples
-   (doc/plots.py at commit 6ec7a9c, which runs signoff sim
-   signoff/tobra_drive.toml model --corner ss_cold -j 1 and mismatch
-   --corner ss_cold -j 1).
+   (run P).
 
 5. Operating sequence
 =====================
@@ -400,11 +436,19 @@ pre              high, so the precharge switch ties G to vbff
 vbn, vbff        clamped to VSS, so no bias current flows
 A, mirror        clamped to VDD, so M3, M4 and M5 are off
 Header           off, in series with M5
-G                held at VSS through the precharge switch, so M6 is off
+G                pulled to VSS by its pull-down and held through the
+                 precharge switch, so M6 is off
 vout             high impedance, held by the external load
 ready            low
 clk              gated off at the clock gate
 ================ ==========================================================
+
+When en falls, one inverter on out_en turns the header off and pulls G down,
+so M5 and M6 stop within about 1 ns of each other. The output then decays
+through the load from its last level, with a time constant of 1.18 to
+1.23 us with the 50 pF and 20 kOhm load. The clamp on node A puts a step of
+71 to 95 mV on top of that decay in the first 200 ns (Section 3.3), because
+node A rises to VDD and its charge reaches the output through Rz and Cc.
 
 en must stay low while VDD ramps and until VDD is within its range
 (1.62 V or more). The sequencer has no power-on clear of its own, so with en
@@ -420,43 +464,74 @@ sequencer_reset, Section 3.5).
 7. Layout
 =========
 
-The amplifier core (tobra_amp) is drawn by layout/tobra_amp.py with
-klayout.db and measures 111.0 um by 267.0 um (29,643 um^2, the
-tobra_amp.area_um2 figure of run A). The sequencer is placed and routed on
-its own by the stock OpenROAD flow for sky130hd, in a 60 um by 60 um block
-(flow/config.mk, make flow). tobra_bias and the four kit buffers are not
-drawn, and the macro has no top-level layout yet, so only the core's ports
-have a place. They are labelled on vertical met3 trunks along the core's left edge, as listed
-below with the origin at the lower left corner.
+Both analog blocks are drawn with klayout.db from layer rectangles, by
+layout/tobra_amp.py and layout/tobra_bias.py, which share the primitives of
+layout/primitives.py. The table gives their sizes, the area_um2 and
+wiring_fF figures of run A. The sequencer is placed and routed on its own by
+the stock OpenROAD flow for sky130hd, in a 60 um by 60 um block
+(flow/config.mk, make flow). The four kit buffers are not drawn, and the
+macro has no top-level layout yet.
 
-====== ===== ============ ==============
-Port   Layer x (um)       y (um)
-====== ===== ============ ==============
-out    met3  1.0 to 3.0   102.4 to 139.3
-vdd    met3  5.4 to 7.4   70.2 to 105.4
-vss    met3  8.2 to 10.2  1.6 to 151.3
-inp    met3  11.0 to 11.8 32.3 to 66.1
-inn    met3  12.6 to 13.4 33.3 to 65.1
-vbn    met3  14.2 to 15.0 27.2 to 28.2
-vbff   met3  15.8 to 16.6 4.6 to 148.3
-out_en met3  17.4 to 18.2 11.2 to 98.3
-pre    met3  19.0 to 19.8 10.4 to 11.4
-====== ===== ============ ==============
+========== ========== =========== =========== ===========
+Block      Width (um) Height (um) Area (um^2) Wiring (fF)
+========== ========== =========== =========== ===========
+tobra_amp  111.0      278.8       30,953      1,654
+tobra_bias 72.7       134.9       9,807       520
+========== ========== =========== =========== ===========
 
-The out trunk continues upwards in met3 into the bottom plates of the Cc
-array. From the bottom, the blocks are the precharge switch with the
-inverter's NMOS, the six tail units, the input pair in two rows (ABBA over
-BAAB, with a dummy at each end), the interdigitated mirror, the clamps with
-the inverter's PMOS, the header beside M5, M6, and the Rb and Rz strips. The
-Cc and Cf arrays of MIM units are placed at the top. Each block has its own
-tap ring. The picture below is made by make picture from the GDS.
+The ports of each block are labelled on vertical met3 trunks along its left
+edge, as listed below with the origin at the block's lower left corner. The
+bias block also labels its inner nets pg and kick, so that the testbenches'
+.nodeset and probes reach them under a layout fault.
+
+========== ======= ===== ============ ==============
+Block      Port    Layer x (um)       y (um)
+========== ======= ===== ============ ==============
+tobra_amp  out     met3  1.0 to 3.0   114.2 to 151.1
+tobra_amp  vdd     met3  5.4 to 7.4   79.0 to 117.2
+tobra_amp  vss     met3  8.2 to 10.2  1.6 to 163.1
+tobra_amp  inp     met3  11.0 to 11.8 41.1 to 74.9
+tobra_amp  inn     met3  12.6 to 13.4 42.1 to 73.9
+tobra_amp  vbn     met3  14.2 to 15.0 36.0 to 37.0
+tobra_amp  vbff    met3  15.8 to 16.6 4.5 to 160.1
+tobra_amp  out_en  met3  17.4 to 18.2 11.2 to 110.1
+tobra_amp  pre     met3  19.0 to 19.8 10.4 to 11.4
+tobra_bias vdd     met3  1.0 to 3.0   48.4 to 122.0
+tobra_bias vss     met3  3.8 to 5.8   1.6 to 102.3
+tobra_bias bias_en met3  6.6 to 7.4   77.2 to 96.4
+tobra_bias pre     met3  8.2 to 9.0   78.0 to 116.9
+tobra_bias vbff    met3  17.8 to 18.6 51.4 to 123.0
+tobra_bias vbn     met3  19.4 to 20.2 3.6 to 94.8
+tobra_bias pg      met3  21.0 to 21.8 4.5 to 86.1
+tobra_bias kick    met3  22.6 to 23.4 68.8 to 94.0
+========== ======= ===== ============ ==============
+
+In the core the out trunk continues upwards in met3 into the bottom plates
+of the Cc array. From the bottom, the blocks are the precharge switch and
+the G pull-down with the inverter's NMOS, the six tail units, the input pair
+in two rows (ABBA over BAAB, with a dummy at each end), the interdigitated
+mirror, the clamps with the header's gate driver, the header beside M5, M6,
+and the Rb and Rz strips. The Cc and Cf arrays of MIM units are placed at
+the top. Each block has its own tap ring. The pictures below are made by
+make picture from the GDS files.
 
 .. figure:: tobra_amp_layout.png
 
    Layout of tobra_amp.
 
-Extraction adds 1.61 pF of wiring capacitance, the largest part of it
-between out and the Rz-Cc node (design notes, Section 5.6).
+Extraction adds 1.65 pF of wiring capacitance to the core, the largest part
+of it between out and the Rz-Cc node (design notes, Section 5.6).
+
+In the reference the vbn diode sits in the middle of one row with the eight
+K units and a dummy unit at each end, so the diode and the K device share
+one centroid, and Rs is one straight strip beside them. Above them follow
+the three PMOS mirror legs, interdigitated in finger pairs with a dummy at
+each end, the start-up, clamp and enable devices in two rows, the two vbff
+fingers in the middle of the boost leg's NMOS units, and the boost PMOS.
+
+.. figure:: tobra_bias_layout.png
+
+   Layout of tobra_bias.
 
 8. Verification
 ===============
@@ -464,46 +539,50 @@ between out and the Rz-Cc node (design notes, Section 5.6).
 8.1 Sign-off run
 ----------------
 
-signoff run judges both configurations in CI. signoff/tobra_amp.toml holds
-the drawn core to Magic and KLayout DRC, netgen LVS and its extraction, and
-to the phase margin row at the five corners (design review, finding DR-13).
-signoff/tobra_drive.toml holds every row of
-Section 3 at its corners on the extracted core, with the model bench, the
-sequencer bench and the flow bench, and plants three faults (Section 8.3).
-In run A both configurations ended SIGNOFF PASS: signoff/tobra_amp.toml with
-DRC, LVS, extraction, the phase margin row, its corner list and its fault
-passed, and
-signoff/tobra_drive.toml with its 21 rows and its three faults passed. The
-DC gain stretch row is printed as missed (60.67 dB at ss_hot against 66 dB)
-and gates nothing. It stands in signoff/pending as out of reach after three
-recorded attempts (design notes, 1.11). make test took 422 s of the run,
-with the flow and the model's 22 unit tests included.
+signoff run judges three configurations in CI. signoff/tobra_amp.toml and
+signoff/tobra_bias.toml hold each drawn block to Magic and KLayout DRC,
+netgen LVS and its extraction, and to one row of its own at the five corners
+(the phase margin of the core, design review DR-13, and the start-up of the
+reference). signoff/tobra_drive.toml holds every row of Section 3 at its
+corners with both blocks extracted, with the model bench, the sequencer
+bench and the flow bench, and plants three faults (Section 8.3). In run A
+all three configurations ended SIGNOFF PASS. signoff/tobra_drive.toml passed
+its 23 rows, the specification's and the project's own mismatch_bandwidth
+and model_noise, and its three faults. The DC gain stretch row is printed as
+missed (60.51 dB at ss_hot against 66 dB) and gates nothing. It stands in
+signoff/pending as out of reach after three recorded attempts (design notes,
+1.11). make test took 366 s of the run, with the flow and the model's 31
+unit tests included.
 
 8.2 Crossings
 -------------
 
 The shortest benches of each block were run once outside CI at nine
 crossings of process, supply, temperature and passives (design notes,
-Sections 4.8 and 4.9). Every binding row held at every crossing. The table
-gives the worst figure at any crossing, on the schematic of the core
-(make crossings at commit 21743bd) and on the extracted core (make
-crossings-drawn at commit 635524e).
+Sections 4.8, 4.9 and 4.11). Every binding row held at every crossing. The
+table gives the worst figure at any crossing, on the schematic of both
+blocks (make crossings at commit 21743bd, before the reference was matched),
+on the extracted core with the bias as a schematic (make crossings-drawn at
+commit 635524e), and with both blocks extracted (make crossings-drawn at
+commit 24d9f1d, the design of run A).
 
-======================= ======== =========== ========= ================
-Figure                  Limit    Schematic   Extracted Worst crossing
-======================= ======== =========== ========= ================
-Phase margin (deg)      >= 50    65.3        65.9      fs_hot_low
-UGB (MHz)               >= 10    16.1        15.6      ff_hot_1v62_high
-Settling (ns)           <= 300   176         184.4     ff_hot_1v62_high
-DC gain at 1.3 V (dB)   >= 66    51.76       51.83     fs_hot_low
-Wake-up (us)            <= 2     1.217       not run   four at 125 C
-Output current (uA)     <= 1     0.024       not run   ff_hot_1v62_high
-Bias start-up (ns)      <= 1000  238         not run   fs_hot_low
-======================= ======== =========== ========= ================
+======================= ======== ========= ========= ========= ================
+Figure                  Limit    Schematic Core      Both      Worst crossing,
+                                           drawn     drawn     both drawn
+======================= ======== ========= ========= ========= ================
+Phase margin (deg)      >= 50    65.3      65.9      60.7      ff_hot_1v62
+UGB (MHz)               >= 10    16.1      15.6      18.7      ff_hot_1v62_high
+Settling (ns)           <= 300   176       184.4     187.4     ff_cold_high
+DC gain at 1.3 V (dB)   >= 66    51.76     51.83     51.72     fs_hot_low
+Wake-up (us)            <= 2     1.217     not run   1.213     ss_hot_low
+Ready margin (ns)       >= 0     353       not run   357.6     ss_hot_low
+Output current (uA)     <= 1     0.024     not run   0.0066    ff_hot_1v62_high
+Bias start-up (ns)      <= 1000  238       not run   333.2     ff_hot_1v62_high
+Power-down glitch (mV)           not run   not run   97.2      sf_cold
+======================= ======== ========= ========= ========= ================
 
 The DC gain stretch goal is missed at eight of the nine crossings on the
-schematic and at seven on the extracted core, always at 1.3 V input. The
-wake-up, output current and start-up were run on the schematic only.
+schematic and at seven with either block drawn, always at 1.3 V input.
 
 8.3 Planted faults
 ------------------
@@ -521,7 +600,8 @@ caught them.
      - Fails
      - Result and run
    * - no_startup
-     - the start-up injector of tobra_bias removed
+     - the start-up injector of tobra_bias removed from the layout script
+       and the schematic, built by make -B gds
      - bias_startup
      - fails at all five corners (run A)
    * - pair_drain_to_a
@@ -529,15 +609,12 @@ caught them.
      - lvs of tobra_amp
      - fails LVS (run A)
    * - vbn_diode_doubled
-     - the vbn diode of tobra_bias drawn with two units, which lowers the
-       tail current from about 60 to about 13 uA
+     - the vbn diode of tobra_bias drawn as two units in the layout script
+       and the schematic, built by make -B gds, so K falls from eight to
+       four and the tail's six units mirror a diode of two
      - unity_gain_bandwidth
-     - fails at all five corners in run A, 1.99 to 3.78 MHz against the
-       10 MHz limit. At tt the model's UGB falls from 19.81 to 2.73 MHz and
-       the transistors' from 19.66 to 2.71 MHz, and the model's rising
-       settling rises from 131.93 to 416.79 ns (signoff sim
-       signoff/tobra_drive.toml model --corner tt, clean at commit 6cdaacd
-       and with the patch on a copy; design notes, 6.4)
+     - fails at all five corners in run A, 2.86 to 5.05 MHz against the
+       10 MHz limit
    * - ready_early
      - ready decoded in rtl/tobra_seq.sv from the upper phase bit alone,
        which COUPLE sets too, so ready rises six cycles early
@@ -559,13 +636,13 @@ Their results are given below.
      - Result
      - Run
    * - Settling over 10,000 random steps within 1.0 V to 1.3 V, at ss_cold
-     - mean 117.41 ns, 95 % of steps within 167.71 ns, worst 185.37 ns
+     - mean 120.77 ns, 95 % of steps within 172.25 ns, worst 189.99 ns
        (1.2959 V to 1.0007 V); no step over the 300 ns of the settling
        rows, and every step settled
-     - make record-settling at commit 6ff8fcc (model records, Section 1)
+     - make record-settling at commit 24d9f1d (model records, Section 1)
    * - Offset over 100,000 mismatch samples at ss_cold and 1.15 V input,
        against the 40 transistor samples of the mismatch row
-     - model sigma 0.9507 mV against 0.9263 mV for the transistors, whose
-       95 % interval is 0.7588 to 1.1894 mV; largest model offset 4.211 mV,
+     - model sigma 0.9519 mV against 0.7741 mV for the transistors, whose
+       95 % interval is 0.6341 to 0.9939 mV; largest model offset 4.216 mV,
        no sample beyond 10 mV
-     - make record-offset at commit 6ff8fcc (model records, Section 2)
+     - make record-offset at commit 24d9f1d (model records, Section 2)

@@ -826,6 +826,15 @@ unity_gain_bandwidth, whose loop testbench is the shortest that the slip
 moves: 2.0 to 3.8 MHz over the five corners against the 10 MHz limit
 (signoff run signoff/tobra_drive.toml --only faults at commit 7bb1987).
 
+Once the bias block was drawn, a patch of its schematic no longer reached
+any testbench, because they simulate the extraction of the unchanged GDS
+(design review, DR-20). The fault now draws the diode as two units in
+layout/tobra_bias.py and lists them in the schematic, so LVS still matches,
+and its build is make -B gds. At the matched sizes of note 2.6 it takes K
+from eight to four, and run A of the datasheet catches it with
+unity_gain_bandwidth at 2.86 to 5.05 MHz. The no_startup fault moved to the
+layout script the same way.
+
 7. Layout of the bias reference
 ===============================
 
