@@ -35,18 +35,18 @@ It runs signoff sim signoff/tobra_drive.toml model --corner ss_cold and then
 model/tobra_records.py settling on that run's parameters. The table gives the
 model's settling time by direction and by step size.
 
-============== ====== ========= =========== ======== ========
+============== ====== ========= =========== ========= ========
 Steps          Count  Mean (ns) Median (ns) 95 % (ns) Max (ns)
-============== ====== ========= =========== ======== ========
-All            10000  120.77    127.15      172.25   189.99
-Rising         4911   120.04    126.55      170.82   186.84
-Falling        5089   121.46    127.61      174.22   189.99
-0 to 1 mV      70     0.00      ..          ..       0.00
-1 to 50 mV     2921   75.27     ..          ..       108.06
-50 to 100 mV   2529   119.37    ..          ..       133.54
-100 to 200 mV  3354   146.68    ..          ..       164.72
-200 to 300 mV  1126   172.21    ..          ..       189.99
-============== ====== ========= =========== ======== ========
+============== ====== ========= =========== ========= ========
+All            10000  120.77    127.15      172.25    189.99
+Rising         4911   120.04    126.55      170.82    186.84
+Falling        5089   121.46    127.61      174.22    189.99
+0 to 1 mV      70     0.00      ..          ..        0.00
+1 to 50 mV     2921   75.27     ..          ..        108.06
+50 to 100 mV   2529   119.37    ..          ..        133.54
+100 to 200 mV  3354   146.68    ..          ..        164.72
+200 to 300 mV  1126   172.21    ..          ..        189.99
+============== ====== ========= =========== ========= ========
 
 The slowest step ran from 1.2959 V to 1.0007 V and settled in 189.99 ns. No
 step took more than the 300 ns of the settle_rise and settle_fall rows, and
