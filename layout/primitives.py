@@ -365,6 +365,21 @@ def resistor_strip(x, y, width, length):
     return pads, top_y
 
 
+def strip_chain(x, y, width, length, count, gap=1.2):
+    """Strips side by side from y, joined in met1 at alternate ends; returns
+    the head pads of each strip, the pitch and the top."""
+    pitch = width + gap
+    strips = []
+    for k in range(count):
+        pads, top_y = resistor_strip(x + k * pitch, y, width, length)
+        strips.append(pads)
+    for k in range(count - 1):
+        end = 1 if k % 2 == 0 else 0
+        low, high = strips[k][end], strips[k + 1][end]
+        box("m1", low[0] - width / 2, low[1], high[0] + width / 2, low[2])
+    return strips, pitch, top_y
+
+
 
 # ----------------------------------------------------------------------------
 # MIM capacitor unit

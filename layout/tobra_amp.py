@@ -7,7 +7,7 @@ import sys
 from primitives import (BAR_GAP, BAR_H, BUS, BUS_PITCH, RING_GAP, alternate,
                         block, box, connect_regions, finger_array, hbus, label,
                         mim_unit, resistor_strip, ring_bus, ring_tie, start,
-                        strap, tap_ring, via_stack)
+                        strap, strip_chain, tap_ring, via_stack)
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -108,16 +108,8 @@ def resistors(x0, y0):
     bus_y = {net: y0 + RING_GAP + BUS / 2 + k * BUS_PITCH
              for k, net in enumerate(bus_nets)}
     bottom = y0 + RING_GAP + len(bus_nets) * BUS_PITCH + 0.8
-    pitch = RB_W + 1.2
     x = x0 + RING_GAP + 0.5
-    strips = []
-    for k in range(RB_STRIPS):
-        pads, top_y = resistor_strip(x + k * pitch, bottom, RB_W, RB_STRIP)
-        strips.append(pads)
-    for k in range(RB_STRIPS - 1):
-        end = 1 if k % 2 == 0 else 0
-        low, high = strips[k][end], strips[k + 1][end]
-        box("m1", low[0] - RB_W / 2, low[1], high[0] + RB_W / 2, low[2])
+    strips, pitch, top_y = strip_chain(x, bottom, RB_W, RB_STRIP, RB_STRIPS)
     first, last = strips[0][0], strips[-1][0 if RB_STRIPS % 2 == 0 else 1]
     strap(first[0], first[1], bus_y["vbff"])
     strap(last[0], last[1], bus_y["g"])
