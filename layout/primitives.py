@@ -402,3 +402,38 @@ def mim_unit(x, y, side):
             vx, vy = snap(x + start + i * pitch), snap(y + start + j * pitch)
             box("via3", vx, vy, vx + 0.2, vy + 0.2)
 
+
+# ----------------------------------------------------------------------------
+# Met3 trunks
+# ----------------------------------------------------------------------------
+
+def trunk_positions(trunks, x=1.0, space=0.8):
+    """Centres of the trunks, left to right, and the x beyond the last."""
+    centres = {}
+    for net, width in trunks:
+        centres[net] = x + width / 2
+        x += width + space
+    return centres, x
+
+
+def draw_trunks(trunks, centres):
+    """A met3 trunk over the reach of each net's buses, and each bus run out
+    to its trunk; returns the reach of each net."""
+    reach = {}
+    for net, x1, x2, yb, height in canvas.buses:
+        if net not in centres:
+            continue
+        low, high = reach.get(net, (yb, yb))
+        reach[net] = (min(low, yb), max(high, yb))
+    widths = dict(trunks)
+    for net, (low, high) in reach.items():
+        tx, half = centres[net], widths[net] / 2
+        box("m3", tx - half, low - 0.5, tx + half, high + 0.5)
+
+    for net, x1, x2, yb, height in canvas.buses:
+        if net not in centres:
+            continue
+        tx = centres[net]
+        box("m2", tx - 0.25, yb - height / 2, x1, yb + height / 2)
+        via_stack(tx - 0.25, yb - 0.25, tx + 0.25, yb + 0.25, "m2", "m3")
+    return reach

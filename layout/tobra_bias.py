@@ -5,9 +5,9 @@
 import sys
 
 from primitives import (BAR_GAP, BAR_H, BUS, BUS_PITCH, RING_GAP, alternate,
-                        block, box, connect_regions, finger_array, hbus, label,
-                        ring_tie, start, strap, strip_chain, tap_ring,
-                        via_stack)
+                        block, box, connect_regions, draw_trunks, finger_array,
+                        hbus, label, ring_tie, start, strap, strip_chain,
+                        tap_ring, trunk_positions)
 
 # ----------------------------------------------------------------------------
 # Device sizes
@@ -178,11 +178,7 @@ BLOCK_GAP = 2.5
 
 
 def main(path):
-    trunk_x = {}
-    x = 1.0
-    for net, width in TRUNKS:
-        trunk_x[net] = x + width / 2
-        x += width + TRUNK_SPACE
+    trunk_x, x = trunk_positions(TRUNKS, space=TRUNK_SPACE)
     x0 = x + 3.0
     y = 1.0
     right = 0.0
@@ -251,21 +247,8 @@ def main(path):
     right = max(right, ring[2])
     height = ring[3]
 
-    # Trunks
-    reach = {}
-    for net, x1, x2, yb, bus_height in canvas.buses:
-        low, high = reach.get(net, (yb, yb))
-        reach[net] = (min(low, yb), max(high, yb))
-    widths = dict(TRUNKS)
-    for net, (low, high) in reach.items():
-        tx, half = trunk_x[net], widths[net] / 2
-        box("m3", tx - half, low - 0.5, tx + half, high + 0.5)
-
-    # Bus extensions to the trunks
-    for net, x1, x2, yb, bus_height in canvas.buses:
-        tx = trunk_x[net]
-        box("m2", tx - 0.25, yb - bus_height / 2, x1, yb + bus_height / 2)
-        via_stack(tx - 0.25, yb - 0.25, tx + 0.25, yb + 0.25, "m2", "m3")
+    # Trunks and the buses' runs to them
+    reach = draw_trunks(TRUNKS, trunk_x)
 
     # Port and probe labels on the trunks
     for net in LABELS:
