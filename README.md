@@ -30,9 +30,9 @@ stands in signoff/pending as out of reach after three recorded attempts
 (Section 7). The sequencer and flow benches have no analog corner, and
 signoff lists their rows under tt; the flow's slacks are the worse of its
 slow and fast Liberty corners (datasheet, Section 3.5). The last two rows are
-the project's own, beside the specification's. A second run on a clean clone
-of commit 86bc124, after a change of the layout scripts that leaves both GDS
-files unchanged, gave the same figures in every row.
+the project's own, beside the specification's. Later runs on clean clones of
+commits 86bc124 and c9e5815, after changes of the layout scripts that leave
+both GDS files unchanged, gave the same figures in every row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
