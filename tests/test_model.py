@@ -290,27 +290,24 @@ class ThermalNoise(unittest.TestCase):
         self.assertAlmostEqual(noise_error_pct(8.0, 10.0), -20.0)
         self.assertAlmostEqual(noise_error_pct(11.0, 10.0), 10.0)
 
-    def test_missing_gamma_fails(self):
-        text = open(case("parameters_tt_1v15.toml")).read()
-        for key in ("gamma_pair", "gamma_mirror"):
-            with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
-                handle.write("\n".join(line for line in text.splitlines()
-                                       if not line.startswith(key)))
-            try:
-                with self.assertRaises(ModelError):
-                    load_parameters(handle.name)
-            finally:
-                os.unlink(handle.name)
-
-    def test_negative_gamma_fails(self):
-        text = open(case("parameters_tt_1v15.toml")).read()
+    def assert_refused(self, text):
         with tempfile.NamedTemporaryFile("w", suffix=".toml", delete=False) as handle:
-            handle.write(text.replace("gamma_mirror = ", "gamma_mirror = -"))
+            handle.write(text)
         try:
             with self.assertRaises(ModelError):
                 load_parameters(handle.name)
         finally:
             os.unlink(handle.name)
+
+    def test_missing_gamma_fails(self):
+        text = open(case("parameters_tt_1v15.toml")).read()
+        for key in ("gamma_pair", "gamma_mirror"):
+            self.assert_refused("\n".join(line for line in text.splitlines()
+                                          if not line.startswith(key)))
+
+    def test_negative_gamma_fails(self):
+        text = open(case("parameters_tt_1v15.toml")).read()
+        self.assert_refused(text.replace("gamma_mirror = ", "gamma_mirror = -"))
 
     def test_no_noise_section_fails(self):
         buffer = Buffer(load_parameters(case("parameters_tt_1v3.toml")))
