@@ -17,6 +17,8 @@ VPRE pre_src 0 {vdd}
 RPRE pre_src pre     50
 VOE  oe_src  0 0
 ROE  oe_src  out_en  50
+VLT  lt_src  0 0
+RLT  lt_src  light_en 50
 
 * ----------------------------------------------------------------------------
 * Bias loaded by the amplifier in its BIAS phase
@@ -27,7 +29,7 @@ ROE  oe_src  out_en  50
 .include ../netlist/tobra_amp.spice
 
 XBIAS vdd vss bias_en pre vbn vbff tobra_bias
-XAMP  vdd vss vin out out vbn vbff out_en pre tobra_amp
+XAMP  vdd vss vin out out vbn vbff out_en light_en pre tobra_amp
 
 VIN  vin_src 0 1.15
 RIN  vin_src vin 50

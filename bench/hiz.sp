@@ -11,6 +11,8 @@ vouten  outen_s 0       0
 routen  outen_s out_en  50
 vpre    pre_s   0       {vdd}
 rpre    pre_s   pre     50
+vlight  light_s 0       0
+rlight  light_s light_en 50
 
 * Input at 1.15 V
 vin     in_s    0       1.15
@@ -18,7 +20,7 @@ rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
 
 * Output held at VSS, then at VDD from 10 us
 vhold   hold_s  0       pwl(0 0 10u 0 10.002u {vdd})

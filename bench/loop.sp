@@ -3,6 +3,9 @@
 * loop.sp    loop gain and offset of the unity-gain buffer
 * ----------------------------------------------------------------------------
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * Supply and controls
 vdd     vdd     0       {vdd}
 vbias   bias_s  0       {vdd}
@@ -11,6 +14,8 @@ vouten  outen_s 0       {vdd}
 routen  outen_s out_en  50
 vpre    pre_s   0       0
 rpre    pre_s   pre     50
+vlight  light_s 0       {light*vdd}
+rlight  light_s light_en 50
 
 * Input, stepped to 1.0, 1.15 and 1.3 V in the control section
 vin     in_s    0       1.15
@@ -20,11 +25,11 @@ rin     in_s    inp     50
 
 * Blocks
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp inn out vbn vbff out_en pre tobra_amp
+xamp    vdd 0 inp inn out vbn vbff out_en light_en pre tobra_amp
 
 * Load
-cload   out     0       50p
-rload   out     0       20k
+cload   out     0       {cload}
+rload   out     0       {rload}
 
 * Injection in the feedback wire, out to inn
 vinj    inn     out     dc 0 ac 1

@@ -2,6 +2,9 @@
 * noise_fixture.spice    amplifier and bias at 1.15 V for noise
 * ----------------------------------------------------------------------------
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * Supply and controls
 vdd     vdd     0       {vdd}
 vbias   bias_s  0       {vdd}
@@ -10,6 +13,8 @@ vouten  outen_s 0       {vdd}
 routen  outen_s out_en  50
 vpre    pre_s   0       0
 rpre    pre_s   pre     50
+vlight  light_s 0       {light*vdd}
+rlight  light_s light_en 50
 
 * Input at 1.15 V
 vin     in_s    0       dc 1.15 ac 1
@@ -17,10 +22,10 @@ rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
 
 * Load
-cload   out     0       50p
-rload   out     0       20k
+cload   out     0       {cload}
+rload   out     0       {rload}
 
 .nodeset v(vbn)=0.65 v(vbff)=0.75 v(xbias.pg)=0.7 v(xbias.kick)=0

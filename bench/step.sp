@@ -3,6 +3,9 @@
 * step.sp    settling of the buffer, 1.0 V to 1.3 V and back
 * ----------------------------------------------------------------------------
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * Supply and controls
 vdd     vdd     0       {vdd}
 vbias   bias_s  0       {vdd}
@@ -11,6 +14,8 @@ vouten  outen_s 0       {vdd}
 routen  outen_s out_en  50
 vpre    pre_s   0       0
 rpre    pre_s   pre     50
+vlight  light_s 0       {light*vdd}
+rlight  light_s light_en 50
 
 * Input steps at 1 us and 8 us, 2 ns edges. Each window is 7 us, more than
 * five time constants of the Rb Cf doublet at ss_hot.
@@ -19,11 +24,11 @@ rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
 
 * Load
-cload   out     0       50p
-rload   out     0       20k
+cload   out     0       {cload}
+rload   out     0       {rload}
 
 .control
 save v(out) v(inp)

@@ -11,10 +11,17 @@
 *   rb1 to rb5    along rb between vbff and g
 *   tail          through the input pair to the clamped drains
 *   en_n          driven to vdd by the out_en inverter, so the header is off
-*   hsrc          through the channel of the off m5 to out
-*   out           left to the load, with the m5 stack and m6 off
+*   rest_n        driven to vdd by the range gate, so the rest's header is off
+*   rest_on       driven to vss, so the rest's gate switch is open
+*   gr            pulled to vss by mgr, so m6r is off
+*   full, rmid    driven by the light_en inverter, and through mrn2
+*   hsrcl, hsrcr  through the channels of the off m5l and m5r to out
+*   out           left to the load, with both m5 stacks and m6 off
+*
+* light_en high (the light range, latched by the sequencer) leaves only the
+* light segment of m5, its header and m6 in the loop.
 
-.subckt tobra_amp vdd vss inp inn out vbn vbff out_en pre
+.subckt tobra_amp vdd vss inp inn out vbn vbff out_en light_en pre
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -62,19 +69,43 @@ xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
 * Output stage
 * ----------------------------------------------------------------------------
 
+* M5, M6 and the header are split into a light segment, always in the loop,
+* and the rest, which only the full range uses. The light segment is a
+* quarter of each, so it sets the same operating point at a quarter of the
+* current: 0.12 mA of the 0.5 mA at tt.
+
 * Source, low Vt so that a stays above the pair's tail at 1.3 V input.
-* l=1.2 holds the second-stage gain at 27 or more for the DC gain.
-xm5    out    a    hsrc vdd  sky130_fd_pr__pfet_01v8_lvt w=768 l=1.2 nf=32
-+      ad=111.36 as=118.32 pd=777.28 ps=825.86
+* l=1.2 holds the second-stage gain at 27 or more for the DC gain. 8 of 32
+* fingers in the light segment.
+xm5l   out    a    hsrcl vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1.2 nf=8
++      ad=27.84 as=34.8  pd=194.32 ps=242.9
+xm5r   out    a    hsrcr vdd sky130_fd_pr__pfet_01v8_lvt w=576 l=1.2 nf=24
++      ad=83.52 as=90.48 pd=582.96 ps=631.54
 
 * Header for m5, which leaks about 3 uA at ff_hot when off. Regular Vt at
-* l=0.25 leaks nanoamps and drops under 15 mV at 1.1 mA at ss_cold.
-xmh    hsrc   en_n vdd  vdd  sky130_fd_pr__pfet_01v8 w=500 l=0.25 nf=20
-+      ad=72.5  as=79.75 pd=505.8  ps=556.38
+* l=0.25 leaks nanoamps and drops under 15 mV at 1.1 mA at ss_cold. The light
+* segment takes 6 of the 20 fingers, so its drop stays below the full one's.
+xmhl   hsrcl  en_n   vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=6
++      ad=21.75 as=29.0  pd=151.74 ps=202.32
+xmhr   hsrcr  rest_n vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.25 nf=14
++      ad=50.75 as=58.0  pd=354.06 ps=404.64
 
-* Sink, 50 fingers of the vbff unit for 0.5 mA
-xm6    out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=50
-+      ad=14.5  as=15.08 pd=114.5  ps=119.08
+* Sink, 50 fingers of the vbff unit for 0.5 mA, 12 of them in the light
+* segment. The rest's gates gr follow g through msw in the full range.
+xm6l   out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=24  l=0.5 nf=12
++      ad=3.48  as=4.06  pd=27.48  ps=32.06
+xm6r   out    gr   vss  vss  sky130_fd_pr__nfet_01v8 w=76  l=0.5 nf=38
++      ad=11.02 as=11.6  pd=87.02  ps=91.6
+
+* Gate switch of the rest. g sits near 0.8 V at ss_cold, so the switch has
+* little overdrive there, and w=40 keeps the gain margin with a 10 pF load.
+xmsw   gr     rest_on g  vss  sky130_fd_pr__nfet_01v8 w=40  l=0.15 nf=4
++      ad=5.8   as=8.7   pd=41.16  ps=61.74
+
+* Holds gr at vss while the rest is off. l=0.5 keeps its leakage out of g,
+* which Rb biases through about 1.2 MOhm.
+xmgr   gr     rest_n vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5 nf=1
++      ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * Precharge switch. w=4 settles g within DRIVE at ss_cold, where vbff leaves
 * it under 0.9 V of gate drive; its charge moves g by well under 1 mV.
@@ -105,14 +136,14 @@ xrb6   rb5    g    vss   sky130_fd_pr__res_high_po_0p35 l=34
 * Compensation
 * ----------------------------------------------------------------------------
 
-* Rz, 1.73 kOhm, puts the zero below the unity-gain frequency. The loop gain
-* is nearly flat between the two, so Rz sets how far the crossing sits above
-* 10 MHz under mismatch at the slow corners, and 2 kOhm cost phase margin at
-* ff_hot.
-xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=6.3
+* Rz, 1.2 kOhm, with Cc of 6.6 pF. Above the zero the loop gain flattens at
+* about gm1 (Rz - 1/gm_out) until the output pole, which a 10 pF load moves
+* past 100 MHz, so this product is held below 0 dB. A larger Rz gave more
+* bandwidth with 50 pF but a second crossing near 60 MHz with 10 pF.
+xrz    a      zc   vss   sky130_fd_pr__res_high_po_1p41 l=4
 
-* Cc, 8.5 pF in nine units of 21.54 um, the model total of the former 65 um
-* plate, for 60 deg at ff_hot with the 60 uA tail. The bottom plate is on out.
+* Cc, 6.6 pF in seven units of 21.54 um, for 55 deg at ff_hot with 50 pF. The
+* bottom plate is on out.
 xcc1   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc2   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc3   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
@@ -120,8 +151,6 @@ xcc4   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc5   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc6   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc7   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
-xcc8   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
-xcc9   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 
 * ----------------------------------------------------------------------------
 * Power-down clamps
@@ -148,5 +177,32 @@ xmin   en_n   out_en vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5 nf=1
 * through about 1.2 MOhm.
 xmgd   g      en_n   vss vss sky130_fd_pr__nfet_01v8 w=16  l=0.5 nf=4
 +      ad=2.32  as=3.48  pd=17.16  ps=25.74
+
+* ----------------------------------------------------------------------------
+* Range gate
+* ----------------------------------------------------------------------------
+
+* rest_n = not (out_en and not light_en). out_en reaches rest_n through one
+* pull-up as it reaches en_n, so both headers stop on the same edge; w=16
+* charges the rest's header gate within 1 ns at ss_hot. The pull-downs keep
+* long channels, because they leak in power-down.
+xmfp   full   light_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++      ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmfn   full   light_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
++      ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmrp1  rest_n out_en vdd vdd sky130_fd_pr__pfet_01v8 w=16  l=0.15 nf=4
++      ad=2.32  as=3.48  pd=17.16  ps=25.74
+xmrp2  rest_n full   vdd vdd sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
++      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmrn1  rest_n out_en rmid vss sky130_fd_pr__nfet_01v8 w=2  l=0.5 nf=1
++      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmrn2  rmid   full   vss vss sky130_fd_pr__nfet_01v8 w=2   l=0.5 nf=1
++      ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* Drive of the gate switch
+xmop   rest_on rest_n vdd vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1
++      ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmon   rest_on rest_n vss vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1
++      ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 .ends tobra_amp
