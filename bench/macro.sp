@@ -6,6 +6,9 @@ whole macro following three input levels after wake-up
 .include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * ----------------------------------------------------------------------------
 * Supply, stimulus and load
 * ----------------------------------------------------------------------------
@@ -21,11 +24,13 @@ ren      en_in  en      50
 vsig     sig_in 0       pwl(0 1.15 2.000u 1.15 2.002u 1.0 4.500u 1.0 4.502u 1.15
 +                           7.000u 1.15 7.002u 1.3)
 rsig     sig_in vin     50
+vlight   light_in 0     {light*vdd}
+rlight   light_in light 50
 
-xdut     vdd vss vin vout en clk ready tobra_drive
+xdut     vdd vss vin vout en light clk ready tobra_drive
 
-cload    vout   vss     50p
-rload    vout   vss     20k
+cload    vout   vss     {cload}
+rload    vout   vss     {rload}
 
 .csparam vhalf={vdd/2}
 

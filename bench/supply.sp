@@ -7,6 +7,9 @@ supply current of the whole macro, active and in power-down
 .include ../build/flow/tobra_seq.spice
 .include ../netlist/tobra_drive.spice
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * ----------------------------------------------------------------------------
 * Supply, stimulus and load
 * ----------------------------------------------------------------------------
@@ -21,11 +24,13 @@ ven      en_in  0       pwl(0 0 200n 0 202n {vdd} 5.5u {vdd} 5.502u 0)
 ren      en_in  en      50
 vsig     sig_in 0       1.3
 rsig     sig_in vin     50
+vlight   light_in 0     {light*vdd}
+rlight   light_in light 50
 
-xdut     vdd vss vin vout en clk ready tobra_drive
+xdut     vdd vss vin vout en light clk ready tobra_drive
 
-cload    vout   vss     50p
-rload    vout   vss     20k
+cload    vout   vss     {cload}
+rload    vout   vss     {rload}
 
 .csparam vhalf={vdd/2}
 

@@ -6,6 +6,9 @@ enable glitches in every phase of the wake-up sequence
 .include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * ----------------------------------------------------------------------------
 * Supply, stimulus and load
 * ----------------------------------------------------------------------------
@@ -67,11 +70,13 @@ ven      en_in  0       pwl(0 0
 ren      en_in  en      50
 vsig     sig_in 0       1.15
 rsig     sig_in vin     50
+vlight   light_in 0     {light*vdd}
+rlight   light_in light 50
 
-xdut     vdd vss vin vout en clk ready tobra_drive
+xdut     vdd vss vin vout en light clk ready tobra_drive
 
-cload    vout   vss     50p
-rload    vout   vss     20k
+cload    vout   vss     {cload}
+rload    vout   vss     {rload}
 
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
@@ -84,7 +89,8 @@ rload    vout   vss     20k
 * The 0.25 ns step sets the grid on which mid-rail outputs are timed
 .control
 save v(vout) v(en) v(ready) v(xdut.bias_en) v(xdut.pre) v(xdut.out_en)
-+    v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en) v(xdut.seq_ready)
++    v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en) v(xdut.seq_light_en)
++    v(xdut.seq_ready)
 tran 0.25n 56u 0 2n
 set tran_plot = $curplot
 
@@ -151,11 +157,12 @@ end
 * Taken at the bridges ahead of the kit buffers, because a buffer restores a
 * mid-rail input to a clean rail. An episode counts once it fills 21 points
 * of the 0.25 ns grid.
-linearize v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en) v(xdut.seq_ready)
+linearize v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en)
++          v(xdut.seq_light_en) v(xdut.seq_ready)
 set grid_plot = $curplot
 let span = 21
 let undefined_outputs = 0
-foreach line seq_bias_en seq_pre seq_out_en seq_ready
+foreach line seq_bias_en seq_pre seq_out_en seq_light_en seq_ready
   let level  = v(xdut.$line)
   let middle = (level gt vlow) * (level lt vhigh)
   let points = length(middle)

@@ -6,6 +6,9 @@ wake-up of the whole macro from power-down
 .include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
+* Range and load, set by the rows that take them
+.param light=0 cload=50p rload=20k
+
 * ----------------------------------------------------------------------------
 * Supply, stimulus and load
 * ----------------------------------------------------------------------------
@@ -24,11 +27,13 @@ ven      en_in  0       pwl(0 0 0.200u 0 0.202u {vdd} 8.500u {vdd} 8.502u 0
 ren      en_in  en      50
 vsig     sig_in 0       pwl(0 1.3 12.000u 1.3 12.002u 1.0)
 rsig     sig_in vin     50
+vlight   light_in 0     {light*vdd}
+rlight   light_in light 50
 
-xdut     vdd vss vin vout en clk ready tobra_drive
+xdut     vdd vss vin vout en light clk ready tobra_drive
 
-cload    vout   vss     50p
-rload    vout   vss     20k
+cload    vout   vss     {cload}
+rload    vout   vss     {rload}
 
 .csparam vhalf={vdd/2}
 
