@@ -14,9 +14,11 @@ module tobra_seq #(
 ) (
     input  logic clk,
     input  logic en,
+    input  logic light,
     output logic bias_en,
     output logic pre,
     output logic out_en,
+    output logic light_en,
     output logic ready
 );
 
@@ -37,6 +39,7 @@ module tobra_seq #(
     logic                  clear;
     logic [1:0]            sync;
     logic                  running;
+    logic                  light_taken;
     phase_t                phase;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] last;
@@ -63,6 +66,17 @@ module tobra_seq #(
     end
 
     assign running = sync[1];
+
+    // Range latch
+    // light is taken on the gated clock while en is still being synchronised,
+    // six cycles before out_en rises, and held until en falls. A latch clocked
+    // by en itself would race its own clear at every wake-up.
+    always_ff @(posedge gated_clk or posedge clear) begin
+        if (clear)
+            light_taken <= 1'b0;
+        else if (!running)
+            light_taken <= light;
+    end
 
     // Phase counter
     always_comb begin
@@ -94,9 +108,10 @@ module tobra_seq #(
 
     // Analog controls
     // Each one is also gated by the raw en, so power-down needs no clock edge.
-    assign bias_en = en & running;
-    assign pre     = ~en | ~running | ~phase[1];
-    assign out_en  = en & running & (phase != BIAS);
-    assign ready   = en & running & (phase == READY);
+    assign bias_en  = en & running;
+    assign pre      = ~en | ~running | ~phase[1];
+    assign out_en   = en & running & (phase != BIAS);
+    assign light_en = en & light_taken;
+    assign ready    = en & running & (phase == READY);
 
 endmodule
