@@ -8,7 +8,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-PORTS = ["vdd", "vss", "clk", "en", "bias_en", "pre", "out_en", "ready"]
+PORTS = ["vdd", "vss", "clk", "en", "light", "bias_en", "pre", "out_en", "light_en",
+         "ready"]
 RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 CELL_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -62,10 +63,15 @@ def net_name(escaped):
 
 def read_verilog(path):
     text = re.sub(r"//.*", "", Path(path).read_text())
-    body = re.search(r"\bmodule\s+tobra_seq\b.*?;(.*)\bendmodule\b", text, re.S)
-    if not body:
+    module = re.search(r"\bmodule\s+tobra_seq\s*\((.*?)\)\s*;(.*)\bendmodule\b", text, re.S)
+    if not module:
         fail(f"no module tobra_seq in {path}")
-    body = body.group(1)
+    ports, body = module.groups()
+
+    # The flow lists the ports by name, so only the set can be compared
+    signals = sorted(port for port in PORTS if port not in RAILS.values())
+    if sorted(re.findall(r"\w+", ports)) != signals:
+        fail(f"the ports of {path} are not {', '.join(signals)}")
     if re.search(r"\bassign\b", body):
         fail(f"{path} holds assign statements, which this script does not map")
 

@@ -33,5 +33,11 @@ set_load 0.01 [all_outputs]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
 
+# light is asynchronous to clk as well. The range latch takes it only while en
+# is synchronised, and nothing reads the latch for six cycles after, so it gets
+# the same bound as en and no hold check.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports light]
+set_false_path -hold -from [get_ports light]
+
 # The outputs drive the analog controls through the macro's own buffers
 set_output_delay 2.0 -clock clk [all_outputs]
