@@ -20,16 +20,28 @@ TAIL_W,   TAIL_L,   TAIL_UNITS = 16.0, 2.0, 6
 M5_W,     M5_L,     M5_NF     = 768.0, 1.2, 32
 HEADER_W, HEADER_L, HEADER_NF = 500.0, 0.25, 20
 M6_W,     M6_L,     M6_NF     = 100.0, 0.5, 50
+SWITCH_W, SWITCH_L, SWITCH_NF = 40.0,  0.15, 4
+GR_OFF_W, GR_OFF_L            = 4.0,   0.5
 PRE_W,    PRE_L               = 4.0,   0.15
 CLAMP_W,  CLAMP_L             = 1.0,   0.15
 INV_N_W,  INV_N_L             = 2.0,   0.5
 INV_P_W,  INV_P_L,  INV_P_NF  = 20.0,  0.15, 4
 G_OFF_W,  G_OFF_L,  G_OFF_NF  = 16.0,  0.5,  4
 
-CC_SIDE, CC_ROWS = 21.54, 3
-CF_SIDE, CF_ROWS = 17.405, 2
+# Range gate
+FULL_W,   FULL_L              = 1.0,   0.15
+REST_P_W, REST_P_L, REST_P_NF = 16.0,  0.15, 4
+FULL_P_W, FULL_P_L            = 2.0,   0.15
+REST_N_W, REST_N_L            = 2.0,   0.5
+ON_P_W,   ON_N_W,   ON_L      = 2.0,   1.0,  0.15
+
+# Light segment of M5, its header and M6, in fingers
+M5_LIGHT, HEADER_LIGHT, M6_LIGHT = 8, 6, 12
+
+CC_SIDE, CC_COLUMNS, CC_ROWS, CC_UNITS = 21.54, 4, 2, 7
+CF_SIDE, CF_COLUMNS, CF_ROWS, CF_UNITS = 17.405, 2, 2, 4
 RB_W, RB_STRIP, RB_STRIPS = 0.35, 34.0, 6
-RZ_W, RZ_STRIP = 1.41, 6.3
+RZ_W, RZ_STRIP = 1.41, 4.0
 
 canvas = start("tobra_amp")
 
@@ -141,21 +153,29 @@ CAP_GAP = 1.2        # between capm units
 PLATE = 0.5          # met3 bottom plate beyond capm
 
 
-def mim_array(x0, y0, side, rows):
-    """Square array on one bottom plate; returns the plate and the collector."""
+def mim_array(x0, y0, side, columns, rows, units):
+    """Units filled row by row from the bottom on one bottom plate, so a short
+    top row leaves its right end free; returns the plate's box and the
+    collector."""
     step = side + CAP_GAP
-    extent = rows * side + (rows - 1) * CAP_GAP
-    box("m3", x0 - PLATE, y0 - PLATE, x0 + extent + PLATE, y0 + extent + PLATE)
-    for i in range(rows):
-        for j in range(rows):
+    counts = [min(columns, units - j * columns) for j in range(rows)]
+    for j, count in enumerate(counts):
+        low = y0 - PLATE if j == 0 else y0 + j * step - CAP_GAP
+        box("m3", x0 - PLATE, low, x0 + count * step - CAP_GAP + PLATE,
+            y0 + j * step + side + PLATE)
+        for i in range(count):
             mim_unit(x0 + i * step, y0 + j * step, side)
+
     collector_y = y0 - PLATE - 2.0
-    for i in range(rows):
+    for i in range(columns):
+        height = sum(1 for count in counts if count > i)
         cx = x0 + i * step + side / 2
-        box("m4", cx - 1.0, collector_y - 0.5, cx + 1.0, y0 + extent - side / 2)
+        box("m4", cx - 1.0, collector_y - 0.5, cx + 1.0, y0 + (height - 1) * step + side / 2)
     box("m4", x0 + side / 2 - 1.0, collector_y - 0.5,
-        x0 + (rows - 1) * step + side / 2 + 1.0, collector_y + 0.5)
-    return (x0 - PLATE, y0 - PLATE, x0 + extent + PLATE, y0 + extent + PLATE), collector_y
+        x0 + (columns - 1) * step + side / 2 + 1.0, collector_y + 0.5)
+    right = x0 + columns * step - CAP_GAP + PLATE
+    top = y0 + rows * step - CAP_GAP + PLATE
+    return (x0 - PLATE, y0 - PLATE, right, top), collector_y
 
 
 # ----------------------------------------------------------------------------
@@ -165,10 +185,12 @@ def mim_array(x0, y0, side, rows):
 # Trunks in met3, left to right, with their widths
 TRUNKS = [("out", 2.0), ("zc", 0.8), ("vdd", 2.0), ("vss", 2.0), ("inp", 0.8),
           ("inn", 0.8), ("vbn", 0.8), ("vbff", 0.8), ("out_en", 0.8),
-          ("pre", 0.8), ("en_n", 0.8), ("tail", 0.8), ("mirror", 0.8),
-          ("g", 0.8), ("a", 0.8)]
+          ("pre", 0.8), ("en_n", 0.8), ("light_en", 0.8), ("full", 0.8),
+          ("rest_n", 0.8), ("rest_on", 0.8), ("tail", 0.8), ("mirror", 0.8),
+          ("gr", 0.8), ("g", 0.8), ("a", 0.8)]
 TRUNK_SPACE = 0.8
-PORTS = ["vdd", "vss", "inp", "inn", "out", "vbn", "vbff", "out_en", "pre"]
+PORTS = ["vdd", "vss", "inp", "inn", "out", "vbn", "vbff", "out_en",
+         "light_en", "pre"]
 BLOCK_GAP = 2.5
 
 
@@ -181,14 +203,20 @@ def main(path):
     p = "p"
     lvt = "lvt"
 
-    # Precharge switch, the inverter's NMOS and the G pull-down, each gate
-    # bar at its own height so that the bars' met2 runs to the trunks pass
+    # Precharge switch, the NMOS of both inverters and of the range gate, and
+    # the G pull-down. Each gate net has its own bar height, so that the bars'
+    # met2 runs to the trunks pass over the arrays to their left.
     ring, _ = block(x0, y, [
         (PRE_W, PRE_L, ["pre"], ["vbff", "g"], n, "pre"),
         (INV_N_W, INV_N_L, ["out_en"], ["vss", "en_n"], n, "out_en"),
         (G_OFF_W / G_OFF_NF, G_OFF_L, ["en_n"] * G_OFF_NF,
          alternate(G_OFF_NF, "vss", "g"), n, "en_n"),
-    ], ["vss", "en_n", "g", "vbff"], "vss", lifts=[0.0, 0.8, 1.6])
+        (FULL_W, FULL_L, ["light_en"], ["vss", "full"], n, "light_en"),
+        (REST_N_W, REST_N_L, ["out_en"], ["rest_n", "rmid"], n, "out_en"),
+        (REST_N_W, REST_N_L, ["full"], ["rmid", "vss"], n, "full"),
+        (ON_N_W, ON_L, ["rest_n"], ["vss", "rest_on"], n, "rest_n"),
+    ], ["vss", "en_n", "g", "vbff", "full", "rmid", "rest_n", "rest_on"], "vss",
+        lifts=[0.0, 0.8, 1.6, 2.4, 0.8, 3.2, 4.0])
     y = ring[3] + BLOCK_GAP
 
     # Tail, six units side by side
@@ -210,39 +238,60 @@ def main(path):
     ], ["vdd", "mirror", "a"], "vdd")
     y = ring[3] + BLOCK_GAP
 
-    # Power-down clamps and the inverter's PMOS
+    # Power-down clamps, and the PMOS of both inverters and of the range gate
     ring, _ = block(x0, y, [
         (CLAMP_W, CLAMP_L, ["out_en"], ["vdd", "a"], p, "out_en"),
         (CLAMP_W, CLAMP_L, ["out_en"], ["vdd", "mirror"], p, "out_en"),
         (INV_P_W / INV_P_NF, INV_P_L, ["out_en"] * INV_P_NF,
          alternate(INV_P_NF, "vdd", "en_n"), p, "out_en"),
-    ], ["vdd", "a", "mirror", "en_n"], "vdd", lifts=[0.0, 0.0, 0.8])
+        (REST_P_W / REST_P_NF, REST_P_L, ["out_en"] * REST_P_NF,
+         alternate(REST_P_NF, "vdd", "rest_n"), p, "out_en"),
+        (FULL_W, FULL_L, ["light_en"], ["vdd", "full"], p, "light_en"),
+        (FULL_P_W, FULL_P_L, ["full"], ["vdd", "rest_n"], p, "full"),
+        (ON_P_W, ON_L, ["rest_n"], ["vdd", "rest_on"], p, "rest_n"),
+    ], ["vdd", "a", "mirror", "en_n", "full", "rest_n", "rest_on"], "vdd",
+        lifts=[0.0, 0.0, 0.8, 0.8, 1.6, 2.4, 3.2])
     y = ring[3] + BLOCK_GAP
 
-    # Header and M5
+    # Headers and M5, the light segments side by side in the middle
+    header_rest = HEADER_NF - HEADER_LIGHT
+    m5_rest = M5_NF - M5_LIGHT
     ring, _ = block(x0, y, [
-        (HEADER_W / HEADER_NF, HEADER_L, ["en_n"] * HEADER_NF,
-         alternate(HEADER_NF, "vdd", "hsrc"), p, "en_n"),
-        (M5_W / M5_NF, M5_L, ["a"] * M5_NF, alternate(M5_NF, "hsrc", "out"), lvt, "a"),
-    ], ["out", "hsrc", "vdd"], "vdd", lifts=[0.0, 1.0])
+        (HEADER_W / HEADER_NF, HEADER_L, ["rest_n"] * header_rest,
+         alternate(header_rest, "vdd", "hsrcr"), p, "rest_n"),
+        (HEADER_W / HEADER_NF, HEADER_L, ["en_n"] * HEADER_LIGHT,
+         alternate(HEADER_LIGHT, "vdd", "hsrcl"), p, "en_n"),
+        (M5_W / M5_NF, M5_L, ["a"] * M5_LIGHT, alternate(M5_LIGHT, "hsrcl", "out"), lvt, "a"),
+        (M5_W / M5_NF, M5_L, ["a"] * m5_rest, alternate(m5_rest, "hsrcr", "out"), lvt, "a"),
+    ], ["out", "hsrcl", "hsrcr", "vdd"], "vdd", lifts=[0.0, 1.0, 2.0, 2.0])
     y = ring[3] + BLOCK_GAP
     block_right = ring[2]
 
-    # Sink M6
+    # Sink M6, light segment first, then the rest's gate switch and pull-down
+    m6_rest = M6_NF - M6_LIGHT
     ring, _ = block(x0, y, [
-        (M6_W / M6_NF, M6_L, ["g"] * M6_NF, alternate(M6_NF, "vss", "out"), n, "g"),
-    ], ["vss", "out"], "vss")
-    y = ring[3] + BLOCK_GAP
-
-    ring = resistors(x0, y)
+        (M6_W / M6_NF, M6_L, ["g"] * M6_LIGHT, alternate(M6_LIGHT, "vss", "out"), n, "g"),
+        (M6_W / M6_NF, M6_L, ["gr"] * m6_rest, alternate(m6_rest, "vss", "out"), n, "gr"),
+        (SWITCH_W / SWITCH_NF, SWITCH_L, ["rest_on"] * SWITCH_NF,
+         alternate(SWITCH_NF, "g", "gr"), n, "rest_on"),
+        (GR_OFF_W, GR_OFF_L, ["rest_n"], ["gr", "vss"], n, "rest_n"),
+    ], ["vss", "out", "g", "gr"], "vss", lifts=[0.0, 0.8, 1.6, 2.4])
     y = ring[3] + BLOCK_GAP
     block_right = max(block_right, ring[2])
 
-    # Capacitors above the blocks: Cc over the left trunks, Cf to its right
+    # Rb and Rz, with Cf to their right above the a and g jogs
+    ring = resistors(x0, y)
+    block_right = max(block_right, ring[2])
+    a_jog = max(bus[3] for bus in canvas.buses if bus[0] == "a") + 1.0
+    g_jog = a_jog + 2.0
+    cf_plate, cf_collector = mim_array(ring[2] + BLOCK_GAP + PLATE, g_jog + 4.0,
+                                       CF_SIDE, CF_COLUMNS, CF_ROWS, CF_UNITS)
+    y = max(ring[3], cf_plate[3]) + BLOCK_GAP
+
+    # Cc above everything, over the left trunks
     cap_y = y + 4.0
-    cc_plate, cc_collector = mim_array(trunk_x["out"] - 1.0 + PLATE, cap_y, CC_SIDE, CC_ROWS)
-    cf_x = cc_plate[2] + 4.0
-    cf_plate, cf_collector = mim_array(cf_x + PLATE, cap_y, CF_SIDE, CF_ROWS)
+    cc_plate, cc_collector = mim_array(trunk_x["out"] - 1.0 + PLATE, cap_y, CC_SIDE,
+                                       CC_COLUMNS, CC_ROWS, CC_UNITS)
 
     # Trunks and the buses' runs to them
     reach = draw_trunks(TRUNKS, trunk_x)
@@ -255,8 +304,6 @@ def main(path):
     box("m4", zc_x - 0.4, cc_collector - 0.5, cc_plate[0] + PLATE + CC_SIDE / 2, cc_collector + 0.5)
 
     g_x, a_x = trunk_x["g"], trunk_x["a"]
-    a_jog = reach["a"][1] + 1.0
-    g_jog = a_jog + 2.0
     cf_left = cf_plate[0] + PLATE + CF_SIDE / 2
     a_drop = cf_left + 2.0
     g_drop = cf_plate[0] + 1.0
@@ -274,7 +321,7 @@ def main(path):
         low, high = reach[net]
         label("m3", net, trunk_x[net], (low + high) / 2)
 
-    right = max(block_right, cf_plate[2]) + 1.0
+    right = max(block_right, cf_plate[2], cc_plate[2]) + 1.0
     box("boundary", 0, 0, right, cc_plate[3] + 1.0)
 
     canvas.write(path)
