@@ -36,7 +36,7 @@ REST_N_W, REST_N_L            = 2.0,   0.5
 ON_P_W,   ON_N_W,   ON_L      = 2.0,   1.0,  0.15
 
 # Light segment of M5, its header and M6, in fingers
-M5_LIGHT, HEADER_LIGHT, M6_LIGHT = 8, 6, 12
+M5_LIGHT, HEADER_LIGHT, M6_LIGHT = 10, 6, 14
 
 CC_SIDE, CC_COLUMNS, CC_ROWS, CC_UNITS = 21.54, 4, 2, 7
 CF_SIDE, CF_COLUMNS, CF_ROWS, CF_UNITS = 17.405, 2, 2, 4

@@ -70,17 +70,18 @@ xmt6   tail   vbn  vss  vss  sky130_fd_pr__nfet_01v8 w=16  l=2   nf=1
 * ----------------------------------------------------------------------------
 
 * M5, M6 and the header are split into a light segment, always in the loop,
-* and the rest, which only the full range uses. The light segment is a
-* quarter of each, so it sets the same operating point at a quarter of the
-* current: 0.12 mA of the 0.5 mA at tt.
+* and the rest, which only the full range uses. The light segment holds
+* 28 % of M6 for 0.14 mA of the 0.5 mA at tt, within the light range's
+* current, and 31 % of M5, which carries the load's current as well. A
+* quarter of each left the light range 0.9 MHz above 10 MHz at ss_hot.
 
 * Source, low Vt so that a stays above the pair's tail at 1.3 V input.
-* l=1.2 holds the second-stage gain at 27 or more for the DC gain. 8 of 32
+* l=1.2 holds the second-stage gain at 27 or more for the DC gain. 10 of 32
 * fingers in the light segment.
-xm5l   out    a    hsrcl vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=1.2 nf=8
-+      ad=27.84 as=34.8  pd=194.32 ps=242.9
-xm5r   out    a    hsrcr vdd sky130_fd_pr__pfet_01v8_lvt w=576 l=1.2 nf=24
-+      ad=83.52 as=90.48 pd=582.96 ps=631.54
+xm5l   out    a    hsrcl vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1.2 nf=10
++      ad=34.8  as=41.76 pd=242.9  ps=291.48
+xm5r   out    a    hsrcr vdd sky130_fd_pr__pfet_01v8_lvt w=528 l=1.2 nf=22
++      ad=76.56 as=83.52 pd=534.38 ps=582.96
 
 * Header for m5, which leaks about 3 uA at ff_hot when off. Regular Vt at
 * l=0.25 leaks nanoamps and drops under 15 mV at 1.1 mA at ss_cold. The light
@@ -90,12 +91,12 @@ xmhl   hsrcl  en_n   vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.25 nf=6
 xmhr   hsrcr  rest_n vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.25 nf=14
 +      ad=50.75 as=58.0  pd=354.06 ps=404.64
 
-* Sink, 50 fingers of the vbff unit for 0.5 mA, 12 of them in the light
+* Sink, 50 fingers of the vbff unit for 0.5 mA, 14 of them in the light
 * segment. The rest's gates gr follow g through msw in the full range.
-xm6l   out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=24  l=0.5 nf=12
-+      ad=3.48  as=4.06  pd=27.48  ps=32.06
-xm6r   out    gr   vss  vss  sky130_fd_pr__nfet_01v8 w=76  l=0.5 nf=38
-+      ad=11.02 as=11.6  pd=87.02  ps=91.6
+xm6l   out    g    vss  vss  sky130_fd_pr__nfet_01v8 w=28  l=0.5 nf=14
++      ad=4.06  as=4.64  pd=32.06  ps=36.64
+xm6r   out    gr   vss  vss  sky130_fd_pr__nfet_01v8 w=72  l=0.5 nf=36
++      ad=10.44 as=11.02 pd=82.44  ps=87.02
 
 * Gate switch of the rest. g sits near 0.8 V at ss_cold, so the switch has
 * little overdrive there, and w=40 keeps the gain margin with a 10 pF load.
