@@ -59,6 +59,22 @@ meas tran t_fall when error_fall=1 cross=last from=8u to=14.99u
 meas tran e300f find error_fall at=8.3u
 meas tran e1uf find error_fall at=9u
 
+* Slew rate from 20 % to 80 % of each output step
+let start_rise = -1
+meas tran start_rise find v(out) at=0.99u
+let low20 = start_rise + 0.2*(final_rise - start_rise)
+let low80 = start_rise + 0.8*(final_rise - start_rise)
+let high80 = final_rise - 0.2*(final_rise - final_fall)
+let high20 = final_rise - 0.8*(final_rise - final_fall)
+let t20r = -1
+let t80r = -1
+let t80f = -1
+let t20f = -1
+meas tran t20r when v(out)=$&low20 rise=1 from=1u to=7.99u
+meas tran t80r when v(out)=$&low80 rise=1 from=1u to=7.99u
+meas tran t80f when v(out)=$&high80 fall=1 from=8u to=14.99u
+meas tran t20f when v(out)=$&high20 fall=1 from=8u to=14.99u
+
 * A failed measure leaves -1, which prints as a failure
 if t_rise > 0
   let settle_rise_ns = (t_rise - 1u)*1e9
@@ -78,6 +94,20 @@ echo "err300_rise_mv = $&e300r"
 echo "err1us_rise_mv = $&e1ur"
 echo "err300_fall_mv = $&e300f"
 echo "err1us_fall_mv = $&e1uf"
+
+* Left unprinted when a crossing is missing, so no row or table reads a zero
+if t20r > 0 and t80r > t20r
+  let slew_rise_vus = (low80 - low20)/(t80r - t20r)/1e6
+  echo "slew_rise_vus = $&slew_rise_vus"
+else
+  echo "rising output never crosses 20 % and 80 % of its step"
+end
+if t80f > 0 and t20f > t80f
+  let slew_fall_vus = (high80 - high20)/(t20f - t80f)/1e6
+  echo "slew_fall_vus = $&slew_fall_vus"
+else
+  echo "falling output never crosses 80 % and 20 % of its step"
+end
 .endc
 
 .end
