@@ -2,6 +2,7 @@
 # tobra_bench.py    model testbench against the transistors at one corner
 # ----------------------------------------------------------------------------
 
+import argparse
 import math
 import os
 import re
@@ -15,13 +16,16 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from tobra_extract import (device_values, extract_parameters, find_groups,
                            find_passives, print_lines, read_printed,
-                           read_subcircuit, write_parameters)
+                           read_subcircuit, spice_number, write_parameters)
 from tobra_model import (BOLTZMANN, Buffer, ModelError, load_parameters,
                          noise_error_pct, settle_error_pct)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = {"1v0": 1.0, "1v15": 1.15, "1v3": 1.3}
-LOAD = {"cl": 50e-12, "rl": 20e3}
+
+# Range and load, each from the command line or from a row's at
+CONDITIONS = {"light": "SIGNOFF_LIGHT", "cload": "SIGNOFF_CLOAD",
+              "rload": "SIGNOFF_RLOAD"}
 
 # Flicker is fitted below the unity-gain frequency, where the input-referred
 # spectrum is the first stage alone
@@ -35,11 +39,55 @@ LONE_CURRENT_TOLERANCE = 0.02
 
 
 # ----------------------------------------------------------------------------
+# Range and load
+# ----------------------------------------------------------------------------
+
+def read_conditions(arguments, environment):
+    """light (bool), cload (F) and rload (Ohm), each given exactly once."""
+    parser = argparse.ArgumentParser(prog="tobra_bench.py")
+    for name in CONDITIONS:
+        parser.add_argument(f"--{name}")
+    options = parser.parse_args(arguments)
+
+    values = {}
+    for name, variable in CONDITIONS.items():
+        given = getattr(options, name)
+        from_row = environment.get(variable)
+        if given is not None and from_row is not None:
+            raise ModelError(f"{name} is set both on the command line ({given}) "
+                             f"and by the row ({variable}={from_row})")
+        if given is None and from_row is None:
+            raise ModelError(f"no {name}: give --{name} or run at a row that "
+                             f"sets it ({variable})")
+        values[name] = spice_number(given if given is not None else from_row)
+
+    if values["light"] not in (0.0, 1.0):
+        raise ModelError(f"light must be 0 or 1, not {values['light']:g}")
+    for name in ("cload", "rload"):
+        if values[name] <= 0:
+            raise ModelError(f"{name} must be positive, not {values[name]:g}")
+    return {"light": values["light"] == 1.0, "cload": values["cload"],
+            "rload": values["rload"]}
+
+
+def condition_line(conditions):
+    return (f".param light={int(conditions['light'])} "
+            f"cload={conditions['cload']:.6g} rload={conditions['rload']:.6g}")
+
+
+def describe(conditions):
+    name = "light range" if conditions["light"] else "full range"
+    return (f"{name}, {conditions['cload'] * 1e12:g} pF and "
+            f"{conditions['rload'] / 1e3:g} kOhm")
+
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
 def bench_text(name):
-    """A testbench of bench/ without its title, its cells and its .end."""
+    """A testbench of bench/ without its title, its cells, its range and load
+    defaults and its .end."""
     lines = []
     with open(os.path.join(ROOT, "bench", name)) as handle:
         source = handle.read().splitlines()[1:]
@@ -52,18 +100,23 @@ def bench_text(name):
             continue
         if words and words[0].lower() == ".end":
             continue
+        if words and words[0].lower() == ".param" and any(
+                word.split("=")[0].lower() in CONDITIONS for word in words[1:]):
+            continue
         lines.append(line)
     return lines
 
 
-def deck(title, body):
+def deck(title, body, conditions):
+    """The model's own range and load come last, after signoff's header and
+    the bench, because ngspice keeps the last value of a parameter."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
-                      *body, ".end", ""])
+                      *body, condition_line(conditions), ".end", ""])
 
 
-def operating_point_deck(devices):
+def operating_point_deck(devices, conditions):
     body = bench_text("noise_fixture.spice")
     body.append(".control")
     for name, level in LEVELS.items():
@@ -72,10 +125,10 @@ def operating_point_deck(devices):
         body.append(f"echo \"operating point {name}\"")
         body.extend(print_lines(devices))
     body.append(".endc")
-    return deck("model.sp    operating points of the buffer", body)
+    return deck("model.sp    operating points of the buffer", body, conditions)
 
 
-def noise_deck():
+def noise_deck(conditions):
     body = bench_text("noise_fixture.spice")
     body += [
         ".control",
@@ -90,7 +143,7 @@ def noise_deck():
         "echo \"vn_1mhz_nv = $&vn_1mhz_nv\"",
         ".endc",
     ]
-    return deck("noise.sp    input-referred noise spectrum", body)
+    return deck("noise.sp    input-referred noise spectrum", body, conditions)
 
 
 def lone_noise_deck(templates, printed):
@@ -133,10 +186,10 @@ def lone_noise_deck(templates, printed):
     return "\n".join(lines)
 
 
-def excess_noise(devices, printed, temperature):
+def excess_noise(devices, printed, temperature, light):
     """Channel noise over 4kT gm of the pair and of the mirror, each the
     mean of its two groups, from .noise of one lone finger of each."""
-    groups = find_groups(devices)
+    groups = find_groups(devices, light)
     templates = {group: groups[group][0] for group in ("m1", "m2", "m3", "m4")}
     log = run("model_lone", lone_noise_deck(templates, printed))
     gammas = {}
@@ -208,7 +261,13 @@ def fit_flicker(path):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
+def main(arguments):
+    conditions = read_conditions(arguments, os.environ)
+    light = conditions["light"]
+    print(f"model_light = {int(light)}")
+    print(f"model_cload_pf = {conditions['cload'] * 1e12:.6g}")
+    print(f"model_rload_kohm = {conditions['rload'] / 1e3:.6g}")
+
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise ModelError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's settings")
     directory = os.environ["SIGNOFF_DIR"]
@@ -218,41 +277,51 @@ def main():
 
     # Groups first, so a netlist without them stops before any simulation
     devices = read_subcircuit(os.environ["SIGNOFF_NETLIST"])
-    find_groups(devices)
+    find_groups(devices, light)
     find_passives(devices)
 
-    log = run("model_op", operating_point_deck(devices))
+    log = run("model_op", operating_point_deck(devices, conditions))
     sections = re.split(r"^operating point (\S+)\s*$", log, flags=re.M)
     printed = {sections[index]: read_printed(sections[index + 1])
                for index in range(1, len(sections) - 1, 2)}
     if set(printed) != set(LEVELS):
         raise ModelError("an operating point is missing from model_op.log")
 
-    noise_log = run("model_noise", noise_deck())
+    noise_log = run("model_noise", noise_deck(conditions))
     noise = fit_flicker(os.path.join(directory, "noise_spectrum.txt"))
     noise.update(excess_noise(devices, printed["1v15"],
-                              operating["temp"] + 273.15))
+                              operating["temp"] + 273.15, light))
     transistor_noise = figure(noise_log, "vn_1mhz_nv")
+
+    # Command for the files' headers
+    if arguments:
+        command = f"signoff sim signoff/tobra_drive.toml model --corner {corner}"
+    else:
+        command = (f"signoff sim signoff/tobra_drive.toml model_range --corner {corner} "
+                   + " ".join(f"--at {name}={os.environ[variable]}"
+                              for name, variable in CONDITIONS.items()))
 
     # Parameter files, one for each input level
     buffers = {}
+    load = {"cl": conditions["cload"], "rl": conditions["rload"]}
     for name, level in LEVELS.items():
-        parameters = extract_parameters(devices, printed[name], LOAD)
-        parameters["operating"] = {"level": level, **operating}
+        parameters = extract_parameters(devices, printed[name], load, light)
+        parameters["operating"] = {"level": level, **operating,
+                                   "light": float(light)}
         if name == "1v15":
             parameters["noise"] = noise
         path = os.path.join(directory, f"parameters_{name}.toml")
         write_parameters(path, parameters, [
-            f"Model parameters at {corner}, input {level} V, generated by",
-            "model/tobra_bench.py from an operating point of the extracted core",
-            f"(signoff sim signoff/tobra_drive.toml model --corner {corner})"])
+            f"Model parameters at {corner}, input {level} V, {describe(conditions)},",
+            "generated by model/tobra_bench.py from an operating point of the core",
+            f"({command})"])
         buffers[name] = Buffer(load_parameters(path))
 
     # Transistor step and loop through the testbenches' own fixtures
     step_log = run("model_step", deck("step.sp    settling of the buffer",
-                                      bench_text("step.sp")))
+                                      bench_text("step.sp"), conditions))
     loop_log = run("model_loop", deck("loop.sp    loop gain of the buffer",
-                                      bench_text("loop.sp")))
+                                      bench_text("loop.sp"), conditions))
     transistor = {"rise": figure(step_log, "settle_rise_ns"),
                   "fall": figure(step_log, "settle_fall_ns"),
                   "pm": figure(loop_log, "pm_deg"),
@@ -297,7 +366,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (ModelError, OSError, KeyError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -21,13 +21,23 @@ GROUP_NETS = {
     "m3":     ("mirror", {"mirror", "vdd"}),
     "m4":     ("mirror", {"a", "vdd"}),
     "tail":   ("vbn",    {"tail", "vss"}),
-    "m5":     ("a",      {"out", "hsrc"}),
-    "header": ("en_n",   {"hsrc", "vdd"}),
+    "m5":     ("a",      {"out", "hsrcl"}),
+    "header": ("en_n",   {"hsrcl", "vdd"}),
     "m6":     ("g",      {"out", "vss"}),
 }
 
-# The feedback wire of every testbench, so inn is the output
+# The rest of the output stage, which joins its groups in the full range
+REST_NETS = {
+    "m5":     ("a",      {"out", "hsrcr"}),
+    "header": ("rest_n", {"hsrcr", "vdd"}),
+    "m6":     ("gr",     {"out", "vss"}),
+}
+
+# The feedback wire of every testbench, so inn is the output. In the full
+# range gr is taken as g: the gate switch and the rest's M6 put their pole
+# above 1 GHz even at ss_cold, far beyond the loop.
 NET_ALIAS = {"inn": "out"}
+FULL_ALIAS = {"inn": "out", "gr": "g"}
 
 MOSFET_PARAMETERS = ["gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "cgs",
                      "cgd", "cgb", "cdg", "capbd", "capbs", "cgso", "cgdo",
@@ -58,6 +68,10 @@ class Device:
     @property
     def length(self):
         return float(self.values["l"])
+
+    @property
+    def fingers(self):
+        return int(self.values.get("nf", 1))
 
 
 # ----------------------------------------------------------------------------
@@ -114,22 +128,29 @@ def read_subcircuit(path, cell="tobra_amp"):
     return devices
 
 
-def net(name):
-    return NET_ALIAS.get(name, name)
+def net(name, light):
+    return (NET_ALIAS if light else FULL_ALIAS).get(name, name)
 
 
 # ----------------------------------------------------------------------------
 # Grouping
 # ----------------------------------------------------------------------------
 
-def find_groups(devices):
+def find_groups(devices, light):
+    """Device groups in the light range (light true) or the full range."""
+    patterns = {group: [nets] for group, nets in GROUP_NETS.items()}
+    if not light:
+        for group, nets in REST_NETS.items():
+            patterns[group].append(nets)
+
     groups = {group: [] for group in GROUP_NETS}
     for device in devices:
         if device.kind != "mosfet":
             continue
         drain, gate, source, _ = device.nets
-        for group, (group_gate, channel) in GROUP_NETS.items():
-            if gate == group_gate and {drain, source} == channel:
+        for group, choices in patterns.items():
+            if any(gate == group_gate and {drain, source} == channel
+                   for group_gate, channel in choices):
                 groups[group].append(device)
     for group, members in groups.items():
         if not members:
@@ -249,11 +270,17 @@ def group_parameters(members, printed):
         totals["cdb"] += junction_drain
         totals["csb"] += junction_source
 
+    # The schematic draws each output segment as one device of several
+    # fingers, so a group of unequal devices is compared finger by finger
     sizes = {(device.width, device.length) for device in members}
+    fingers = len(members)
+    if len(sizes) != 1:
+        sizes = {(device.width / device.fingers, device.length) for device in members}
+        fingers = sum(device.fingers for device in members)
     if len(sizes) != 1:
         raise ModelError(f"fingers of unequal size in group {members[0].name}")
     width, length = sizes.pop()
-    totals["fingers"] = float(len(members))
+    totals["fingers"] = float(fingers)
     totals["width"] = width
     totals["length"] = length
     return totals
@@ -278,7 +305,7 @@ def device_capacitances(device, values):
     ]
 
 
-def stray_capacitances(devices, grouped, printed):
+def stray_capacitances(devices, grouped, printed, light):
     """Wiring and ungrouped devices, lumped between the model's nodes."""
     strays = {key: 0.0 for key in stray_keys()}
     for device in devices:
@@ -286,7 +313,7 @@ def stray_capacitances(devices, grouped, printed):
             continue
         values = device_values(device, printed) if device.kind == "mosfet" else {}
         for first, second, farad in device_capacitances(device, values):
-            first, second = net(first), net(second)
+            first, second = net(first, light), net(second, light)
             inside = [node for node in (first, second) if node in STRAY_NODES]
             if len(inside) == 2 and first != second:
                 ordered = sorted(inside, key=STRAY_NODES.index)
@@ -296,8 +323,8 @@ def stray_capacitances(devices, grouped, printed):
     return strays
 
 
-def extract_parameters(devices, printed, load):
-    groups = find_groups(devices)
+def extract_parameters(devices, printed, load, light):
+    groups = find_groups(devices, light)
     passives = find_passives(devices)
 
     parameters = {}
@@ -315,7 +342,7 @@ def extract_parameters(devices, printed, load):
     parameters["passive"] = values
 
     grouped = {device.name for members in groups.values() for device in members}
-    parameters["stray"] = stray_capacitances(devices, grouped, printed)
+    parameters["stray"] = stray_capacitances(devices, grouped, printed, light)
     return parameters
 
 

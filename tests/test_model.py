@@ -5,6 +5,7 @@
 import copy
 import math
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -13,7 +14,8 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+MODEL = os.path.join(os.path.dirname(HERE), "model")
+sys.path.insert(0, MODEL)
 
 from tobra_extract import (MOSFET_PARAMETERS, find_groups, find_passives,
                            group_parameters, instance_paths, read_subcircuit,
@@ -46,10 +48,13 @@ class RenumberedNetlist(unittest.TestCase):
     def setUp(self):
         self.devices = read_subcircuit(case("renumbered.spice"))
 
+    def names(self, light):
+        groups = find_groups(self.devices, light)
+        return {group: sorted(device.name for device in members)
+                for group, members in groups.items()}
+
     def test_groups_by_nets(self):
-        groups = find_groups(self.devices)
-        names = {group: sorted(device.name for device in members)
-                 for group, members in groups.items()}
+        names = self.names(light=False)
         self.assertEqual(names["m1"], ["x1", "x25", "x4"])
         self.assertEqual(names["m2"], ["x10", "x3"])
         self.assertEqual(names["m3"], ["x20"])
@@ -59,6 +64,14 @@ class RenumberedNetlist(unittest.TestCase):
         self.assertEqual(names["header"], ["x12", "x9"])
         self.assertEqual(names["m6"], ["x0", "x6"])
 
+    def test_light_range_keeps_the_light_segment(self):
+        light, full = self.names(light=True), self.names(light=False)
+        self.assertEqual(light["m5"], ["x5"])
+        self.assertEqual(light["header"], ["x9"])
+        self.assertEqual(light["m6"], ["x0"])
+        for group in ("m1", "m2", "m3", "m4", "tail"):
+            self.assertEqual(light[group], full[group])
+
     def test_passives_by_nets(self):
         passives = find_passives(self.devices)
         self.assertEqual(sorted(d.name for d in passives["cc"]), ["x15", "x22"])
@@ -67,7 +80,7 @@ class RenumberedNetlist(unittest.TestCase):
         self.assertEqual([d.name for d in passives["rb"]], ["x16", "x19", "x21"])
 
     def test_fingers_are_summed(self):
-        groups = find_groups(self.devices)
+        groups = find_groups(self.devices, light=False)
         printed = {}
         for device in groups["m2"]:
             values = {"gm": 1e-5, "gds": 1e-7, "gmbs": 2e-6, "id": 2e-6,
@@ -88,9 +101,9 @@ class RenumberedNetlist(unittest.TestCase):
         self.assertAlmostEqual(totals["cdb"], 7e-15)
 
     def test_pmos_reversed_by_the_sign_of_vds(self):
-        # ngspice prints vds of a PMOS as for an NMOS, so x5 (out a hsrc)
-        # reads positive and x8 (hsrc a out) negative
-        groups = find_groups(self.devices)
+        # ngspice prints vds of a PMOS as for an NMOS, so x5 (out a hsrcl)
+        # reads positive and x8 (hsrcr a out) negative
+        groups = find_groups(self.devices, light=False)
         printed = {}
         for device in groups["m5"]:
             values = {parameter: 0.0 for parameter in MOSFET_PARAMETERS}
@@ -105,23 +118,31 @@ class RenumberedNetlist(unittest.TestCase):
         self.assertAlmostEqual(totals["csb"], 6e-15)
         self.assertAlmostEqual(totals["gm"], 2e-3)
 
-    def test_feedback_wire_joins_inn_to_out(self):
-        groups = find_groups(self.devices)
+    def strays(self, light):
+        groups = find_groups(self.devices, light)
         grouped = {device.name for members in groups.values() for device in members}
-        strays = stray_capacitances(self.devices, grouped, {
-            f"@m.xamp.{name}.msky130_fd_pr__{base}[{parameter}]": 0.0
-            for name, base in [("x7", "nfet_01v8"), ("x23", "nfet_01v8"),
-                               ("x26", "pfet_01v8")]
-            for parameter in MOSFET_PARAMETERS})
+        ungrouped = [device for device in self.devices
+                     if device.kind == "mosfet" and device.name not in grouped]
+        printed = {path.lower(): 0.0 for device in ungrouped
+                   for path in instance_paths(device).values()}
+        return stray_capacitances(self.devices, grouped, printed, light)
+
+    def test_feedback_wire_joins_inn_to_out(self):
+        strays = self.strays(light=False)
         self.assertAlmostEqual(strays["a_out"], 4.6e-14 + 6.2e-16)
         self.assertAlmostEqual(strays["zc_out"], 3.81e-13)
         self.assertAlmostEqual(strays["a"], 2.7e-14)
         self.assertAlmostEqual(strays["g_inp"], 1e-15)
 
+    def test_rest_gates_join_g_in_the_full_range_alone(self):
+        self.assertAlmostEqual(self.strays(light=False)["g"], 2e-15)
+        self.assertAlmostEqual(self.strays(light=True)["g"], 0.0)
+
     def test_empty_group_fails(self):
         devices = read_subcircuit(case("no_pair.spice"))
-        with self.assertRaises(ModelError):
-            find_groups(devices)
+        for light in (False, True):
+            with self.assertRaises(ModelError):
+                find_groups(devices, light)
 
 
 # ----------------------------------------------------------------------------
@@ -319,7 +340,7 @@ class LoneFingerDeck(unittest.TestCase):
     def test_bias_and_sizes_of_each_finger(self):
         from tobra_bench import lone_noise_deck
         devices = read_subcircuit(case("renumbered.spice"))
-        groups = find_groups(devices)
+        groups = find_groups(devices, light=False)
         templates = {group: groups[group][0] for group in ("m1", "m2", "m3", "m4")}
         printed = {}
         for device in templates.values():
@@ -340,6 +361,84 @@ class LoneFingerDeck(unittest.TestCase):
         self.assertIn("sky130_fd_pr__pfet_01v8_lvt", finger)
         self.assertIn("w=10.5", finger)
         self.assertIn("l=1.5", finger)
+
+
+# ----------------------------------------------------------------------------
+# Load ranges
+# ----------------------------------------------------------------------------
+
+class LoadRanges(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.full = load_parameters(case("parameters_tt_full_1v3.toml"))
+        cls.light = load_parameters(case("parameters_tt_light_1v3.toml"))
+
+    def test_conditions_in_the_files(self):
+        self.assertEqual(self.full["operating"]["light"], 0)
+        self.assertEqual(self.light["operating"]["light"], 1)
+        self.assertAlmostEqual(self.full["passive"]["cl"], 50e-12)
+        self.assertAlmostEqual(self.light["passive"]["rl"], 100e3)
+
+    def test_light_segment_is_a_quarter_of_the_output_stage(self):
+        for group in ("m5", "m6"):
+            ratio = self.light[group]["gm"] / self.full[group]["gm"]
+            self.assertGreater(ratio, 0.2)
+            self.assertLess(ratio, 0.3)
+
+    def test_figures_differ(self):
+        full, light = Buffer(self.full), Buffer(self.light)
+        full_loop, light_loop = full.loop(), light.loop()
+        self.assertGreater(abs(light_loop["pm_deg"] - full_loop["pm_deg"]), 2)
+        full_rise = full.settling(1.0, 1.3)[0]
+        light_rise = light.settling(1.0, 1.3)[0]
+        self.assertGreater(abs(light_rise / full_rise - 1), 0.03)
+
+
+class Conditions(unittest.TestCase):
+    ROW = {"SIGNOFF_LIGHT": "1.0", "SIGNOFF_CLOAD": "10p", "SIGNOFF_RLOAD": "100k"}
+
+    def test_row_values_with_suffixes(self):
+        from tobra_bench import read_conditions
+        conditions = read_conditions([], self.ROW)
+        self.assertTrue(conditions["light"])
+        self.assertAlmostEqual(conditions["cload"], 10e-12)
+        self.assertAlmostEqual(conditions["rload"], 100e3)
+
+    def test_command_line_values(self):
+        from tobra_bench import read_conditions
+        conditions = read_conditions(["--light", "0", "--cload", "50p",
+                                      "--rload", "20k"], {})
+        self.assertFalse(conditions["light"])
+        self.assertAlmostEqual(conditions["cload"], 50e-12)
+        self.assertAlmostEqual(conditions["rload"], 20e3)
+
+    def test_missing_condition_fails(self):
+        from tobra_bench import read_conditions
+        for name in self.ROW:
+            partial = {key: value for key, value in self.ROW.items() if key != name}
+            with self.assertRaises(ModelError):
+                read_conditions([], partial)
+
+    def test_condition_set_twice_fails(self):
+        from tobra_bench import read_conditions
+        with self.assertRaises(ModelError):
+            read_conditions(["--light", "0", "--cload", "50p", "--rload", "20k"],
+                            {"SIGNOFF_LIGHT": "1"})
+
+    def test_light_other_than_zero_or_one_fails(self):
+        from tobra_bench import read_conditions
+        with self.assertRaises(ModelError):
+            read_conditions([], {**self.ROW, "SIGNOFF_LIGHT": "0.5"})
+
+    def test_bench_exits_on_a_missing_condition(self):
+        environment = {key: value for key, value in os.environ.items()
+                       if not key.startswith("SIGNOFF_")}
+        environment.update(SIGNOFF_LIGHT="1", SIGNOFF_CLOAD="10p")
+        result = subprocess.run([sys.executable, os.path.join(MODEL, "tobra_bench.py")],
+                                env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no rload", result.stderr)
+        self.assertNotIn("model_light", result.stdout)
 
 
 # ----------------------------------------------------------------------------
