@@ -10,7 +10,7 @@ CONFIG       := signoff/tobra_drive.toml
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER       ?= tt
 
-BENCHES      := loop step mismatch noise hiz bias m5leak wake toggle macro supply model
+BENCHES      := loop step closed mismatch noise hiz bias m5leak wake toggle macro supply model
 
 PYTHON_EXE   ?= python3
 VENV         := build/venv
@@ -21,7 +21,7 @@ CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_
 CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := bias loop step hiz wake
 
-.PHONY: all build rtl gds venv picture plots run test crossings crossings-drawn clean noise-split $(BENCHES) \
+.PHONY: all build rtl gds venv picture plots characteristics run test crossings crossings-drawn clean noise-split $(BENCHES) \
         flow sequencer-spice
 
 all: build
@@ -91,7 +91,15 @@ doc/%_layout.png: build/gds/%.gds layout/picture.py
 # ----------------------------------------------------------------------------
 
 plots: build
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(if $(SCHEMATIC),--schematic)
+
+# ----------------------------------------------------------------------------
+# Characteristics in both load ranges, outside CI, one run at a time
+# ----------------------------------------------------------------------------
+
+# SCHEMATIC=1 simulates the schematic of both blocks (build/characteristics)
+characteristics: build
+	$(PYTHON) doc/characteristics.py $(if $(SCHEMATIC),--schematic)
 
 # ----------------------------------------------------------------------------
 # Whole macro at typical

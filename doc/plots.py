@@ -9,10 +9,12 @@ Run it from the project's root after make build, with the venv's interpreter:
 
 Each bench runs once per corner, one run at a time on one core, through
 signoff sim signoff/tobra_drive.toml BENCH --corner CORNER -j 1, with its
-folder in build/plots/CORNER/BENCH. The curves are the files that the
-benches write there with wrdata.
+folder in build/plots/CORNER/BENCH, or under build/plots/light_1/... with
+the at values of a load range. The curves are the files that the benches
+write there with wrdata. --schematic simulates the schematic of both blocks.
 """
 
+import argparse
 import re
 import subprocess
 import sys
@@ -40,16 +42,33 @@ CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple",
 
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# Load ranges: file suffix, at values, title
+RANGES = {
+    "full":  ("",       {"light": "0", "cload": "50p", "rload": "20k"},
+              "full range, 50 pF || 20 kOhm"),
+    "light": ("_light", {"light": "1", "cload": "10p", "rload": "100k"},
+              "light range, 10 pF || 100 kOhm"),
+}
+
+# Set by --schematic
+SCHEMATIC = False
+
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def signoff_sim(bench, corner):
+def signoff_sim(bench, corner, at=None):
     """Run one bench at one corner on one core, and return its folder."""
-    out = WORK / corner / bench
+    at = at or {}
+    out = WORK.joinpath(*[f"{name}_{value}" for name, value in at.items()],
+                        corner, bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
                "-j", "1", "--out", str(out)]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
+    if SCHEMATIC:
+        command.append("--schematic")
     print(" ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
@@ -59,11 +78,14 @@ def signoff_sim(bench, corner):
     return out / "spec" / bench
 
 
-def simulate(bench, corner):
-    folder = signoff_sim(bench, corner) / corner
-    if not folder.is_dir():
-        sys.exit(f"{bench} at {corner} left no run folder {folder}")
-    return folder
+def simulate(bench, corner, at=None):
+    """The run folder, named after the corner and any at values."""
+    folders = [folder for folder in signoff_sim(bench, corner, at).iterdir()
+               if folder.is_dir() and (folder.name == corner
+                                       or folder.name.startswith(corner + "_"))]
+    if len(folders) != 1:
+        sys.exit(f"{bench} at {corner} left {len(folders)} run folders, expected one")
+    return folders[0]
 
 
 def figures(folder):
@@ -95,6 +117,9 @@ def curves(path, count):
 
 def save(fig, name):
     path = DOC / name
+    if SCHEMATIC:
+        fig.text(0.995, 0.005, "schematic of both blocks", ha="right",
+                 va="bottom", fontsize=7, color="grey")
     fig.tight_layout()
     fig.savefig(path, dpi=DPI, metadata={"Description": GENERATED})
     plt.close(fig)
@@ -108,11 +133,12 @@ def save(fig, name):
 # Loop gain
 # ----------------------------------------------------------------------------
 
-def plot_loop():
+def plot_loop(load_range):
+    suffix, at, title = RANGES[load_range]
     fig, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True,
                                                 figsize=FIGURE_SIZE)
     for corner in CORNERS:
-        folder = simulate("loop", corner)
+        folder = simulate("loop", corner, at)
         frequency, gain_db, phase_deg = curves(folder / "loop_1v15", 2)
         margin = figure(folder, "pm_deg_1v15")
         bandwidth = figure(folder, "ugb_mhz_1v15")
@@ -130,18 +156,19 @@ def plot_loop():
     phase_axis.set_ylim(-270, 10)
     phase_axis.set_xlim(1e2, 1e9)
     gain_axis.legend(fontsize=8, title="UGB and phase margin", title_fontsize=8)
-    gain_axis.set_title("Loop gain at 1.15 V input, 50 pF || 20 kOhm", fontsize=10)
+    gain_axis.set_title(f"Loop gain at 1.15 V input, {title}", fontsize=10)
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="both", linewidth=0.3)
-    save(fig, "plot_loop_gain.png")
+    save(fig, f"plot_loop_gain{suffix}.png")
 
 
 # ----------------------------------------------------------------------------
 # Step response
 # ----------------------------------------------------------------------------
 
-def plot_step():
-    folder = simulate("step", "tt")
+def plot_step(load_range):
+    suffix, at, title = RANGES[load_range]
+    folder = simulate("step", "tt", at)
     time, input_v, output_v = curves(folder / "step.dat", 2)
     edges = [("Rising", 1e-6, 7.99e-6, "settle_rise_ns"),
              ("Falling", 8e-6, 14.99e-6, "settle_fall_ns")]
@@ -174,7 +201,8 @@ def plot_step():
     axes[1, 0].set_ylabel("vout - final (mV)")
     axes[0, 0].legend(fontsize=8)
     axes[1, 0].legend(fontsize=8, loc="lower right")
-    save(fig, "plot_step.png")
+    fig.suptitle(f"Step response, {title}", fontsize=10)
+    save(fig, f"plot_step{suffix}.png")
 
 
 # ----------------------------------------------------------------------------
@@ -296,12 +324,18 @@ def plot_offsets(model):
 # ----------------------------------------------------------------------------
 
 def main():
+    global SCHEMATIC
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--schematic", action="store_true",
+                        help="simulate the schematic of both blocks")
+    SCHEMATIC = parser.parse_args().schematic
     if not Path(CONFIG).is_file():
         sys.exit("run from the project's root")
     WORK.mkdir(parents=True, exist_ok=True)
 
-    plot_loop()
-    plot_step()
+    for load_range in RANGES:
+        plot_loop(load_range)
+        plot_step(load_range)
     plot_wake()
     plot_noise()
 

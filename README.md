@@ -86,8 +86,11 @@ flow/netlist_to_spice.py). These come before signoff, because the flow and
 supply benches read them.
 
 `make BENCH CORNER=NAME` runs one testbench at one corner (for example
-`make step CORNER=ss_hot`). The testbenches are loop, step, mismatch, noise,
-hiz, bias, m5leak, wake, toggle, macro, supply and model. The sequencer and
+`make step CORNER=ss_hot`). The testbenches are loop, step, closed, mismatch, noise,
+hiz, bias, m5leak, wake, toggle, macro, supply and model. The model's second
+entry, model_range, takes the range and the load from a row's at alone
+(`signoff sim signoff/tobra_drive.toml model_range --corner tt --at light=1
+--at cload=10p --at rload=100k`). The sequencer and
 flow benches have no corners: `signoff sim signoff/tobra_drive.toml
 sequencer` runs the sequencer's self-checking testbench and its reset run in
 Icarus, and `signoff sim signoff/tobra_drive.toml flow` times and checks the
@@ -100,6 +103,7 @@ The following targets serve design work and are not part of CI.
 | `make gds` | draws the amplifier core and the bias reference with layout/tobra_amp.py and layout/tobra_bias.py into build/gds/ (also part of `make build`) |
 | `make picture` | renders doc/tobra_amp_layout.png and doc/tobra_bias_layout.png from those GDS files with layout/picture.py |
 | `make plots` | runs the benches once at each corner, one run at a time, and draws the datasheet's plots (doc/plot_*.png) with doc/plots.py |
+| `make characteristics` | runs step, closed and loop once at each corner in the full range (50 pF, 20 kOhm), the light range (10 pF, 100 kOhm) and the wrong range (light with 50 pF, 20 kOhm), one run at a time, and writes their table to build/characteristics/table.md with doc/characteristics.py |
 | `make model-test` | runs the model's unit tests (tests/test_model.py, also part of `make test`) |
 | `make record-settling` | the model's settling record over 10,000 random steps at ss_cold (doc/records.rst) |
 | `make record-offset` | the model's offset record over 100,000 mismatch samples at ss_cold, beside the 40 transistor samples (doc/records.rst) |
@@ -107,7 +111,9 @@ The following targets serve design work and are not part of CI.
 | `make crossings` | runs the bias, loop, step, hiz and wake testbenches once at each of nine crossings of process, supply, temperature and passives (bench/crossings.toml), one run at a time, with each log in build/crossings |
 | `make crossings-drawn` | runs the same testbenches at the same nine crossings on both extracted blocks (bench/crossings_drawn.toml) |
 
-The results of both crossing runs are in the design notes, Section 4.
+`SCHEMATIC=1` makes `make plots` and `make characteristics` simulate the
+schematic of both blocks. The results of both crossing runs are in the design
+notes, Section 4.
 
 `signoff` judges what the project builds. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands
