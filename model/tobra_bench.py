@@ -100,9 +100,13 @@ def bench_text(name):
             continue
         if words and words[0].lower() == ".end":
             continue
-        if words and words[0].lower() == ".param" and any(
-                word.split("=")[0].lower() in CONDITIONS for word in words[1:]):
-            continue
+        if words and words[0].lower() == ".param":
+            names = {word.split("=")[0].lower() for word in words[1:]}
+            if names & set(CONDITIONS):
+                if names - set(CONDITIONS):
+                    raise ModelError(f"bench/{name} sets other parameters beside "
+                                     "the range and load on one line")
+                continue
         lines.append(line)
     return lines
 
