@@ -54,9 +54,10 @@ echo "vn_tail_nv = $&tail"
 * Output stage and passives
 * ----------------------------------------------------------------------------
 
-let m5 = onoise.m.xamp.xm5.msky130_fd_pr__pfet_01v8_lvt/gain*1e9
-let m6 = onoise.m.xamp.xm6.msky130_fd_pr__nfet_01v8/gain*1e9
-let mh = onoise.m.xamp.xmh.msky130_fd_pr__pfet_01v8/gain*1e9
+* Each segment's share, light and rest, added in power
+let m5 = sqrt(onoise.m.xamp.xm5l.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xamp.xm5r.msky130_fd_pr__pfet_01v8_lvt^2)/gain*1e9
+let m6 = sqrt(onoise.m.xamp.xm6l.msky130_fd_pr__nfet_01v8^2 + onoise.m.xamp.xm6r.msky130_fd_pr__nfet_01v8^2)/gain*1e9
+let mh = sqrt(onoise.m.xamp.xmhl.msky130_fd_pr__pfet_01v8^2 + onoise.m.xamp.xmhr.msky130_fd_pr__pfet_01v8^2)/gain*1e9
 echo "vn_m5_nv = $&m5"
 echo "vn_m6_nv = $&m6"
 echo "vn_header_nv = $&mh"
@@ -75,7 +76,7 @@ echo "vn_source_nv = $&source"
 
 * MIM capacitors make no noise, so their units are only totalled
 let cc = 0
-foreach unit 1 2 3 4 5 6 7 8 9
+foreach unit 1 2 3 4 5 6 7
   let cc = cc + @c.xamp.xcc{$unit}.c1[capacitance]
 end
 let cf = 0
