@@ -39,6 +39,11 @@ REST_NETS = {
 NET_ALIAS = {"inn": "out"}
 FULL_ALIAS = {"inn": "out", "gr": "g"}
 
+# Nets that float in the light range: the source of the rest's M5 behind its
+# off header. Taken as AC ground, its capacitance would hide the series path
+# that it forms from a to out.
+FLOATING_NETS = {"hsrcr"}
+
 MOSFET_PARAMETERS = ["gm", "gds", "gmbs", "id", "vgs", "vds", "vbs", "cgs",
                      "cgd", "cgb", "cdg", "capbd", "capbs", "cgso", "cgdo",
                      "cgbo"]
@@ -308,18 +313,49 @@ def device_capacitances(device, values):
 def stray_capacitances(devices, grouped, printed, light):
     """Wiring and ungrouped devices, lumped between the model's nodes."""
     strays = {key: 0.0 for key in stray_keys()}
+
+    def add(first, second, farad):
+        inside = [node for node in (first, second) if node in STRAY_NODES]
+        if len(inside) == 2 and first != second:
+            ordered = sorted(inside, key=STRAY_NODES.index)
+            strays["_".join(ordered)] += farad
+        elif len(inside) == 1:
+            strays[inside[0]] += farad
+
+    floating = FLOATING_NETS if light else set()
+    stars = {name: {} for name in floating}
     for device in devices:
         if device.name in grouped or device.kind in ("mim", "resistor"):
             continue
         values = device_values(device, printed) if device.kind == "mosfet" else {}
         for first, second, farad in device_capacitances(device, values):
             first, second = net(first, light), net(second, light)
-            inside = [node for node in (first, second) if node in STRAY_NODES]
-            if len(inside) == 2 and first != second:
-                ordered = sorted(inside, key=STRAY_NODES.index)
-                strays["_".join(ordered)] += farad
-            elif len(inside) == 1:
-                strays[inside[0]] += farad
+            if first == second:
+                continue
+            if first in floating or second in floating:
+                centre, other = (first, second) if first in floating else (second, first)
+                if other not in STRAY_NODES:
+                    other = "ground"
+                stars[centre][other] = stars[centre].get(other, 0.0) + farad
+                continue
+            add(first, second, farad)
+
+    # A floating net bridges its neighbours in series. Star to mesh is exact
+    # for a net that carries no conductance.
+    for branches in stars.values():
+        total = sum(branches.values())
+        if total <= 0.0:
+            continue
+        ends = sorted(branches)
+        for position, first in enumerate(ends):
+            for second in ends[position + 1:]:
+                farad = branches[first] * branches[second] / total
+                if first == "ground":
+                    add(second, "ground", farad)
+                elif second == "ground":
+                    add(first, "ground", farad)
+                else:
+                    add(first, second, farad)
     return strays
 
 

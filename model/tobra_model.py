@@ -23,8 +23,10 @@ NOISE = ["flicker_coefficient", "flicker_exponent", "white_fit", "gamma_pair",
 
 # Nodes of the model. The mirror node is kept because its pole, near 3.5
 # times the unity-gain frequency, costs several degrees of phase margin and
-# shapes the ringing that sets the last millivolt.
-NODES = ["a", "g", "zc", "out", "mirror"]
+# shapes the ringing that sets the last millivolt. The tail carries the
+# pair's common mode, which the input drives in unity gain and the loop
+# does not, so the closed loop departs from T/(1+T) near the crossing.
+NODES = ["a", "g", "zc", "out", "mirror", "tail"]
 
 # Nets whose stray capacitance is kept. inp is the input, every other net
 # is taken as an AC ground.
@@ -114,14 +116,18 @@ def load_parameters(path):
 # ----------------------------------------------------------------------------
 
 class Network:
-    """C x' = -G x + E (i(vd) + t vd') + Bd vin', with vd = vin - x[out].
+    """C x' = -G x + E (i(vd) + t vd') + b vin + f x[out] + Bd vin',
+    with vd = vin - x[out].
 
     i(vd) = i_max tanh(gm vd / i_max) is the input pair, whose linear part
-    gm vd is folded into the matrices. t is the pair's transcapacitance.
+    gm vd is folded into the matrices. t is the pair's transcapacitance. b
+    and f carry the pair's common mode from the input and from the
+    feedback wire.
     """
 
     def __init__(self, capacitance, conductance, injection, gm, i_max,
-                 input_coupling, output, transcapacitance=0.0):
+                 input_coupling, output, transcapacitance=0.0,
+                 input_conductance=None, feedback_conductance=None):
         self.capacitance = np.asarray(capacitance, float)
         self.conductance = np.asarray(conductance, float)
         self.injection = np.asarray(injection, float)
@@ -132,14 +138,19 @@ class Network:
         self.output = output
 
         size = len(self.injection)
+        self.input_conductance = (np.zeros(size) if input_conductance is None
+                                  else np.asarray(input_conductance, float))
+        self.feedback_conductance = (np.zeros(size) if feedback_conductance is None
+                                     else np.asarray(feedback_conductance, float))
         select = np.zeros(size)
         select[output] = 1.0
-        self.closed = self.conductance + gm * np.outer(self.injection, select)
+        self.closed = (self.conductance
+                       + np.outer(gm * self.injection - self.feedback_conductance, select))
         self.closed_capacitance = (self.capacitance + transcapacitance
                                    * np.outer(self.injection, select))
         inverse = linalg.inv(self.closed_capacitance)
         self.state = -inverse @ self.closed
-        self.drive = inverse @ (gm * self.injection)
+        self.drive = inverse @ (gm * self.injection + self.input_conductance)
         self.drive_slope = inverse @ (self.input_coupling
                                       + transcapacitance * self.injection)
         self.drive_residual = inverse @ self.injection
@@ -151,7 +162,7 @@ class Network:
             s = 2j * math.pi * f
             matrix = s * self.capacitance + self.conductance
             nodes = linalg.solve(matrix, (self.gm + s * self.transcapacitance)
-                                 * self.injection)
+                                 * self.injection - self.feedback_conductance)
             gains.append(nodes[self.output])
         return np.array(gains)
 
@@ -166,7 +177,7 @@ class Network:
         pencil_a = np.zeros((size + 1, size + 1))
         pencil_b = np.zeros((size + 1, size + 1))
         pencil_a[:size, :size] = -self.conductance
-        pencil_a[:size, size] = self.gm * self.injection
+        pencil_a[:size, size] = self.gm * self.injection - self.feedback_conductance
         pencil_a[size, self.output] = 1.0
         pencil_b[:size, :size] = self.capacitance
         pencil_b[:size, size] = -self.transcapacitance * self.injection
@@ -174,7 +185,8 @@ class Network:
         return zeros[np.isfinite(zeros)]
 
     def steady_state(self, vin):
-        return linalg.solve(self.closed, np.outer(vin, self.gm * self.injection).T).T
+        source = self.gm * self.injection + self.input_conductance
+        return linalg.solve(self.closed, np.outer(vin, source).T).T
 
     # Large signal
     def residual(self, vd):
@@ -387,6 +399,21 @@ class Buffer:
         conductor("a", "ground", m2["gds"] + m4["gds"])
         transconductor("a", "mirror", m4["gm"])
 
+        # Pair sources on the tail. Each drain current is gm (vcm - vt)
+        # - (gmbs + gds) vt + gds vd beside its share of gm vd, with vcm
+        # half of vin and half of out.
+        input_conductance = np.zeros(size)
+        feedback_conductance = np.zeros(size)
+        for device, drain in ((m2, "a"), (m1, "mirror")):
+            source_conductance = device["gm"] + device["gmbs"] + device["gds"]
+            transconductor(drain, "tail", -source_conductance)
+            transconductor("tail", "tail", source_conductance)
+            transconductor("tail", drain, -device["gds"])
+            for into, sign in ((drain, -1.0), ("tail", 1.0)):
+                input_conductance[index[into]] += sign * device["gm"] / 2
+                feedback_conductance[index[into]] += sign * device["gm"] / 2
+        conductor("tail", "ground", self.group("tail")["gds"])
+
         # Output stage, M5 degenerated by the header
         degeneration = 1 + self.header_degeneration
         conductor("out", "ground", self.group("m5")["gds"] / degeneration
@@ -402,7 +429,9 @@ class Buffer:
         return Network(capacitance, conductance, injection,
                        gm=self.gm_pair / 2, i_max=self.tail_current / 2,
                        input_coupling=input_coupling, output=index["out"],
-                       transcapacitance=transcapacitance / 2)
+                       transcapacitance=transcapacitance / 2,
+                       input_conductance=input_conductance,
+                       feedback_conductance=feedback_conductance)
 
     # Loop
     def loop(self, low=1e3, high=1e9, points_per_decade=200):
