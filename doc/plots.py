@@ -210,7 +210,7 @@ def plot_step(load_range):
 # ----------------------------------------------------------------------------
 
 def plot_wake():
-    folder = simulate("wake", "tt")
+    folder = simulate("wake", "tt", RANGES["full"][1])
     time, output_v, enable_v, ready_v, pre_v = curves(folder / "wake.dat", 4)
     vdd = enable_v.max()
     wake_us = figure(folder, "wake_us_1v3")
