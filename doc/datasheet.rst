@@ -17,6 +17,13 @@ powers down to microamps with a high-impedance output, and a wake-up
 sequencer brings it back to a settled output in under 2 us, after
 which ready is asserted.
 
+The pin light selects one of two load ranges at each wake-up. The full range
+(light low) drives the specification's load and any lighter load down to
+10 pF in parallel with 100 kOhm. The light range (light high) drives 10 pF in
+parallel with 100 kOhm and lighter loads on 10 of the 32 fingers of M5 and
+14 of the 50 of M6, with 0.264 mA of supply current at tt against 0.695 mA in
+the full range.
+
 The amplifier (tobra_amp) is a two-stage Miller amplifier with a feed-forward
 push-pull output. An NMOS input pair (M1, M2) with a low-Vt PMOS mirror load
 drives node A, and the low-Vt PMOS M5 drives the output from A through a
@@ -25,10 +32,13 @@ feed-forward device. Its gate G is coupled to A through Cf and biased from
 vbff through Rb, so the output transconductance is gm5 + gm6 above the
 Rb Cf corner while the quiescent current is set by the mirror. Rz in series
 with Cc compensates from A to the output, and the output is wired to the
-inverting input inside the macro. A beta-multiplier reference (tobra_bias)
-with a start-up injector supplies vbn and vbff. The sequencer (tobra_seq)
-gates the 16 MHz clock with en and steps the analog blocks through their
-start-up phases.
+inverting input inside the macro. M5, its header and M6 are each split into
+a light segment and the rest. A range gate turns the rest off in the light
+range, with its header off and its M6 gates held at VSS, and a gate switch
+joins the rest's M6 gates to G in the full range. A beta-multiplier
+reference (tobra_bias) with a start-up injector supplies vbn and vbff. The
+sequencer (tobra_seq) gates the 16 MHz clock with en, takes the range from
+light and steps the analog blocks through their start-up phases.
 
 The block diagram shows the three blocks and the control lines between them.
 
@@ -38,28 +48,32 @@ The block diagram shows the three blocks and the control lines between them.
   en ----------->| tobra_seq      |-------------->| tobra_bias   |------------>| tobra_amp                    |
   clk 16 MHz --->| clock gate     |               | beta mult.   |             | vin > M1/M2 - A - hdr/M5 -+--> vout
   ready <--------| synchroniser   |               | start-up     |             |       A - Rz - Cc --------+    |
-                 | counter, FSM   |------------------------------------------->|       A - Cf - G - M6 ----+    |
-                 +----------------+ out_en, pre   +--------------+             | vout > inn (wire)            |
+  light -------->| range latch    |               +--------------+             |       A - Cf - G - M6 ----+    |
+                 | counter, FSM   |------------------------------------------->| light_en > range gate        |
+                 +----------------+ out_en, light_en, pre                      | vout > inn (wire)            |
                   each control line through a kit buffer (buf_2) on VDD        +------------------------------+
 
 The main devices of the core are listed below.
 
-========= ================= =============================
-Device    Type              Size
-========= ================= =============================
-M1, M2    nfet_01v8         180/1.5 um, 16 fingers each
-M3, M4    pfet_01v8_lvt     42/1.5 um, 4 fingers each
-Tail      nfet_01v8         six units of 16/2 um (60 uA)
-M5        pfet_01v8_lvt     768/1.2 um, 32 fingers
-Header    pfet_01v8         500/0.25 um, 20 fingers
-M6        nfet_01v8         100/0.5 um, 50 fingers
-Cc        cap_mim_m3_1      8.5 pF in nine units
-Rz        res_high_po_1p41  1.73 kOhm
-Cf        cap_mim_m3_1      2.48 pF in four units
-Rb        res_high_po_0p35  204 um in six strips of 34 um
-Driver    pfet_01v8         20/0.15 um, header's pull-up
-G pull    nfet_01v8         16/0.5 um, on the header's gate
-========= ================= =============================
+=========== ================= ==============================================
+Device      Type              Size
+=========== ================= ==============================================
+M1, M2      nfet_01v8         180/1.5 um, 16 fingers each
+M3, M4      pfet_01v8_lvt     42/1.5 um, 4 fingers each
+Tail        nfet_01v8         six units of 16/2 um (60 uA)
+M5          pfet_01v8_lvt     768/1.2 um, 32 fingers: 10 light, 22 rest
+Header      pfet_01v8         500/0.25 um, 20 fingers: 6 light, 14 rest
+M6          nfet_01v8         100/0.5 um, 50 fingers: 14 light, 36 rest
+Gate switch nfet_01v8         40/0.15 um, joins the rest's M6 gates to G
+Rest pull   nfet_01v8         4/0.5 um, holds the rest's M6 gates at VSS
+Cc          cap_mim_m3_1      6.59 pF in seven units
+Rz          res_high_po_1p41  1.20 kOhm (l=4 um)
+Cf          cap_mim_m3_1      2.48 pF in four units
+Rb          res_high_po_0p35  204 um in six strips of 34 um
+Driver      pfet_01v8         20/0.15 um, light header's pull-up
+Rest driver pfet_01v8         16/0.15 um, rest header's pull-up
+G pull      nfet_01v8         16/0.5 um, on the header's gate
+=========== ================= ==============================================
 
 The main devices of the reference are listed below. The vbn unit is the one
 that the six tail units copy, and the vbff fingers are those that M6 repeats
@@ -91,6 +105,8 @@ vss    supply    ground
 vin    input     buffer input, 1.0 V to 1.3 V
 vout   output    buffer output, high impedance while en is low
 en     input     enable, active high, core-domain logic level
+light  input     load range, taken at each wake-up (Section 5): low for
+                 the full range, high for the light range
 clk    input     16 MHz clock (62.5 ns), gated inside by en
 ready  output    asserted once the output has settled after en rose
 ====== ========= ======================================================
@@ -101,9 +117,8 @@ ready  output    asserted once the output has settled after en rose
 3.1 Conditions and sources
 --------------------------
 
-The figures are taken at the five corners below, with 50 pF in parallel with
-20 kOhm on the output. Slow corners take the kit's high resistor and
-capacitor corners, fast corners the low ones.
+The figures are taken at the five corners below. Slow corners take the kit's
+high resistor and capacitor corners, fast corners the low ones.
 
 ======= ======= ========== ======== ===================
 Corner  Process Supply (V) Temp (C) Resistors and caps
@@ -115,6 +130,19 @@ ff_cold ff      1.98       -40      low
 ff_hot  ff      1.98       125      low
 ======= ======= ========== ======== ===================
 
+The figures of Sections 3.2 to 3.5 are taken in the full range with 50 pF in
+parallel with 20 kOhm on the output. Section 3.6 gives the load ranges with
+the loads below, and Section 3.7 the characteristics of both ranges.
+
+=========== ===== =============================== ==========================
+Condition   light Load                            Use
+=========== ===== =============================== ==========================
+Full        low   50 pF in parallel with 20 kOhm  the specification's load
+Full, 10 pF low   10 pF in parallel with 100 kOhm the full range's lightest
+Light       high  10 pF in parallel with 100 kOhm the light range's load
+Wrong range high  50 pF in parallel with 20 kOhm  a misuse, with a goal only
+=========== ===== =============================== ==========================
+
 Minimum and maximum are taken over the five corners, and typical is the
 figure at tt. A row judged at one corner gives its figure under Typ if that
 corner is tt, and under Min and Max otherwise. The source column gives what
@@ -125,9 +153,9 @@ Source       Netlists
 ============ ==================================================================
 Layout       tobra_amp and tobra_bias extracted from their layouts
 Layout, RTL  as Layout, with tobra_seq as RTL in Icarus through d_cosim and the
-             four kit buffers as transistors
+             five kit buffers as transistors
 Layout, GL   as Layout, with tobra_seq as the flow's routed kit cells in
-             transistors and the four kit buffers as transistors
+             transistors and the five kit buffers as transistors
 RTL          tobra_seq in Icarus
 Flow         tobra_seq as routed by the OpenROAD flow
 Model        the Python model, fed from simulations at the same corner
@@ -136,19 +164,23 @@ Model        the Python model, fed from simulations at the same corner
 The runs that made the figures are listed below. Run A gives the minimum,
 typical and maximum of every row, from the figures that signoff keeps for
 each corner (spec/values.csv of the run) and from each bench's log, and its
-model bench gives the model's figures. Run P draws the curves of Section 4
-on the same design.
+model benches give the model's figures. Runs P and C are made on the same
+design, and run C gives the characteristics of Section 3.7.
 
 === ===========================================================================
 Run Command
 === ===========================================================================
-A   bash .ci/run on a clean clone of commit 24d9f1d, which runs make test
-    (signoff run on signoff/tobra_amp.toml, signoff/tobra_bias.toml and
-    signoff/tobra_drive.toml)
-P   make plots (doc/plots.py) at commit 24d9f1d, which runs signoff sim
+A   signoff run on signoff/tobra_drive.toml, signoff/tobra_amp.toml and
+    signoff/tobra_bias.toml at commit 7886f17, after make build; each ended
+    SIGNOFF PASS
+P   make plots (doc/plots.py) at commit 900ab25, which runs signoff sim
     signoff/tobra_drive.toml BENCH --corner C -j 1 for loop at the five
-    corners, for step, wake and noise at tt, and for model and mismatch at
-    ss_cold
+    corners in both ranges, for step in both ranges and wake and noise at
+    tt, and for model and mismatch at ss_cold
+C   make characteristics (doc/characteristics.py) at commit 7886f17, which
+    runs step, closed and loop once at each corner in the full range, the
+    light range and the wrong range, and writes
+    build/characteristics/table.md
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -163,15 +195,15 @@ corner named. The small-signal figures are listed below.
 =================================== =========== ====== ====== ====== ======= ======== ====== ====
 Parameter                           Limit       Min    Typ    Max    Unit    Worst at Source Runs
 =================================== =========== ====== ====== ====== ======= ======== ====== ====
-Phase margin                        >= 50       56.58  63.48  75.57  deg     ff_hot   Layout A
-Unity-gain bandwidth                >= 10       18.72  21.42  24.34  MHz     ss_cold  Layout A
-DC open-loop gain (stretch)         >= 66       60.51  69.31  71.06  dB      ss_hot   Layout A
-Input noise at 1 MHz (stretch)      <= 12              11.22         nV/rtHz tt only  Layout A
+Phase margin                        >= 50       57.89  68.27  79.66  deg     ff_hot   Layout A
+Unity-gain bandwidth                >= 10       12.47  15.35  18.88  MHz     ss_hot   Layout A
+DC open-loop gain (stretch)         >= 66       60.52  69.31  71.06  dB      ss_hot   Layout A
+Input noise at 1 MHz (stretch)      <= 12              11.18         nV/rtHz tt only  Layout A
 Mismatch yield at ss_cold           >= 0.95     1             1              ss_cold  Layout A
-UGB of 40 samples, ss_cold          >= 10       15.87         22.53  MHz     ss_cold  Layout A
-UGB of 40 samples, ss_hot           >= 10       17.79         21.05  MHz     ss_hot   Layout A
-Offset, nominal devices                         0.026  0.142  0.402  mV      ff_hot   Layout A
-Offset sigma, 40 samples at ss_cold                    0.77          mV      ss_cold  Layout A
+UGB of 40 samples, ss_cold          >= 10       11.33         14.41  MHz     ss_cold  Layout A
+UGB of 40 samples, ss_hot           >= 10       11.72         13.61  MHz     ss_hot   Layout A
+Offset, nominal devices                         0.026  0.142  0.404  mV      ff_hot   Layout A
+Offset sigma, 40 samples at ss_cold                    0.81          mV      ss_cold  Layout A
 Bias reference current                          7.03   9.99   14.91  uA               Layout A
 =================================== =========== ====== ====== ====== ======= ======== ====== ====
 
@@ -180,15 +212,15 @@ M5 is left about 0.31 V at a 1.3 V output on a 1.62 V supply and nears
 triode. Three attempts to win the gain back did not hold 66 dB at every
 corner (design notes, Section 1.11). The mismatch yield is the share of the
 40 samples at ss_cold with at least 45 deg of phase margin and an offset
-within 10 mV, and all 40 pass. Their offsets span -1.44 mV to 1.78 mV.
+within 10 mV, and all 40 pass. Their offsets span -2.04 mV to 1.38 mV.
 
 Every one of the 40 samples must cross unity gain at 10 MHz or more at
 ss_cold and at ss_hot (row mismatch_bandwidth). The unity-gain frequency
-spreads with a sigma of 1.52 MHz at ss_cold (mean 18.88 MHz) and 0.71 MHz at
-ss_hot (mean 19.35 MHz), and the phase margin of the samples is 65.6 deg or
-more at ss_cold and 60.6 deg or more at ss_hot. The reference is matched for
+spreads with a sigma of 0.62 MHz at ss_cold (mean 12.62 MHz) and 0.40 MHz at
+ss_hot (mean 12.53 MHz), and the phase margin of the samples is 77.8 deg or
+more at ss_cold and 74.6 deg or more at ss_hot. The reference is matched for
 this (design notes, 2.6). Its current, read from a copy of the vbn unit on
-the testbench's side, spreads with a sigma of 3.8 % at ss_cold, which
+the testbench's side, spreads with a sigma of 4.0 % at ss_cold, which
 includes the copy's own mismatch.
 
 The table below gives the loop figures at each corner and input level from
@@ -197,21 +229,21 @@ run A.
 ======= ========= ======== ========= ========
 Corner  Input (V) PM (deg) UGB (MHz) Gain (dB)
 ======= ========= ======== ========= ========
-tt      1.0       67.49    21.42     70.26
-tt      1.15      65.24    22.23     70.10
-tt      1.3       63.48    22.86     69.31
-ss_cold 1.0       81.04    18.72     69.57
-ss_cold 1.15      77.67    19.85     68.89
-ss_cold 1.3       75.57    20.46     65.99
-ss_hot  1.0       67.91    19.29     68.21
-ss_hot  1.15      66.02    19.84     66.83
-ss_hot  1.3       68.01    19.43     60.51
-ff_cold 1.0       64.95    24.34     71.21
-ff_cold 1.15      63.02    25.24     71.22
-ff_cold 1.3       61.28    26.02     71.06
-ff_hot  1.0       59.34    23.09     66.42
-ff_hot  1.15      57.80    23.75     66.62
-ff_hot  1.3       56.58    24.28     66.44
+tt      1.0       68.92    15.35     70.26
+tt      1.15      68.57    15.77     70.10
+tt      1.3       68.27    16.13     69.31
+ss_cold 1.0       80.08    12.52     69.57
+ss_cold 1.15      79.86    12.93     68.89
+ss_cold 1.3       79.66    13.18     65.99
+ss_hot  1.0       76.13    12.47     68.21
+ss_hot  1.15      75.91    12.77     66.83
+ss_hot  1.3       76.56    12.57     60.52
+ff_cold 1.0       61.89    18.88     71.21
+ff_cold 1.15      61.49    19.37     71.22
+ff_cold 1.3       61.14    19.81     71.06
+ff_hot  1.0       58.56    17.90     66.42
+ff_hot  1.15      58.19    18.30     66.62
+ff_hot  1.3       57.89    18.63     66.43
 ======= ========= ======== ========= ========
 
 3.3 Transient characteristics
@@ -228,30 +260,32 @@ levels after ready. The transient figures are listed below.
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 Parameter                           Limit       Min    Typ    Max    Unit Worst at Source      Runs
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
-Settling, 1.0 V to 1.3 V            <= 300      89.1   131.5  179.7  ns   ss_cold  Layout      A
-Settling, 1.3 V to 1.0 V            <= 300      103.4  138.9  191.3  ns   ss_cold  Layout      A
-Wake-up                             <= 2        0.662  0.815  1.202  us   ff_cold  Layout, RTL A
-Ready after settling                >= 0        368.9  756.3  909.3  ns   ff_cold  Layout, RTL A
-Wake-up after en toggles            <= 2        0.646  0.797  1.236  us   ff_cold  Layout, RTL A
-Ready after settling, en toggles    >= 0        368.2  768.2  919.7  ns   ff_cold  Layout, RTL A
-Output error after ready            <= 10       0.073  0.173  0.447  mV   ff_hot   Layout, RTL A
+Settling, 1.0 V to 1.3 V            <= 300      62.9   76.2   114.2  ns   ss_cold  Layout      A
+Settling, 1.3 V to 1.0 V            <= 300      63.1   84.1   125.6  ns   ss_cold  Layout      A
+Wake-up                             <= 2        0.716  0.831  1.098  us   ss_cold  Layout, RTL A
+Ready after settling                >= 0        473.2  740.4  855.0  ns   ss_cold  Layout, RTL A
+Wake-up after en toggles            <= 2        0.711  0.813  1.067  us   ss_cold  Layout, RTL A
+Ready after settling, en toggles    >= 0        498.7  753.5  863.0  ns   ss_cold  Layout, RTL A
+Output error after ready            <= 10       0.068  0.172  0.449  mV   ff_hot   Layout, RTL A
 Bias start-up                       <= 1000     244.7  296.6  359.9  ns   ss_hot   Layout      A
-Output glitch at power-down                     71.0   89.2   94.8   mV   ss_cold  Layout, RTL A
+Output glitch at power-down                     66.5   80.0   88.3   mV   ss_cold  Layout, RTL A
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 
 The output error at tt is also a row of its own, judged at tt alone ahead of
-the corners, with the same 0.173 mV. At ss_cold and ff_cold the kick at the
-pre edge (1.09 and 1.00 mV) lifts the output's error just above 1 mV, so
-wake-up ends about 5 ns after the pre edge that closes DRIVE, at 1.20 us, and
-the ready margin is 369 ns (design notes, 3.5). At the other corners the
-output settles ahead of the edge.
+the corners, with the same 0.172 mV. In the full range the kick at the pre
+edge that closes DRIVE stays between 0.37 and 0.90 mV, so the output settles
+ahead of the edge at every corner. At ss_cold it slews for longest and
+settles 1.098 us after en, about 0.1 us ahead of the edge. In the light range
+the same kick reaches 1.01 mV at ff_cold, and wake-up ends just after the
+edge (Section 3.6, design notes 3.5).
 
 The output glitch at power-down is the largest departure of vout from the
 load's own decay in the 200 ns after en falls, with the output at 1.3 V
 before. No row judges it, and it is above the goal of about 10 mV. M5 and M6
 stop within about 1 ns of each other, and what remains is the charge that
 the clamp on node A puts through Rz and Cc onto the output (design notes,
-1.13 and 1.14).
+1.13 and 1.14). With the light range's 10 pF it reads 177 to 290 mV
+(design notes, 8.6).
 
 3.4 Supply current and power-down
 ---------------------------------
@@ -267,17 +301,18 @@ VDD. The supply figures are listed below.
 =================================== =========== ======= ======= ======= ==== ======== ========== ====
 Parameter                           Limit       Min     Typ     Max     Unit Worst at Source     Runs
 =================================== =========== ======= ======= ======= ==== ======== ========== ====
-Active supply current               <= 2.2              0.694           mA   tt only  Layout, GL A
-Power-down current                  <= 10               0.210   0.679   uA   ff_hot   Layout, GL A
-Output current with en low          <= 1        0.00047 0.0020  0.0050  uA   ff_cold  Layout     A
+Active supply current               <= 2.2              0.695           mA   tt only  Layout, GL A
+Power-down current                  <= 10               0.191   1.080   uA   ff_hot   Layout, GL A
+Output current with en low          <= 1        0.00042 0.00042 0.0022  uA   ff_hot   Layout     A
 =================================== =========== ======= ======= ======= ==== ======== ========== ====
 
 The active current row is judged at tt and the power-down row at ff_hot; run
-A simulates the supply testbench at those two corners only. At ff_hot the
-active current is 1.003 mA, and the same run gives the power-down current at
-tt. ready rose 1.772 us after en at both corners. While the sequencer ran by
-d_cosim and drew nothing from VDD, the power-down current read 0.067 uA at
-tt and 0.070 uA at ff_hot (design notes, 3.7).
+A simulates the supply testbench at those two corners only, and at tt in the
+light range (Section 3.6). At ff_hot the active current is 1.005 mA, and the
+same run gives the power-down current at tt. ready rose 1.772 us after en at
+both corners. The power-down current at ff_hot rose from 0.679 uA to
+1.080 uA with the load range's buffer, latch and range gate (design notes,
+8.7).
 
 3.5 Model and logic
 -------------------
@@ -289,24 +324,28 @@ run and its flow. The figures are listed below.
 =================================== =========== ====== ====== ====== ==== ======== ============= ====
 Parameter                           Limit       Min    Typ    Max    Unit Worst at Source        Runs
 =================================== =========== ====== ====== ====== ==== ======== ============= ====
-Model settling against transistors  <= 15       2.70   2.70   9.25   %    ff_hot   Model, Layout A
-Model noise against .noise          -15 to 15   -2.04  -1.88  -1.76  %    ff_cold  Model, Layout A
+Model settling against transistors  <= 15       2.98   4.88   6.45   %    ss_cold  Model, Layout A
+Model settling, light range         <= 15       5.08   8.76   8.88   %    ff_hot   Model, Layout A
+Model noise against .noise          -15 to 15   -1.64  -1.49  -1.39  %    ff_cold  Model, Layout A
 Sequencer testbench, failed checks  <= 0               0                           RTL           A
 Sequencer reset run, unknown output <= 0               0                           RTL           A
-Setup slack, slow and fast          >= 0        5.911         7.353  ns   slow     Flow          A
-Hold slack, slow and fast           >= 0        0.117         0.588  ns   fast     Flow          A
+Setup slack, slow and fast          >= 0        6.304         7.474  ns   slow     Flow          A
+Hold slack, slow and fast           >= 0        0.118         0.592  ns   fast     Flow          A
 Routing and DRC violations          <= 0               0                           Flow          A
 =================================== =========== ====== ====== ====== ==== ======== ============= ====
 
 The model's settling error is the larger of its rising and falling
-disagreements with the step testbench. The sequencer's testbench made 14162
-checks over 12000 cycles with 1115 rises of en (seed 20261225), and none
-failed; its reset run counts failures and unknown outputs together with it.
-The flow's slacks come from OpenSTA on the routed sequencer at the kit's slow
-(ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty views with a 5 %
-derate. Min is the worse of the two corners and Max the better. The
-violations count the routing DRC, antenna nets, the kit's KLayout DRC of the
-routed GDS and the slew, capacitance and fanout limits, each 0.
+disagreements with the step testbench. The light range's row runs the model
+bench with light=1, cload=10p and rload=100k, which it reads from the row's
+parameters and prints back. The sequencer's testbench made 14162 checks
+over 12000 cycles with 1115 rises of en and 475 changes of light, 138 of them
+near a sampling edge (seed 20261225), and none failed; its reset run counts
+failures and unknown outputs together with it. The flow's slacks come from
+OpenSTA on the routed sequencer at the kit's slow (ss, 1.60 V, -40 C) and
+fast (ff, 1.95 V, 100 C) Liberty views with a 5 % derate. Min is the worse
+of the two corners and Max the better. The violations count the routing DRC, antenna nets,
+the kit's KLayout DRC of the routed GDS and the slew, capacitance and fanout
+limits, each 0.
 
 The model's figures at each corner are given beside the transistors' below,
 from the model bench of run A. Phase margin and UGB are the worst of 1.0,
@@ -317,18 +356,144 @@ the transistors' from .noise.
 Corner  Rise M Rise T Fall M Fall T Error PM M  PM T  UGB M UGB T Noise Noise
         (ns)   (ns)   (ns)   (ns)   (%)   (deg) (deg) (MHz) (MHz) M     T
 ======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
-tt      135.03 131.48 137.65 138.95 2.70  62.7  63.5  21.49 21.42 11.01 11.22
-ss_cold 187.61 179.67 191.24 191.27 4.42  70.3  75.6  20.03 18.72 10.19 10.40
-ss_hot  177.50 175.58 176.46 183.14 3.65  71.6  66.0  17.86 19.29 13.97 14.22
-ff_cold 103.52 95.47  105.49 105.13 8.43  58.5  61.3  25.15 24.34 8.91  9.09
-ff_hot  91.15  89.11  93.82  103.39 9.25  59.9  56.6  21.88 23.09 12.19 12.40
+tt      79.90  76.19  81.68  84.09  4.88  66.3  68.3  15.59 15.35 11.01 11.18
+ss_cold 121.55 114.19 123.87 125.55 6.45  78.6  79.7  12.91 12.52 10.19 10.35
+ss_hot  108.11 105.89 106.98 112.92 5.26  74.0  75.9  12.29 12.47 13.97 14.17
+ff_cold 66.25  66.53  67.65  65.63  3.07  59.1  61.1  19.34 18.88 8.91  9.06
+ff_hot  63.62  62.86  65.01  63.13  2.98  56.0  57.9  17.66 17.90 12.19 12.37
 ======= ====== ====== ====== ====== ===== ===== ===== ===== ===== ===== =====
 
 M is the model and T the transistors; noise is in nV/rtHz. The model's
 thermal term takes the excess-noise factor gamma of the pair and the mirror
 from .noise of one lone finger of each at its own operating point. The kit
 gives the pair 1.44 (ss_cold) to 1.81 (ff_hot) and the mirror 0.90 to 0.99,
-and the model's noise reads 1.8 to 2.0 % below .noise (design notes, 6.3).
+and the model's noise reads 1.4 to 1.6 % below .noise (design notes, 6.3).
+The model's phase margin reads 1.1 to 2.1 deg below the testbench's in the
+full range.
+
+The model's figures in the light range, with 10 pF and 100 kOhm, are given
+below from the model_range bench of run A.
+
+======= ====== ====== ====== ====== ===== ===== ===== ===== =====
+Corner  Rise M Rise T Fall M Fall T Error PM M  PM T  UGB M UGB T
+        (ns)   (ns)   (ns)   (ns)   (%)   (deg) (deg) (MHz) (MHz)
+======= ====== ====== ====== ====== ===== ===== ===== ===== =====
+tt      78.35  72.04  79.67  82.59  8.76  74.2  76.4  15.62 15.23
+ss_cold 117.17 108.38 119.51 121.78 8.11  83.4  84.4  12.33 11.87
+ss_hot  106.02 103.78 102.71 110.37 6.94  80.0  81.1  11.45 11.41
+ff_cold 59.78  56.89  60.91  62.23  5.08  67.6  70.0  20.12 19.43
+ff_hot  50.63  52.00  50.46  55.38  8.88  64.8  68.1  18.66 18.68
+======= ====== ====== ====== ====== ===== ===== ===== ===== =====
+
+The model took the pair's tail as an AC ground until it read the light
+range's fall 16 % fast at ff_hot. The tail is now a node of the model
+(design notes, 8.5).
+
+3.6 Load ranges
+---------------
+
+The load-range rows are the project's own. The light range is held with
+10 pF in parallel with 100 kOhm, and the full range with that load as well as
+with the specification's. The loop, step, wake, macro, supply and model
+benches take the range and the load as parameters (light, cload and rload),
+so each row runs the same deck as the full range's row. The figures are
+listed below.
+
+=================================== =========== ====== ====== ====== ==== ======== =========== ====
+Parameter                           Limit       Min    Typ    Max    Unit Worst at Source      Runs
+=================================== =========== ====== ====== ====== ==== ======== =========== ====
+Light, phase margin                 >= 50       68.11  76.40  84.38  deg  ff_hot   Layout      A
+Light, unity-gain bandwidth         >= 10       11.41  15.23  19.43  MHz  ss_hot   Layout      A
+Light, settling, 1.0 V to 1.3 V     <= 300      52.0   72.0   108.4  ns   ss_cold  Layout      A
+Light, settling, 1.3 V to 1.0 V     <= 300      55.4   82.6   121.8  ns   ss_cold  Layout      A
+Light, wake-up                      <= 2        0.708  0.833  1.201  us   ff_cold  Layout, RTL A
+Light, ready after settling         >= 0        370.0  737.7  862.0  ns   ff_cold  Layout, RTL A
+Light, output error after ready     <= 10       0.194  0.315  0.734  mV   ff_hot   Layout, RTL A
+Light, active supply current        <= 0.30            0.264         mA   tt only  Layout, GL  A
+Full, 10 pF, phase margin           >= 50       91.84  101.14 107.08 deg  ff_hot   Layout      A
+Full, 10 pF, unity-gain bandwidth   >= 10       14.38  19.75  25.89  MHz  ss_cold  Layout      A
+Full, 10 pF, settling, rising       <= 300      66.8   91.9   126.6  ns   ss_cold  Layout      A
+Full, 10 pF, settling, falling      <= 300      73.2   99.6   138.2  ns   ss_cold  Layout      A
+=================================== =========== ====== ====== ====== ==== ======== =========== ====
+
+In the light range the kick at the pre edge reaches 1.01 mV at ff_cold and
+1.3 V input, so wake-up ends just after the edge at 1.201 us, with 370 ns
+left before ready. The light range's active current is read as the full
+range's, with the gate-level sequencer and the clock running and 1.3 V
+input, so it includes the 13 uA of the 100 kOhm load. In the full range with
+10 pF the loop gain has a second peak above the crossing, 5 to 8 dB below
+0 dB over the corners on the schematic, which no row judges (design notes,
+8.2). Every row of Sections 3.2 to 3.5 holds in the full range with the
+specification's load.
+
+The wrong range, light high with 50 pF in parallel with 20 kOhm, is a
+misuse. Its phase margin has a goal of at least 30 deg, which gates
+nothing. Its figures at each corner are listed below.
+
+===================================== ======= ======= ======= ======= ======= ===== ====
+Parameter                             tt      ss_cold ss_hot  ff_cold ff_hot  Unit  Runs
+===================================== ======= ======= ======= ======= ======= ===== ====
+Phase margin, worst of three inputs   46.74   54.65   52.32   41.62   40.14   deg   A
+Unity-gain bandwidth, worst           9.55    8.10    7.65    11.79   11.06   MHz   A
+Settling, 1.0 V to 1.3 V              181.8   177.8   178.2   158.5   190.1   ns    A
+Settling, 1.3 V to 1.0 V              153.1   179.5   176.2   161.7   165.8   ns    A
+===================================== ======= ======= ======= ======= ======= ===== ====
+
+The goal of 30 deg holds at every corner, at 40.1 deg or more. The
+bandwidth falls below 10 MHz at tt and the slow corners, and the settling
+stays within 300 ns.
+
+3.7 Characteristics of both ranges
+----------------------------------
+
+The characteristics below come from run C at 1.15 V input unless stated.
+The step testbench gives the slew rates, from 20 % to 80 % of the 1.0 V to
+1.3 V step and back. The closed-loop testbench (bench/closed.sp) gives the
+-3 dB bandwidth and the peaking of vout over vin, PSRR as the ratio of a
+signal on vdd to the signal it leaves on vout, and the output impedance as
+the voltage on vout over the part of a test current into vout that the
+buffer itself takes, each in unity gain with the range's load. The output
+error is vout - vin of the loop testbench's operating point at 1.0 V and
+1.3 V input. The full range's figures are listed below.
+
+===================================== ======= ======= ======= ======= ======= ===== ====
+Characteristic, full range            tt      ss_cold ss_hot  ff_cold ff_hot  Unit  Runs
+===================================== ======= ======= ======= ======= ======= ===== ====
+Slew rate, rising                     7.76    4.94    7.30    8.72    12.05   V/us  C
+Slew rate, falling                    7.32    4.55    6.66    8.38    11.79   V/us  C
+Closed-loop -3 dB bandwidth           30.7    25.3    26.0    36.5    33.9    MHz   C
+Closed-loop peaking                   0.000   0.000   0.000   0.000   0.123   dB    C
+PSRR at DC                            75.6    71.0    71.1    77.6    73.6    dB    C
+PSRR at 100 kHz                       47.9    45.3    46.7    49.8    56.2    dB    C
+PSRR at 1 MHz                         35.3    30.4    31.9    38.8    41.6    dB    C
+Output impedance at 1 MHz             10.8    13.4    15.3    7.5     8.8     Ohm   C
+Output error at 1.0 V input           0.171   0.060   0.173   0.191   0.449   mV    C
+Output error at 1.3 V input           0.110   -0.020  0.065   0.142   0.357   mV    C
+===================================== ======= ======= ======= ======= ======= ===== ====
+
+The light range's figures, with 10 pF in parallel with 100 kOhm, are listed
+below.
+
+===================================== ======= ======= ======= ======= ======= ===== ====
+Characteristic, light range           tt      ss_cold ss_hot  ff_cold ff_hot  Unit  Runs
+===================================== ======= ======= ======= ======= ======= ===== ====
+Slew rate, rising                     7.46    4.78    6.77    8.54    11.76   V/us  C
+Slew rate, falling                    7.10    4.44    6.28    8.28    11.41   V/us  C
+Closed-loop -3 dB bandwidth           22.3    13.2    13.8    33.2    32.9    MHz   C
+Closed-loop peaking                   0.000   0.000   0.000   0.000   0.000   dB    C
+PSRR at DC                            77.7    74.3    75.3    78.9    73.9    dB    C
+PSRR at 100 kHz                       47.3    44.9    45.9    49.2    56.0    dB    C
+PSRR at 1 MHz                         32.9    29.5    29.7    35.9    36.6    dB    C
+Output impedance at 1 MHz             31.4    41.2    45.2    21.6    24.8    Ohm   C
+Output error at 1.0 V input           0.312   0.186   0.363   0.310   0.733   mV    C
+Output error at 1.3 V input           0.268   0.140   0.296   0.272   0.649   mV    C
+===================================== ======= ======= ======= ======= ======= ===== ====
+
+The slew rate is set by the tail current over Cc in both ranges, so it
+follows the reference current over the corners. The light range's output
+impedance at 1 MHz is about three times the full range's, because its
+output stage has about 28 % of the full range's transconductance. A peaking
+of 0.000 dB means that the response never rises above its DC value.
 
 4. Typical curves
 =================
@@ -338,33 +503,49 @@ loop, step, wake and noise testbenches write into their run folders. They
 come from run P, with both analog blocks extracted, and the wake-up curve
 also has the sequencer by d_cosim.
 
-The loop gain and phase at 1.15 V input at the five corners are shown below.
-The legend gives each corner's unity-gain frequency and phase margin at that
-input level.
+The loop gain and phase at 1.15 V input at the five corners are shown below
+for the full range with 50 pF in parallel with 20 kOhm. The legend gives each
+corner's unity-gain frequency and phase margin at that input level.
 
 .. figure:: plot_loop_gain.png
 
-   Loop gain and phase at 1.15 V input (run P).
+   Loop gain and phase at 1.15 V input, full range (run P).
 
-The step response at tt is shown below for the rising and the falling step.
-The lower panels give the output's distance from its final value against
-the 1 mV band, and the red line marks the printed settling time.
+The same curves for the light range with 10 pF in parallel with 100 kOhm
+are shown below. The lighter load moves the output pole up, so the phase
+stays within a few degrees of -90 deg up to about 10 MHz.
+
+.. figure:: plot_loop_gain_light.png
+
+   Loop gain and phase at 1.15 V input, light range (run P).
+
+The step response at tt in the full range is shown below for the rising and
+the falling step. The lower panels give the output's distance from its final
+value against the 1 mV band, and the red line marks the printed settling
+time.
 
 .. figure:: plot_step.png
 
-   Step response, 1.0 V to 1.3 V and back, at tt (run P).
+   Step response, 1.0 V to 1.3 V and back, at tt, full range (run P).
 
-The wake-up at tt with 1.3 V input is shown below, with en, pre and ready.
-The output starts to slew once DRIVE enables the output stage, settles
-within 1 mV at 0.815 us, and ready rises 756 ns later.
+The step response at tt in the light range is shown below. It settles in
+72 ns rising and 83 ns falling.
+
+.. figure:: plot_step_light.png
+
+   Step response, 1.0 V to 1.3 V and back, at tt, light range (run P).
+
+The wake-up at tt with 1.3 V input in the full range is shown below, with en,
+pre and ready. The output starts to slew once DRIVE enables the output
+stage, settles within 1 mV at 0.831 us, and ready rises 740 ns later.
 
 .. figure:: plot_wake.png
 
    Wake-up at tt and 1.3 V input (run P).
 
 The input-referred noise spectrum at tt and 1.15 V input comes from .noise.
-It falls with the flicker noise to its lowest value, 10.8 nV/rtHz near
-3.2 MHz, and rises again toward the unity-gain frequency.
+It falls with the flicker noise to its lowest value, 10.7 nV/rtHz near
+3.5 MHz, and rises again toward the unity-gain frequency.
 
 .. figure:: plot_noise.png
 
@@ -373,8 +554,8 @@ It falls with the flicker noise to its lowest value, 10.8 nV/rtHz near
 The offset at 1.15 V input at ss_cold is shown below: 100,000 samples of
 the model's mismatch population (seed 1, as the offset record) beside the 40
 transistor samples of the mismatch row. The model's sigma is 0.95 mV and the
-transistors' 0.77 mV. With 40 samples, the 95 % interval of the transistors'
-sigma is 0.63 to 0.99 mV, which holds the model's figure.
+transistors' 0.81 mV. With 40 samples, the 95 % interval of the transistors'
+sigma is 0.67 to 1.05 mV, which holds the model's figure.
 
 .. figure:: plot_offset.png
 
@@ -395,7 +576,7 @@ edge.
 =========== ====================== ====== ==== ==================
 Phase       Asserted               Cycles Edge Ends after en (us)
 =========== ====================== ====== ==== ==================
-Synchronise pre                    2      2    0.0625 to 0.125
+Synchronise pre, light taken       2      2    0.0625 to 0.125
 BIAS        bias_en, pre           6      8    0.4375 to 0.5
 DRIVE       bias_en, pre, out_en   12     20   1.1875 to 1.25
 COUPLE      bias_en, out_en        6      26   1.5625 to 1.625
@@ -411,16 +592,29 @@ releases G to follow A through Cf and turns the boost leg off. ready is
 asserted six cycles later. In the wake-up testbench at tt, pre fell 1.196 us
 and ready rose 1.571 us after en (run P).
 
+The range is taken from light on the synchronising edges. The range latch
+samples light on every gated edge while the sequencer has not yet started
+BIAS, so the value at the second gated edge, 0.0625 to 0.125 us after en,
+holds until en falls. out_en rises six cycles later, and both parts of the
+output stage are off until then, so a late or metastable sample is harmless.
+A change of light while en is high takes effect at the next wake-up and
+never within a transient. light_en, the latched bit gated by the raw en,
+reaches tobra_amp through its own kit buffer. In the light range the range
+gate holds rest_n high, which keeps the rest's header off and pulls the
+rest's M6 gates to VSS, and opens the gate switch between them and G. light
+has the same input delay bound as en in the sequencer's constraints
+(flow/tobra_seq.sdc).
+
 en low clears every register asynchronously, and each analog control is
-also gated by the raw en, so bias_en, out_en and ready fall and pre rises
-without a clock edge. A new rise of en restarts the sequence from
-Synchronise. The toggle testbench pulses en low for 20 ns at five clock
+also gated by the raw en, so bias_en, out_en, light_en and ready fall and
+pre rises without a clock edge. A new rise of en restarts the sequence from
+Synchronise and takes light again. The toggle testbench pulses en low for 20 ns at five clock
 phases (-1, +1, +16, +31 and +47 ns from a clock rise), one in each phase of
 the sequence, and high for 20 ns at the same clock phases in power-down. It
 counts every sequencer output held between 10 % and 90 % of VDD for more
-than 5 ns. No output was undefined at any
-corner in run A, and every wake-up after a toggle met the wake-up and ready
-rows (Section 3.3).
+than 5 ns, light_en among them. No output was undefined at any corner in
+run A, and every wake-up after a toggle met the wake-up and ready rows
+(Section 3.3).
 
 6. Power-down and power-up
 ==========================
@@ -432,23 +626,29 @@ internal nodes.
 Node             State with en low
 ================ ==========================================================
 bias_en, out_en  low
+light_en         low, and the range latch cleared
 pre              high, so the precharge switch ties G to vbff
 vbn, vbff        clamped to VSS, so no bias current flows
 A, mirror        clamped to VDD, so M3, M4 and M5 are off
-Header           off, in series with M5
+Header           both parts off, in series with M5
 G                pulled to VSS by its pull-down and held through the
                  precharge switch, so M6 is off
+Rest's M6 gates  held at VSS by their pull-down, with the gate switch
+                 open
 vout             high impedance, held by the external load
 ready            low
 clk              gated off at the clock gate
 ================ ==========================================================
 
-When en falls, one inverter on out_en turns the header off and pulls G down,
-so M5 and M6 stop within about 1 ns of each other. The output then decays
-through the load from its last level, with a time constant of 1.18 to
-1.23 us with the 50 pF and 20 kOhm load. The clamp on node A puts a step of
-71 to 95 mV on top of that decay in the first 200 ns (Section 3.3), because
-node A rises to VDD and its charge reaches the output through Rz and Cc.
+When en falls, one inverter on out_en turns the light header off and pulls G
+down, and the range gate turns the rest's header off from the same out_en
+edge, so M5 and M6 stop within about 1 ns of each other. The output then
+decays through the load from its last level, with a time constant of 1.15 to
+1.18 us with the 50 pF and 20 kOhm load and 1.73 to 1.90 us with 10 pF and
+100 kOhm. The clamp on node A puts a step of 66 to 88 mV on top of that decay
+in the first 200 ns with 50 pF (Section 3.3), and 177 to 290 mV with 10 pF,
+because node A rises to VDD and its charge reaches the output through Rz and
+Cc.
 
 en must stay low while VDD ramps and until VDD is within its range
 (1.62 V or more). The sequencer has no power-on clear of its own, so with en
@@ -469,13 +669,13 @@ layout/tobra_amp.py and layout/tobra_bias.py, which share the primitives of
 layout/primitives.py. The table gives their sizes, the area_um2 and
 wiring_fF figures of run A. The sequencer is placed and routed on its own by
 the stock OpenROAD flow for sky130hd, in a 60 um by 60 um block
-(flow/config.mk, make flow). The four kit buffers are not drawn, and the
+(flow/config.mk, make flow). The five kit buffers are not drawn, and the
 macro has no top-level layout yet.
 
 ========== ========== =========== =========== ===========
 Block      Width (um) Height (um) Area (um^2) Wiring (fF)
 ========== ========== =========== =========== ===========
-tobra_amp  111.0      278.8       30,953      1,654
+tobra_amp  108.3      283.5       30,719      1,884
 tobra_bias 72.7       134.9       9,807       520
 ========== ========== =========== =========== ===========
 
@@ -484,43 +684,48 @@ edge, as listed below with the origin at the block's lower left corner. The
 bias block also labels its inner nets pg and kick, so that the testbenches'
 .nodeset and probes reach them under a layout fault.
 
-========== ======= ===== ============ ==============
-Block      Port    Layer x (um)       y (um)
-========== ======= ===== ============ ==============
-tobra_amp  out     met3  1.0 to 3.0   114.2 to 151.1
-tobra_amp  vdd     met3  5.4 to 7.4   79.0 to 117.2
-tobra_amp  vss     met3  8.2 to 10.2  1.6 to 163.1
-tobra_amp  inp     met3  11.0 to 11.8 41.1 to 74.9
-tobra_amp  inn     met3  12.6 to 13.4 42.1 to 73.9
-tobra_amp  vbn     met3  14.2 to 15.0 36.0 to 37.0
-tobra_amp  vbff    met3  15.8 to 16.6 4.5 to 160.1
-tobra_amp  out_en  met3  17.4 to 18.2 11.2 to 110.1
-tobra_amp  pre     met3  19.0 to 19.8 10.4 to 11.4
-tobra_bias vdd     met3  1.0 to 3.0   48.4 to 122.0
-tobra_bias vss     met3  3.8 to 5.8   1.6 to 102.3
-tobra_bias bias_en met3  6.6 to 7.4   77.2 to 96.4
-tobra_bias pre     met3  8.2 to 9.0   78.0 to 116.9
-tobra_bias vbff    met3  17.8 to 18.6 51.4 to 123.0
-tobra_bias vbn     met3  19.4 to 20.2 3.6 to 94.8
-tobra_bias pg      met3  21.0 to 21.8 4.5 to 86.1
-tobra_bias kick    met3  22.6 to 23.4 68.8 to 94.0
-========== ======= ===== ============ ==============
+========== ======== ===== ============ ==============
+Block      Port     Layer x (um)       y (um)
+========== ======== ===== ============ ==============
+tobra_amp  out      met3  1.0 to 3.0   126.0 to 282.5
+tobra_amp  vdd      met3  5.4 to 7.4   85.4 to 129.9
+tobra_amp  vss      met3  8.2 to 10.2  1.6 to 189.2
+tobra_amp  inp      met3  11.0 to 11.8 47.5 to 81.2
+tobra_amp  inn      met3  12.6 to 13.4 48.5 to 80.2
+tobra_amp  vbn      met3  14.2 to 15.0 42.4 to 43.4
+tobra_amp  vbff     met3  15.8 to 16.6 4.5 to 186.2
+tobra_amp  out_en   met3  17.4 to 18.2 15.2 to 119.5
+tobra_amp  pre      met3  19.0 to 19.8 14.4 to 15.4
+tobra_amp  light_en met3  22.2 to 23.0 16.8 to 120.3
+tobra_bias vdd      met3  1.0 to 3.0   48.4 to 122.0
+tobra_bias vss      met3  3.8 to 5.8   1.6 to 102.3
+tobra_bias bias_en  met3  6.6 to 7.4   77.2 to 96.4
+tobra_bias pre      met3  8.2 to 9.0   78.0 to 116.9
+tobra_bias vbff     met3  17.8 to 18.6 51.4 to 123.0
+tobra_bias vbn      met3  19.4 to 20.2 3.6 to 94.8
+tobra_bias pg       met3  21.0 to 21.8 4.5 to 86.1
+tobra_bias kick     met3  22.6 to 23.4 68.8 to 94.0
+========== ======== ===== ============ ==============
 
 In the core the out trunk continues upwards in met3 into the bottom plates
-of the Cc array. From the bottom, the blocks are the precharge switch and
-the G pull-down with the inverter's NMOS, the six tail units, the input pair
-in two rows (ABBA over BAAB, with a dummy at each end), the interdigitated
-mirror, the clamps with the header's gate driver, the header beside M5, M6,
-and the Rb and Rz strips. The Cc and Cf arrays of MIM units are placed at
-the top. Each block has its own tap ring. The pictures below are made by
+of the Cc array. From the bottom, the blocks are the precharge switch, the
+G pull-down and the NMOS of both inverters and of the range gate, the six
+tail units, the input pair in two rows (ABBA over BAAB, with a dummy at each
+end), the interdigitated mirror, the clamps with the PMOS of both inverters
+and of the range gate, the two headers beside M5 with the light segments
+side by side in the middle, M6 with its light segment first and then the
+gate switch and the rest's pull-down, and the Rb and Rz strips with Cf to
+their right. The seven Cc units are placed at the top. The inner nets of the
+range gate and the segments (gr, rest_n, hsrcl and hsrcr) are not labelled. Each block has its own tap ring. The pictures below are made by
 make picture from the GDS files.
 
 .. figure:: tobra_amp_layout.png
 
    Layout of tobra_amp.
 
-Extraction adds 1.65 pF of wiring capacitance to the core, the largest part
-of it between out and the Rz-Cc node (design notes, Section 5.6).
+Extraction adds 1.88 pF of wiring capacitance to the core (run A), against
+1.65 pF before the output stage was split, the largest part of it between
+out and the Rz-Cc node (design notes, Section 5.6).
 
 In the reference the vbn diode sits in the middle of one row with the eight
 K units and a dummy unit at each end, so the diode and the K device share
@@ -544,15 +749,17 @@ signoff/tobra_bias.toml hold each drawn block to Magic and KLayout DRC,
 netgen LVS and its extraction, and to one row of its own at the five corners
 (the phase margin of the core, design review DR-13, and the start-up of the
 reference). signoff/tobra_drive.toml holds every row of Section 3 at its
-corners with both blocks extracted, with the model bench, the sequencer
-bench and the flow bench, and plants three faults (Section 8.3). In run A
-all three configurations ended SIGNOFF PASS. signoff/tobra_drive.toml passed
-its 23 rows, the specification's and the project's own mismatch_bandwidth
-and model_noise, and its three faults. The DC gain stretch row is printed as
-missed (60.51 dB at ss_hot against 66 dB) and gates nothing. It stands in
-signoff/pending as out of reach after three recorded attempts (design notes,
-1.11). make test took 366 s of the run, with the flow and the model's 31
-unit tests included.
+corners with both blocks extracted, with the model benches, the sequencer
+bench and the flow bench, and plants four faults (Section 8.3). In run A
+all three configurations ended SIGNOFF PASS. signoff/tobra_drive.toml met
+its 36 gating rows, the specification's, the project's own
+mismatch_bandwidth and model_noise, and the 13 gating rows of the load range,
+and caught its four faults, in 8 min 49 s. Of its five stretch rows, the
+DC gain row is printed as missed (60.52 dB at ss_hot against 66 dB) and
+gates nothing. It stands in signoff/pending as out of reach after three
+recorded attempts (design notes, 1.11). The noise row and the wrong range's
+three goals are met. The model's 45 unit tests (make model-test) pass, with
+one listed miss run as an expected failure (design notes, 8.5).
 
 8.2 Crossings
 -------------
@@ -613,13 +820,20 @@ caught them.
        and the schematic, built by make -B gds, so K falls from eight to
        four and the tail's six units mirror a diode of two
      - unity_gain_bandwidth
-     - fails at all five corners in run A, 2.86 to 5.05 MHz against the
+     - fails at all five corners in run A, 3.52 to 6.06 MHz against the
        10 MHz limit
    * - ready_early
      - ready decoded in rtl/tobra_seq.sv from the upper phase bit alone,
        which COUPLE sets too, so ready rises six cycles early
      - sequencer_bench
-     - fails in run A with 3562 failed checks of 14162 (design notes, 3.8)
+     - fails in run A with 3563 failed checks of 14162 (design notes, 3.8)
+   * - light_header_on_rest
+     - the gates of the light segment's header drawn on rest_n instead of
+       en_n in the layout script, built by make -B gds, so in the light
+       range both headers are off and M5 is cut off from vdd
+     - light_bandwidth
+     - fails at all five corners in run A: the output falls to VSS and the
+       loop gain never crosses 0 dB
 
 8.4 Long records
 ----------------
@@ -636,13 +850,13 @@ Their results are given below.
      - Result
      - Run
    * - Settling over 10,000 random steps within 1.0 V to 1.3 V, at ss_cold
-     - mean 120.77 ns, 95 % of steps within 172.25 ns, worst 189.99 ns
+     - mean 74.39 ns, 95 % of steps within 109.37 ns, worst 122.89 ns
        (1.2959 V to 1.0007 V); no step over the 300 ns of the settling
        rows, and every step settled
-     - make record-settling at commit 24d9f1d (model records, Section 1)
+     - make record-settling at commit 7886f17 (model records, Section 1)
    * - Offset over 100,000 mismatch samples at ss_cold and 1.15 V input,
        against the 40 transistor samples of the mismatch row
-     - model sigma 0.9519 mV against 0.7741 mV for the transistors, whose
-       95 % interval is 0.6341 to 0.9939 mV; largest model offset 4.216 mV,
+     - model sigma 0.9519 mV against 0.8142 mV for the transistors, whose
+       95 % interval is 0.6669 to 1.0454 mV; largest model offset 4.216 mV,
        no sample beyond 10 mV
-     - make record-offset at commit 24d9f1d (model records, Section 2)
+     - make record-offset at commit 7886f17 (model records, Section 2)

@@ -22,8 +22,10 @@ schematic of tobra_bias. Figures of DR-17 to DR-25 come from the sign-off
 run of commit 24d9f1d (bash .ci/run on a clean clone, which runs make test),
 in which every bench simulates both analog blocks as extracted. Another run
 is named where it is used. Runs outside CI are listed with their commands in
-the design notes, Section 4. DR-23, DR-24 and DR-26 belong to the load range
-and the offset trim, which are not built yet.
+the design notes, Section 4. Figures of DR-21, DR-24 and DR-26, which the
+load range built, come from run A of the datasheet (signoff run on all three
+configurations at commit 7886f17) and from run C (make characteristics at
+the same commit). DR-23 belongs to the offset trim, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +314,16 @@ and the offset trim, which are not built yet.
      - A user choosing the buffer finds no slew rate, closed-loop bandwidth,
        PSRR or output impedance.
      - low
-     - Built by the load-range stage, which adds those benches in both
-       ranges.
-     - Not built yet.
+     - The step testbench prints the rising and falling slew rates, and the
+       closed-loop testbench (bench/closed.sp) the -3 dB bandwidth and
+       peaking, PSRR at DC, 100 kHz and 1 MHz and the output impedance at
+       1 MHz. make characteristics runs them with the loop testbench in
+       both ranges and the wrong range at the five corners.
+     - Run C, in the datasheet's Section 3.7 with its run: in the full range
+       slew 4.55 to 12.05 V/us, bandwidth 25.3 to 36.5 MHz, PSRR at 1 MHz
+       30.4 dB or more, output impedance at 1 MHz 7.5 to 15.3 Ohm; in the
+       light range bandwidth 13.2 to 33.2 MHz and output impedance 21.6 to
+       45.2 Ohm.
    * - DR-22 benches read bias devices by name
      - loop, mismatch, noise and bias once tobra_bias has its layout key:
        the extraction renames xmn1, xmp2 and xmn2, and the runs are void.
@@ -331,6 +340,22 @@ and the offset trim, which are not built yet.
        bias start-up 244.7 to 359.9 ns, limit 1000 ns. On the schematic at
        commit 72af689 every figure equals that of commit b403dab (design
        notes, 7.4).
+   * - DR-24 rows with samples run at tt alone, and a command ignores at
+     - A residual row with samples and no corners runs only at tt, and
+       model/tobra_bench.py fixed its load at 50 pF and 20 kOhm, so a
+       light-range model row would judge full-range figures and pass.
+     - medium
+     - The model bench reads the range and the load from SIGNOFF_LIGHT,
+       SIGNOFF_CLOAD and SIGNOFF_RLOAD (model_range) or from its command
+       line (model), fails when one is missing or given twice, and prints
+       model_light, model_cload_pf and model_rload_kohm. The
+       mismatch_bandwidth row lists its corners. The trim's residual rows
+       come with the offset trim.
+     - Row model_settling_light at every corner in run A: 5.08 to 8.88 %,
+       with the bench printing light 1, 10 pF and 100 kOhm. The model's
+       unit tests check the conditions and that the light and full ranges'
+       phase margins differ (8 deg at tt); the case on their rises is a
+       listed miss (design notes, 8.5).
    * - DR-25 the power-down glitch measure reads the load's decay
      - wake at every corner: the largest move in 200 ns reads the decay
        through the load itself, 157 to 204 mV with no glitch at all.
@@ -339,4 +364,19 @@ and the offset trim, which are not built yet.
        from vout 5 ns before the edge, with its time constant fitted between
        1 us and 3 us after the edge. A missing edge or a fit outside 0.8 to
        2 us leaves the figure at 1000 mV.
-     - wake in CI at every corner: fitted time constant 1.18 to 1.23 us.
+     - wake in CI at every corner: fitted time constant 1.18 to 1.23 us
+       (run of commit 24d9f1d); in run A 1.15 to 1.18 us with 50 pF and
+       1.73 to 1.90 us with 10 pF.
+   * - DR-26 taking the range at the rise of en races with en's own clear
+     - A flop clocked by en, with its clear on en low, releases its clear on
+       the edge that clocks it, and the flow leaves the path untimed.
+     - low
+     - The range latch samples light on the gated clock while the
+       sequencer synchronises en, six cycles before out_en rises, and holds
+       it until en falls, which clears it with every other register. light
+       has the same input delay bound as en in flow/tobra_seq.sdc, and
+       light_en reaches the core through its own kit buffer.
+     - sequencer_bench in run A: 14162 checks, none failed, with 475
+       changes of light at random cycles, 138 of them near a sampling edge;
+       sequencer_reset with no unknown output; flow setup slack 6.304 ns and
+       hold slack 0.118 ns, no violation.

@@ -14,8 +14,9 @@ slow transistors, high resistors and capacitors), the corner with the slowest
 settling and the corner of the mismatch row. The model testbench writes one
 parameter file for each input level (1.0, 1.15 and 1.3 V) into
 build/signoff/tobra_drive.sim.model/spec/model/ss_cold. Both records run
-outside CI and were made again at commit 24d9f1d, with both analog blocks
-extracted, from the project's root.
+outside CI and were made again at commit 7886f17, with both analog blocks
+extracted and the split output stage in the full range (50 pF and 20 kOhm),
+from the project's root.
 
 1. Settling over random steps
 =============================
@@ -38,17 +39,17 @@ model's settling time by direction and by step size.
 ============== ====== ========= =========== ========= ========
 Steps          Count  Mean (ns) Median (ns) 95 % (ns) Max (ns)
 ============== ====== ========= =========== ========= ========
-All            10000  120.77    127.15      172.25    189.99
-Rising         4911   120.04    126.55      170.82    186.84
-Falling        5089   121.46    127.61      174.22    189.99
+All            10000  74.39     77.47       109.37    122.89
+Rising         4911   73.99     77.16       108.45    120.95
+Falling        5089   74.77     77.69       110.60    122.89
 0 to 1 mV      70     0.00      ..          ..        0.00
-1 to 50 mV     2921   75.27     ..          ..        108.06
-50 to 100 mV   2529   119.37    ..          ..        133.54
-100 to 200 mV  3354   146.68    ..          ..        164.72
-200 to 300 mV  1126   172.21    ..          ..        189.99
+1 to 50 mV     2921   45.85     ..          ..        64.02
+50 to 100 mV   2529   72.67     ..          ..        81.12
+100 to 200 mV  3354   90.35     ..          ..        103.33
+200 to 300 mV  1126   109.31    ..          ..        122.89
 ============== ====== ========= =========== ========= ========
 
-The slowest step ran from 1.2959 V to 1.0007 V and settled in 189.99 ns. No
+The slowest step ran from 1.2959 V to 1.0007 V and settled in 122.89 ns. No
 step took more than the 300 ns of the settle_rise and settle_fall rows, and
 every step settled within the window. Steps under 1 mV never leave the error
 band and count as 0 ns. Settling grows with the step size because the pair
@@ -92,17 +93,18 @@ samples.
 Figure                              Model     Transistors
 =================================== ========= ==============
 Samples                             100,000   40
-Mean (mV)                           0.0020    0.1778
-Sigma (mV)                          0.9519    0.7741
-95 % interval of the sigma (mV)     ..        0.6341 to 0.9939
+Mean (mV)                           0.0020    0.1933
+Sigma (mV)                          0.9519    0.8142
+95 % interval of the sigma (mV)     ..        0.6669 to 1.0454
 3 sigma (mV)                        2.856     ..
 Largest offset (mV)                 4.216     ..
 Samples beyond 10 mV                0         ..
 =================================== ========= ==============
 
-The model's sigma is 1.230 times that of the transistors and lies inside the
+The model's sigma is 1.169 times that of the transistors and lies inside the
 95 % interval that 40 samples give. The analytic sigma of the same
-parameters is 0.9524 mV. The transistors' sigma was 0.9263 mV at commit
+parameters is 0.9524 mV. The transistors' sigma was 0.7741 mV at commit
+24d9f1d, before the output stage was split, and 0.9263 mV at commit
 6ff8fcc, before the tail and the reference were re-sized, with the same
 model sigma within 0.1 %. The pair and the mirror did not change, while the
 40 draws changed with the netlists, and a sigma taken from 40 samples spreads

@@ -6,21 +6,27 @@ with at least 10 MHz of unity-gain bandwidth from a 1.62 V to 1.98 V supply
 over -40 C to 125 C, powers down to microamps, and wakes in under
 2 us. The output stage is a feed-forward push-pull pair: the NMOS sink's gate
 is AC-coupled from the first-stage output, so the output transconductance is
-gm5 + gm6, while its quiescent current is set by a mirror.
+gm5 + gm6, while its quiescent current is set by a mirror. The pin light
+selects a light-load range at each wake-up, for 10 pF in parallel with
+100 kOhm and lighter loads, which runs the output stage on a light segment
+for 0.264 mA instead of 0.695 mA at typical.
 
 ```
                 ┌────────────────┐ bias_en, pre  ┌──────────────┐  vbn, vbff  ┌──────────────────────────────┐
  en ───────────►│ tobra_seq      │──────────────►│ tobra_bias   │────────────►│ tobra_amp                    │
  clk 16 MHz ───►│ clock gate     │               │ beta mult.   │             │ vin ► M1/M2 ─ A ─ hdr/M5 ─┬─► vout
  ready ◄────────│ synchroniser   │               │ start-up     │             │       A ─ Rz ─ Cc ────────┤    │
-                │ counter, FSM   │──────────────────────────────────────────► │       A ─ Cf ─ G ─ M6 ────┘    │
-                └────────────────┘ out_en, pre   └──────────────┘             │ vout ► inn (wire)            │
+ light ────────►│ range latch    │               └──────────────┘             │       A ─ Cf ─ G ─ M6 ────┘    │
+                │ counter, FSM   │──────────────────────────────────────────► │ light_en ► range gate        │
+                └────────────────┘ out_en, light_en, pre                      │ vout ► inn (wire)            │
                  each control line through a kit buffer (buf_2) on VDD        └──────────────────────────────┘
 ```
 
-The results below are spec/table.md of `bash .ci/run`, which runs
-`make test`, on a clean clone of commit 24d9f1d; all three configurations
-ended SIGNOFF PASS. Every bench simulates both analog blocks, tobra_amp and
+The results below are spec/table.md of `signoff run signoff/tobra_drive.toml`
+at commit 7886f17, run A of the datasheet, with the netlists of each row
+added. signoff/tobra_amp.toml and signoff/tobra_bias.toml ended SIGNOFF PASS
+in the same run, and so did signoff/tobra_drive.toml, with its four planted
+faults caught. Every bench simulates both analog blocks, tobra_amp and
 tobra_bias, as extracted from their layouts. signoff marks the whole-macro
 rows "on the schematic" because the kit buffers and the gate-level sequencer
 are simulated from the kit's SPICE netlists, with no layout extracted, so the
@@ -29,38 +35,55 @@ stretch goal is missed at 1.3 V input at the slow corners, gates nothing, and
 stands in signoff/pending as out of reach after three recorded attempts
 (Section 7). The sequencer and flow benches have no analog corner, and
 signoff lists their rows under tt; the flow's slacks are the worse of its
-slow and fast Liberty corners (datasheet, Section 3.5). The last two rows are
-the project's own, beside the specification's. Later runs on clean clones of
-commits 86bc124 and c9e5815, after changes of the layout scripts that leave
-both GDS files unchanged, gave the same figures in every row.
+slow and fast Liberty corners (datasheet, Section 3.5). The rows after the
+specification's are the project's own: the mismatch bandwidth and the model's
+noise, and then the load range's rows, whose Where column gives the range
+(light) and the load (cload, rload) of each figure. The last three are the
+wrong range's goals, which gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 56.575 | deg | ff_hot | 56.575 | 75.566 | met | both blocks extracted |
-| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 18.721 | MHz | ss_cold | 18.721 | 24.342 | met | both blocks extracted |
-| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 179.66 | ns | ss_cold | 89.105 | 179.66 | met | both blocks extracted |
-| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 191.27 | ns | ss_cold | 103.39 | 191.27 | met | both blocks extracted |
+| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 57.891 | deg | ff_hot | 57.891 | 79.663 | met | both blocks extracted |
+| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 12.475 | MHz | ss_hot | 12.475 | 18.88 | met | both blocks extracted |
+| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 114.19 | ns | ss_cold | 62.858 | 114.19 | met | both blocks extracted |
+| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 125.55 | ns | ss_cold | 63.131 | 125.55 | met | both blocks extracted |
 | Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met | both blocks extracted |
-| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.202 | us | ff_cold | 0.66193 | 1.202 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Active supply current | at most 2.2 | 0.69423 | mA | tt | 0.69423 | 0.69423 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
-| Power-down supply current | at most 10 | 0.67934 | uA | ff_hot | 0.67934 | 0.67934 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
-| DC open-loop gain | at least 66 | 60.515 | dB | ss_hot | 60.515 | 71.059 | missed (stretch) | both blocks extracted |
-| Input-referred noise at 1 MHz | at most 12 | 11.22 | nV/rtHz | tt | 11.22 | 11.22 | met (stretch) | both blocks extracted |
-| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0049956 | uA | ff_cold | 0.00047017 | 0.0049956 | met | both blocks extracted |
-| Ready rise after the output has settled within 1 mV | at least 0 | 368.89 | ns | ff_cold | 368.89 | 909.34 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2358 | us | ff_cold | 0.64646 | 1.2358 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Ready rise after settling, for every enable toggle | at least 0 | 368.23 | ns | ff_cold | 368.23 | 919.67 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Whole macro, largest output error after ready, typical | at most 10 | 0.17313 | mV | tt | 0.17313 | 0.17313 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Whole macro, largest output error after ready | at most 10 | 0.44651 | mV | ff_hot | 0.072719 | 0.44651 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.0975 | us | ss_cold | 0.71607 | 1.0975 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Active supply current | at most 2.2 | 0.69456 | mA | tt | 0.69456 | 0.69456 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| Power-down supply current | at most 10 | 1.0803 | uA | ff_hot | 1.0803 | 1.0803 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| DC open-loop gain | at least 66 | 60.522 | dB | ss_hot | 60.522 | 71.059 | missed (stretch) | both blocks extracted |
+| Input-referred noise at 1 MHz | at most 12 | 11.178 | nV/rtHz | tt | 11.178 | 11.178 | met (stretch) | both blocks extracted |
+| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0022496 | uA | ff_hot | 0.00042329 | 0.0022496 | met | both blocks extracted |
+| Ready rise after the output has settled within 1 mV | at least 0 | 473.2 | ns | ss_cold | 473.2 | 855.04 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.0671 | us | ss_cold | 0.71083 | 1.0671 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Ready rise after settling, for every enable toggle | at least 0 | 498.73 | ns | ss_cold | 498.73 | 863.05 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Whole macro, largest output error after ready, typical | at most 10 | 0.17235 | mV | tt | 0.17235 | 0.17235 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Whole macro, largest output error after ready | at most 10 | 0.44859 | mV | ff_hot | 0.067878 | 0.44859 | met on the schematic | both blocks extracted, sequencer by d_cosim |
 | Bias start-up, enable to reference current within 1 percent | at most 1000 | 359.88 | ns | ss_hot | 244.69 | 359.88 | met | both blocks extracted |
-| Model settling time against the transistors | at most 15 | 9.252 | % | ff_hot | 2.697 | 9.252 | met | model, and both blocks extracted |
+| Model settling time against the transistors | at most 15 | 6.448 | % | ss_cold | 2.983 | 6.448 | met | model, and both blocks extracted |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
-| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 | 5.9105 | ns | tt | 5.9105 | 5.9105 | met | routed sequencer |
-| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 | 0.1172 | ns | tt | 0.1172 | 0.1172 | met | routed sequencer |
+| Sequencer setup slack, slow and fast, 5 percent derate | at least 0 | 6.3042 | ns | tt | 6.3042 | 6.3042 | met | routed sequencer |
+| Sequencer hold slack, slow and fast, 5 percent derate | at least 0 | 0.1184 | ns | tt | 0.1184 | 0.1184 | met | routed sequencer |
 | Sequencer routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| Unity-gain bandwidth of every one of 40 mismatch samples, 50 pF and 20 kOhm load | at least 10 | 15.868 | MHz | ss_cold sample 2 | 15.868 | 22.535 | met | both blocks extracted |
-| Model input noise at 1 MHz against .noise | at least -15, at most 15 | -2.044 | % | ff_cold | -2.044 | -1.756 | met | model, and both blocks extracted |
+| Unity-gain bandwidth of every one of 40 mismatch samples, 50 pF and 20 kOhm load | at least 10 | 11.331 | MHz | ss_cold sample 2 | 11.331 | 14.413 | met | both blocks extracted |
+| Model input noise at 1 MHz against .noise | at least -15, at most 15 | -1.639 | % | ff_cold | -1.639 | -1.386 | met | model, and both blocks extracted |
+| Light range, phase margin in unity gain, 10 pF and 100 kOhm load | at least 50 | 68.112 | deg | ff_hot cload=10p light=1 rload=100k | 68.112 | 84.378 | met | both blocks extracted |
+| Light range, unity-gain bandwidth, 10 pF and 100 kOhm load | at least 10 | 11.413 | MHz | ss_hot cload=10p light=1 rload=100k | 11.413 | 19.431 | met | both blocks extracted |
+| Light range, settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 108.38 | ns | ss_cold cload=10p light=1 rload=100k | 51.995 | 108.38 | met | both blocks extracted |
+| Light range, settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 121.78 | ns | ss_cold cload=10p light=1 rload=100k | 55.381 | 121.78 | met | both blocks extracted |
+| Light range, wake-up, enable to output settled within 1 mV | at most 2 | 1.2011 | us | ff_cold cload=10p light=1 rload=100k | 0.70847 | 1.2011 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Light range, ready rise after the output has settled within 1 mV | at least 0 | 369.99 | ns | ff_cold cload=10p light=1 rload=100k | 369.99 | 862.04 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Light range, whole macro, largest output error after ready | at most 10 | 0.73366 | mV | ff_hot cload=10p light=1 rload=100k | 0.19422 | 0.73366 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Light range, active supply current with the gate-level sequencer | at most 0.3 | 0.26437 | mA | tt cload=10p light=1 rload=100k | 0.26437 | 0.26437 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| Light range, model settling time against the transistors | at most 15 | 8.884 | % | ff_hot cload=10p light=1 rload=100k | 5.079 | 8.884 | met | model, and both blocks extracted |
+| Full range, phase margin in unity gain, 10 pF and 100 kOhm load | at least 50 | 91.843 | deg | ff_hot cload=10p light=0 rload=100k | 91.843 | 107.08 | met | both blocks extracted |
+| Full range, unity-gain bandwidth, 10 pF and 100 kOhm load | at least 10 | 14.381 | MHz | ss_cold cload=10p light=0 rload=100k | 14.381 | 25.886 | met | both blocks extracted |
+| Full range, settling to 1 mV, 1.0 V to 1.3 V, 10 pF and 100 kOhm load | at most 300 | 126.62 | ns | ss_cold cload=10p light=0 rload=100k | 66.794 | 126.62 | met | both blocks extracted |
+| Full range, settling to 1 mV, 1.3 V to 1.0 V, 10 pF and 100 kOhm load | at most 300 | 138.17 | ns | ss_cold cload=10p light=0 rload=100k | 73.219 | 138.17 | met | both blocks extracted |
+| Light range with 50 pF and 20 kOhm, phase margin (goal) | at least 30 | 40.141 | deg | ff_hot cload=50p light=1 rload=20k | 40.141 | 54.653 | met (stretch) | both blocks extracted |
+| Light range with 50 pF and 20 kOhm, settling, 1.0 V to 1.3 V | at most 300 | 190.15 | ns | ff_hot cload=50p light=1 rload=20k | 158.49 | 190.15 | met (stretch) | both blocks extracted |
+| Light range with 50 pF and 20 kOhm, settling, 1.3 V to 1.0 V | at most 300 | 179.46 | ns | ss_cold cload=50p light=1 rload=20k | 153.15 | 179.46 | met (stretch) | both blocks extracted |
 
 ## 1. Set-up
 
@@ -86,8 +109,12 @@ flow/netlist_to_spice.py). These come before signoff, because the flow and
 supply benches read them.
 
 `make BENCH CORNER=NAME` runs one testbench at one corner (for example
-`make step CORNER=ss_hot`). The testbenches are loop, step, closed, mismatch, noise,
-hiz, bias, m5leak, wake, toggle, macro, supply and model. The model's second
+`make step CORNER=ss_hot`). The testbenches are loop, step, closed,
+mismatch, noise, hiz, bias, m5leak, wake, toggle, macro, supply and model.
+Each deck's .param line sets the full range with 50 pF and 20 kOhm, and a
+row's at values set the range and the load (`signoff sim
+signoff/tobra_drive.toml step --corner tt --at light=1 --at cload=10p --at
+rload=100k`). The model's second
 entry, model_range, takes the range and the load from a row's at alone
 (`signoff sim signoff/tobra_drive.toml model_range --corner tt --at light=1
 --at cload=10p --at rload=100k`). The sequencer and
@@ -102,7 +129,7 @@ The following targets serve design work and are not part of CI.
 |---|---|
 | `make gds` | draws the amplifier core and the bias reference with layout/tobra_amp.py and layout/tobra_bias.py into build/gds/ (also part of `make build`) |
 | `make picture` | renders doc/tobra_amp_layout.png and doc/tobra_bias_layout.png from those GDS files with layout/picture.py |
-| `make plots` | runs the benches once at each corner, one run at a time, and draws the datasheet's plots (doc/plot_*.png) with doc/plots.py |
+| `make plots` | runs the benches once at each corner, one run at a time, and draws the datasheet's plots (doc/plot_*.png) with doc/plots.py, the loop gain and the step in both ranges |
 | `make characteristics` | runs step, closed and loop once at each corner in the full range (50 pF, 20 kOhm), the light range (10 pF, 100 kOhm) and the wrong range (light with 50 pF, 20 kOhm), one run at a time, and writes their table to build/characteristics/table.md with doc/characteristics.py |
 | `make model-test` | runs the model's unit tests (tests/test_model.py, also part of `make test`) |
 | `make record-settling` | the model's settling record over 10,000 random steps at ss_cold (doc/records.rst) |
@@ -130,6 +157,7 @@ The macro has the following pins.
 | vin | input | buffer input, 1.0 V to 1.3 V |
 | vout | output | buffer output, high impedance while en is low |
 | en | input | enable, active high, core-domain logic level |
+| light | input | load range, taken at each wake-up: low for the full range (50 pF in parallel with 20 kOhm, down to 10 pF in parallel with 100 kOhm), high for the light range (10 pF in parallel with 100 kOhm and lighter) |
 | clk | input | 16 MHz bench clock, gated inside by en |
 | ready | output | high once the output has settled after en rose |
 
@@ -140,9 +168,9 @@ and the sequencer is synthesisable SystemVerilog.
 
 | Block | File | Function |
 |---|---|---|
-| tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch |
+| tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch. M5, its header and M6 are split into a light segment and the rest, which the range gate turns off in the light range |
 | tobra_bias | netlist/tobra_bias.spice, layout/tobra_bias.py | beta-multiplier reference (10 uA at tt, K = 8), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
-| tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, counter and phase state machine; flow/ takes it through the stock OpenROAD flow for sky130hd |
+| tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, range latch, counter and phase state machine; flow/ takes it through the stock OpenROAD flow for sky130hd |
 | tobra_drive | netlist/tobra_drive.spice | top level; drives each control line through a kit buffer. A testbench includes one view of tobra_seq ahead of it: the RTL by d_cosim (netlist/tobra_seq_cosim.spice), or, in the supply testbench, the routed kit cells (build/flow/tobra_seq.spice) |
 | model | model/tobra_model.py, model/tobra_bench.py | the buffer's small-signal model: transfer function, slew-limited settling, input noise and offset spread, from the parameters that ngspice reports at a corner |
 
@@ -158,6 +186,14 @@ parameters of tobra_seq.
 | DRIVE | bias_en, pre, out_en | 12 | 1.25 us |
 | COUPLE | bias_en, out_en | 6 | 1.625 us |
 | READY | bias_en, out_en, ready | until en falls | |
+
+light is taken on the first two gated clock edges, while en is being
+synchronised, and is held until en falls. The range is therefore set six
+cycles before out_en rises, and a change of light while en is high takes
+effect at the next wake-up, never within a transient. In the light range the
+range gate holds the rest's header off and the rest's M6 gates at VSS, so the
+output stage runs on its light segment alone (10 of the 32 fingers of M5, 6
+of the 20 of the header and 14 of the 50 of M6).
 
 en low clears every register asynchronously, and each analog control is also
 gated by the raw en, so power-down takes effect without a clock edge. In
@@ -180,11 +216,11 @@ Both analog blocks are drawn with the klayout.db module from layer
 rectangles, by layout/tobra_amp.py and layout/tobra_bias.py, which share the
 primitives of layout/primitives.py (finger array, MIM unit, resistor strip,
 tap ring and via stack). The table gives their sizes, the area_um2 and
-wiring_fF figures of the run of commit 24d9f1d.
+wiring_fF figures of the run of commit 7886f17.
 
 | Block | Width (um) | Height (um) | Area (um^2) | Wiring (fF) |
 |---|---|---|---|---|
-| tobra_amp | 111.0 | 278.8 | 30,953 | 1,654 |
+| tobra_amp | 108.3 | 283.5 | 30,719 | 1,884 |
 | tobra_bias | 72.7 | 134.9 | 9,807 | 520 |
 
 Each block has its own configuration of kind analog, signoff/tobra_amp.toml
@@ -195,12 +231,16 @@ one layout fault. In signoff/tobra_drive.toml every bench simulates both
 blocks as extracted.
 
 The first figure shows the core. From the bottom, the blocks are the
-precharge switch and the G pull-down with the inverter's NMOS, the six tail
-units, the input pair in two rows (ABBA over BAAB, with a dummy at each
-end), the interdigitated mirror, the clamps with the header's gate driver,
-the header beside M5, M6, and the Rb and Rz strips. The Cc and Cf arrays of
-MIM units sit at the top, and the met3 trunks that join the blocks run up the
-left side. Each block has its own tap ring.
+precharge switch, the G pull-down and the NMOS of both inverters and of the
+range gate, the six tail units, the input pair in two rows (ABBA over BAAB,
+with a dummy at each end), the interdigitated mirror, the clamps with the
+PMOS of both inverters and of the range gate, the two headers beside M5 with
+the light segments side by side in the middle, M6 with its light segment
+first and then the gate switch and the rest's pull-down, and the Rb and Rz
+strips with Cf to their right. The seven Cc units sit at the top, and the
+met3 trunks that join the blocks run up the left side. Each block has its
+own tap ring. The inner nets of the range gate and the segments are not
+labelled.
 
 ![Layout of tobra_amp](doc/tobra_amp_layout.png)
 
@@ -219,9 +259,14 @@ met3 trunks on the left. Both pictures are generated by `make picture`.
 signoff/pending lists every row that is not met, with its reason, and CI
 prints it. It now holds one row: the DC gain stretch goal, which is missed at
 1.3 V input at the slow corners and which three recorded attempts did not
-reach (design notes, 1.11). The power-down glitch (71 to 95 mV) is above
-the review's goal of about 10 mV, which gates nothing (design notes, 1.13 and
-1.14). The design review and its covering runs are in
+reach (design notes, 1.11). It also lists, as a comment, one model unit test
+that fails its bar and runs as an expected failure (design notes, 8.5). The
+power-down glitch (66 to 88 mV with 50 pF, 177 to 290 mV with the light
+range's 10 pF) is above the review's goal of about 10 mV, which gates
+nothing (design notes, 1.13, 1.14 and 8.6). With 10 pF in the full range the
+loop's gain margin is 5 to 8 dB, which no row judges (design notes, 8.2).
+The offset trim and the whole macro drawn as one block, with its LEF, are
+the stages that follow. The design review and its covering runs are in
 doc/design_review.rst, design failures with their causes and fixes in
 doc/design_notes.rst, the model's long records in doc/records.rst, and the
 datasheet in doc/datasheet.rst.
