@@ -181,6 +181,8 @@ C   make characteristics (doc/characteristics.py) at commit 7886f17, which
     runs step, closed and loop once at each corner in the full range, the
     light range and the wrong range, and writes
     build/characteristics/table.md
+X   make crossings-drawn at commit 7886f17, the bias, loop, step, hiz and
+    wake testbenches at nine crossings on both extracted blocks (Section 8.2)
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -766,27 +768,29 @@ one listed miss run as an expected failure (design notes, 8.5).
 
 The shortest benches of each block were run once outside CI at nine
 crossings of process, supply, temperature and passives (design notes,
-Sections 4.8, 4.9 and 4.11). Every binding row held at every crossing. The
-table gives the worst figure at any crossing, on the schematic of both
+Sections 4.8, 4.9, 4.11 and 4.12). Every binding row held at every crossing.
+The table gives the worst figure at any crossing, on the schematic of both
 blocks (make crossings at commit 21743bd, before the reference was matched),
 on the extracted core with the bias as a schematic (make crossings-drawn at
-commit 635524e), and with both blocks extracted (make crossings-drawn at
-commit 24d9f1d, the design of run A).
+commit 635524e), with both blocks extracted before the output stage was
+split (make crossings-drawn at commit 24d9f1d), and on the design of run A
+(make crossings-drawn at commit 7886f17, run X). Run X covers the full range
+with 50 pF and 20 kOhm alone.
 
-======================= ======== ========= ========= ========= ================
-Figure                  Limit    Schematic Core      Both      Worst crossing,
-                                           drawn     drawn     both drawn
-======================= ======== ========= ========= ========= ================
-Phase margin (deg)      >= 50    65.3      65.9      60.7      ff_hot_1v62
-UGB (MHz)               >= 10    16.1      15.6      18.7      ff_hot_1v62_high
-Settling (ns)           <= 300   176       184.4     187.4     ff_cold_high
-DC gain at 1.3 V (dB)   >= 66    51.76     51.83     51.72     fs_hot_low
-Wake-up (us)            <= 2     1.217     not run   1.213     ss_hot_low
-Ready margin (ns)       >= 0     353       not run   357.6     ss_hot_low
-Output current (uA)     <= 1     0.024     not run   0.0066    ff_hot_1v62_high
-Bias start-up (ns)      <= 1000  238       not run   333.2     ff_hot_1v62_high
-Power-down glitch (mV)           not run   not run   97.2      sf_cold
-======================= ======== ========= ========= ========= ================
+======================= ======== ========= ========= ========= ========= ================
+Figure                  Limit    Schematic Core      Both      Run X     Worst crossing,
+                                           drawn     drawn               run X
+======================= ======== ========= ========= ========= ========= ================
+Phase margin (deg)      >= 50    65.3      65.9      60.7      57.6      fs_hot_low
+UGB (MHz)               >= 10    16.1      15.6      18.7      12.2      ff_hot_1v62_high
+Settling (ns)           <= 300   176       184.4     187.4     122.0     ff_cold_high
+DC gain at 1.3 V (dB)   >= 66    51.76     51.83     51.72     51.72     fs_hot_low
+Wake-up (us)            <= 2     1.217     not run   1.213     1.213     ss_hot_low
+Ready margin (ns)       >= 0     353       not run   357.6     358.4     ss_hot_low
+Output current (uA)     <= 1     0.024     not run   0.0066    0.0063    ff_cold_high
+Bias start-up (ns)      <= 1000  238       not run   333.2     333.2     ff_hot_1v62_high
+Power-down glitch (mV)           not run   not run   97.2      89.2      sf_cold
+======================= ======== ========= ========= ========= ========= ================
 
 The DC gain stretch goal is missed at eight of the nine crossings on the
 schematic and at seven with either block drawn, always at 1.3 V input.

@@ -420,7 +420,8 @@ it with sequencer_bench.
 ==================
 
 These runs were made once and are not part of CI. Notes 4.1 to 4.7 come from
-the design of the first cut, and note 4.8 from the final sizes. Scratch decks
+the design of the first cut, note 4.8 from the final sizes of the
+specification's stage, and note 4.12 from the split output stage. Scratch decks
 among them are not committed.
 
 4.1 M5 leakage at ff_hot
@@ -640,6 +641,40 @@ pre edge exceeds 1 mV (1.09 to 1.16 mV at ss_hot_low and ff_cold_high), it
 ends about 20 ns after that edge, and elsewhere at 0.69 to 0.98 us. The
 same 45 runs at commit a90bf3b, with the Rz switch of note 1.14, gave
 31.2 deg at fs_cold, and every other figure there within the limits.
+
+4.12 Crossings with the split output stage
+------------------------------------------
+The same testbenches were run at the nine crossings on both extracted blocks
+after the output stage was split and the compensation changed (Section 8),
+by make crossings-drawn at commit 7886f17, in 10 min 0 s. Every bench runs
+in the full range with 50 pF and 20 kOhm, the configuration's default, so
+the light range was not run at the crossings. The table gives the same
+figures as note 4.11.
+
+================ ===== ======== ===== ===== ====== ====== ===== ===== ======= ======= ====== ======
+Crossing         Iref  Start-up PM    UGB   Gain   Gain   Rise  Fall  Hiz     Wake-up Ready  Glitch
+                 (uA)  (ns)     (deg) (MHz) 1.0 V  1.3 V  (ns)  (ns)  (uA)    (us)    (ns)   (mV)
+================ ===== ======== ===== ===== ====== ====== ===== ===== ======= ======= ====== ======
+ss_cold_low      9.87  315.6    62.2  18.7  70.31  65.51  66.7  67.8  0.00045 0.761   810.2  83.0
+ff_hot_1v62      14.52 292.2    58.7  16.9  65.30  54.86  65.8  64.4  0.0044  0.694   876.4  63.9
+ff_hot_1v62_high 10.38 333.2    75.2  12.2  64.76  57.14  106.7 114.5 0.0032  0.792   778.7  63.3
+ss_hot_low       14.79 317.9    59.2  17.4  68.58  58.02  63.3  62.6  0.0031  1.213   358.4  74.5
+ff_cold_high     7.24  282.7    78.0  13.0  70.40  70.33  111.9 122.0 0.0063  1.203   367.4  84.0
+sf_cold          8.09  331.6    73.0  15.2  69.45  62.79  83.1  93.4  0.00098 0.899   672.4  89.2
+sf_hot           12.13 327.3    69.2  14.9  68.40  58.98  74.5  82.6  0.0040  0.760   810.7  80.8
+fs_cold          8.13  318.6    67.3  14.6  69.90  66.22  84.9  92.6  0.00093 0.845   726.5  70.7
+fs_hot_low       14.68 301.6    57.6  16.3  62.35  51.72  67.9  66.6  0.0024  0.720   851.5  59.5
+================ ===== ======== ===== ===== ====== ====== ===== ===== ======= ======= ====== ======
+
+Every binding row holds at every crossing. The lowest phase margin is
+57.6 deg at fs_hot_low, 3.1 deg below note 4.11, and the lowest UGB
+12.2 MHz at ff_hot_1v62_high, 6.5 MHz below it, because the lower Rz lowers
+the loop gain's flat stretch (note 8.1). The settling is 122.0 ns at worst,
+against 187.4 ns. The dc_gain stretch row is missed at the same seven
+crossings. The wake-up falls into the same two groups: where the kick at
+the pre edge reaches 1 mV (1.05 mV at ss_hot_low and 1.00 mV at
+ff_cold_high), it ends just after that edge, at 1.203 and 1.213 us, and
+elsewhere at 0.69 to 0.90 us.
 
 5. Layout of the amplifier core
 ===============================
