@@ -18,14 +18,13 @@ DR-26). Each finding was shown by a failing case. The table gives the fix now
 in the design, or the reason for none, and the test or run that covers the
 finding. Figures of DR-1 to DR-16 come from the sign-off run of commit
 e3c2694, in which every bench simulates the extracted amplifier core and the
-schematic of tobra_bias. Figures of DR-17 to DR-25 come from the sign-off
-run of commit 24d9f1d (bash .ci/run on a clean clone, which runs make test),
-in which every bench simulates both analog blocks as extracted. Another run
-is named where it is used. Runs outside CI are listed with their commands in
-the design notes, Section 4. Figures of DR-21, DR-24 and DR-26, which the
-load range built, come from run A of the datasheet (signoff run on all three
-configurations at commit 7886f17) and from run C (make characteristics at
-the same commit). DR-23 belongs to the offset trim, which is not built yet.
+schematic of tobra_bias. The results of DR-17 to DR-26 come from run A of
+the datasheet (signoff run on all three configurations at commit 7886f17,
+with the split output stage), in which every bench simulates both analog
+blocks as extracted, and from run C (make characteristics at the same
+commit). Another run is named where it is used, and the failing cases name
+their own runs. Runs outside CI are listed with their commands in the design
+notes, Section 4. DR-23 belongs to the offset trim, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -270,11 +269,12 @@ the same commit). DR-23 belongs to the offset trim, which is not built yet.
        unit. Rz went from 1.6 to 1.73 kOhm to lift the flat stretch (design
        notes, 1.12), which cost phase margin at ff_hot (61.6 to 56.6 deg).
      - Row mismatch_bandwidth in CI, every one of 40 samples at ss_cold and
-       ss_hot: lowest 15.87 MHz (ss_cold) and 17.79 MHz (ss_hot), limit
-       10 MHz. The spread at ss_cold is 15.87 to 22.53 MHz (sigma
-       1.52 MHz). phase_margin at every corner: 56.6 deg at worst (ff_hot).
-       The crossings hold 60.7 deg and 18.7 MHz or more (design notes,
-       4.11).
+       ss_hot: lowest 11.33 MHz (ss_cold) and 11.72 MHz (ss_hot), limit
+       10 MHz, against 15.87 and 17.79 MHz before the output stage was
+       split (run of commit 24d9f1d). The spread at ss_cold is 11.33 to
+       14.41 MHz (sigma 0.62 MHz). phase_margin at every corner: 57.9 deg
+       at worst (ff_hot). The crossings hold 57.6 deg and 12.2 MHz or more
+       (design notes, 4.12).
    * - DR-18 the model's noise reads low
      - model at every corner: 8.23 against 11.28 nV/rtHz at tt, 10.14
        against 14.43 at ss_hot (commit b403dab).
@@ -285,7 +285,7 @@ the same commit). DR-23 belongs to the offset trim, which is not built yet.
        noise_error_pct, the model less .noise in percent (design notes,
        6.3).
      - Row model_noise in CI at every corner, within 15 % either way:
-       -2.04 to -1.76 %. make model-test covers the term (31 tests).
+       -1.64 to -1.39 %. make model-test covers the term.
    * - DR-19 the output jumps when en falls
      - wake at ss_hot: 20 ns after en falls, vout rose from 1.300 to
        1.392 V, because G was pulled down within nanoseconds while M5 waited
@@ -298,9 +298,10 @@ the same commit). DR-23 belongs to the offset trim, which is not built yet.
        removed most of it but lost the phase margin at the fs_cold crossing
        (31.2 deg), and was taken out (design notes, 1.14). The goal of
        about 10 mV is not met and gates nothing.
-     - pd_glitch_mv of wake in CI at every corner: 71.0 (ff_hot) to
-       94.8 mV (ss_cold), against 157 to 184 mV before the fix. The
-       datasheet states it (Section 6).
+     - pd_glitch_mv of wake in CI at every corner: 66.5 (ff_hot) to
+       88.3 mV (ss_cold) with 50 pF, against 157 to 184 mV before the fix,
+       and 177 to 290 mV in the light range with 10 pF (design notes,
+       8.6). The datasheet states it (Section 6).
    * - DR-20 the bias faults stop reaching the benches once it is drawn
      - no_startup and vbn_diode_doubled patched netlist/tobra_bias.spice,
        while every bench simulates the extraction of the unchanged GDS.
@@ -309,7 +310,7 @@ the same commit). DR-23 belongs to the offset trim, which is not built yet.
        so LVS still matches, and name make -B gds as their build.
      - faults check of signoff/tobra_drive.toml in CI: no_startup fails
        bias_startup, vbn_diode_doubled (the diode drawn as two units, so K
-       falls to four) fails unity_gain_bandwidth.
+       falls to four) fails unity_gain_bandwidth at 3.52 to 6.06 MHz.
    * - DR-21 the datasheet lacks a buffer user's characteristics
      - A user choosing the buffer finds no slew rate, closed-loop bandwidth,
        PSRR or output impedance.
@@ -364,9 +365,8 @@ the same commit). DR-23 belongs to the offset trim, which is not built yet.
        from vout 5 ns before the edge, with its time constant fitted between
        1 us and 3 us after the edge. A missing edge or a fit outside 0.8 to
        2 us leaves the figure at 1000 mV.
-     - wake in CI at every corner: fitted time constant 1.18 to 1.23 us
-       (run of commit 24d9f1d); in run A 1.15 to 1.18 us with 50 pF and
-       1.73 to 1.90 us with 10 pF.
+     - wake in CI at every corner: fitted time constant 1.15 to 1.18 us
+       with 50 pF and 1.73 to 1.90 us with the light range's 10 pF.
    * - DR-26 taking the range at the rise of en races with en's own clear
      - A flop clocked by en, with its clear on en low, releases its clear on
        the edge that clocks it, and the flow leaves the path untimed.
