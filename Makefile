@@ -168,7 +168,7 @@ RECORD_RUN    := build/signoff/tobra_drive.sim.model/spec/model/$(RECORD_CORNER)
 MISMATCH_RUN  := build/signoff/tobra_drive.sim.mismatch/spec/mismatch
 RECORD_SEED   := 1
 
-.PHONY: model-test record-parameters record-settling record-offset
+.PHONY: model-test record-parameters record-settling record-offset record-trim
 
 model-test: venv
 	OMP_NUM_THREADS=1 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
@@ -185,6 +185,39 @@ record-offset: record-parameters
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner ss_cold --samples 40 -j 1
 	OMP_NUM_THREADS=1 $(PYTHON) model/tobra_records.py offset $(RECORD_RUN) \
 	    $(MISMATCH_RUN) 100000 $(RECORD_SEED)
+
+# ----------------------------------------------------------------------------
+# Trim record, outside CI, one run at a time (build/records/trim/CORNER)
+# ----------------------------------------------------------------------------
+
+TRIM_RECORD  := build/records/trim
+TRIM_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+TRIM_AT      := --at temp=27 --at vdd=1.8
+SIM_RUNS     := build/signoff/tobra_drive.sim
+
+# Each corner's sweep and model parameters, at its own supply and
+# temperature and at the trim conditions, and its 40 searches. Every
+# signoff sim empties its run folder, so each result is copied out first.
+record-trim: build
+	@set -e; \
+	for corner in $(TRIM_CORNERS); do \
+	    record=$(TRIM_RECORD)/$$corner; \
+	    rm -rf $$record; mkdir -p $$record; \
+	    $(SIGNOFF) sim $(CONFIG) trim_sweep --corner $$corner -j 1; \
+	    cp $(SIM_RUNS).trim_sweep/spec/trim_sweep/$$corner/run.log $$record/sweep_corner.log; \
+	    $(SIGNOFF) sim $(CONFIG) trim_sweep --corner $$corner $(TRIM_AT) -j 1; \
+	    cp $(SIM_RUNS).trim_sweep/spec/trim_sweep/$${corner}_temp_*/run.log $$record/sweep_trim.log; \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1; \
+	    cp $(SIM_RUNS).model/spec/model/$$corner/parameters_1v15.toml $$record/parameters_corner.toml; \
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner $(TRIM_AT) -j 1; \
+	    cp $(SIM_RUNS).model/spec/model/$${corner}_temp_*/parameters_1v15.toml $$record/parameters_trim.toml; \
+	    $(SIGNOFF) sim $(CONFIG) trim_search --corner $$corner --samples 40 -j 1; \
+	    for log in $(SIM_RUNS).trim_search/spec/trim_search/$${corner}_sample_*/command.log; do \
+	        sample=$$(basename $$(dirname $$log)); \
+	        cp $$log $$record/search_$${sample##*_sample_}.log; \
+	    done; \
+	done
+	OMP_NUM_THREADS=1 $(PYTHON) model/tobra_records.py trim $(TRIM_RECORD) 100000 $(RECORD_SEED)
 
 clean:
 	rm -rf build

@@ -23,9 +23,15 @@ from tobra_model import (BOLTZMANN, Buffer, ModelError, load_parameters,
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = {"1v0": 1.0, "1v15": 1.15, "1v3": 1.3}
 
-# Range and load, each from the command line or from a row's at
+# Range, load and trim code, each from the command line or from a row's at.
+# The trim code is needed only when the testbenches carry the trim bits.
 CONDITIONS = {"light": "SIGNOFF_LIGHT", "cload": "SIGNOFF_CLOAD",
-              "rload": "SIGNOFF_RLOAD"}
+              "rload": "SIGNOFF_RLOAD", "trim": "SIGNOFF_TRIM"}
+RANGE_AND_LOAD = ("light", "cload", "rload")
+TRIM_CODES = 128
+
+# Testbenches whose circuits the model simulates
+MODEL_BENCHES = ("noise_fixture.spice", "step.sp", "loop.sp")
 
 # Flicker is fitted below the unity-gain frequency, where the input-referred
 # spectrum is the first stage alone
@@ -39,11 +45,12 @@ LONE_CURRENT_TOLERANCE = 0.02
 
 
 # ----------------------------------------------------------------------------
-# Range and load
+# Range, load and trim
 # ----------------------------------------------------------------------------
 
-def read_conditions(arguments, environment):
-    """light (bool), cload (F) and rload (Ohm), each given exactly once."""
+def read_conditions(arguments, environment, names=RANGE_AND_LOAD):
+    """light (bool), cload (F), rload (Ohm) and, when named, the trim code
+    (int), each given exactly once."""
     parser = argparse.ArgumentParser(prog="tobra_bench.py")
     for name in CONDITIONS:
         parser.add_argument(f"--{name}")
@@ -53,6 +60,10 @@ def read_conditions(arguments, environment):
     for name, variable in CONDITIONS.items():
         given = getattr(options, name)
         from_row = environment.get(variable)
+        if name not in names:
+            if given is not None:
+                raise ModelError(f"--{name} is given, but the testbenches have no {name}")
+            continue
         if given is not None and from_row is not None:
             raise ModelError(f"{name} is set both on the command line ({given}) "
                              f"and by the row ({variable}={from_row})")
@@ -66,19 +77,43 @@ def read_conditions(arguments, environment):
     for name in ("cload", "rload"):
         if values[name] <= 0:
             raise ModelError(f"{name} must be positive, not {values[name]:g}")
-    return {"light": values["light"] == 1.0, "cload": values["cload"],
-            "rload": values["rload"]}
+    conditions = {"light": values["light"] == 1.0, "cload": values["cload"],
+                  "rload": values["rload"]}
+    if "trim" in values:
+        code = values["trim"]
+        if code != int(code) or not 0 <= code < TRIM_CODES:
+            raise ModelError(f"trim must be a code from 0 to {TRIM_CODES - 1}, not {code:g}")
+        conditions["trim"] = int(code)
+    return conditions
+
+
+def needed_conditions(benches=MODEL_BENCHES):
+    """The range and load, and the trim code if any testbench sets one."""
+    for name in benches:
+        with open(os.path.join(ROOT, "bench", name)) as handle:
+            for line in handle:
+                words = line.split()
+                if (words and words[0].lower() == ".param"
+                        and "trim" in {word.split("=")[0].lower() for word in words[1:]}):
+                    return RANGE_AND_LOAD + ("trim",)
+    return RANGE_AND_LOAD
 
 
 def condition_line(conditions):
-    return (f".param light={int(conditions['light'])} "
+    line = (f".param light={int(conditions['light'])} "
             f"cload={conditions['cload']:.6g} rload={conditions['rload']:.6g}")
+    if "trim" in conditions:
+        line += f" trim={conditions['trim']}"
+    return line
 
 
 def describe(conditions):
     name = "light range" if conditions["light"] else "full range"
-    return (f"{name}, {conditions['cload'] * 1e12:g} pF and "
+    text = (f"{name}, {conditions['cload'] * 1e12:g} pF and "
             f"{conditions['rload'] / 1e3:g} kOhm")
+    if "trim" in conditions:
+        text += f", trim code {conditions['trim']}"
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -86,8 +121,8 @@ def describe(conditions):
 # ----------------------------------------------------------------------------
 
 def bench_text(name):
-    """A testbench of bench/ without its title, its cells, its range and load
-    defaults and its .end."""
+    """A testbench of bench/ without its title, its cells, its range, load
+    and trim defaults and its .end."""
     lines = []
     with open(os.path.join(ROOT, "bench", name)) as handle:
         source = handle.read().splitlines()[1:]
@@ -105,7 +140,7 @@ def bench_text(name):
             if names & set(CONDITIONS):
                 if names - set(CONDITIONS):
                     raise ModelError(f"bench/{name} sets other parameters beside "
-                                     "the range and load on one line")
+                                     "the range, load and trim on one line")
                 continue
         lines.append(line)
     return lines
@@ -266,11 +301,14 @@ def fit_flicker(path):
 # ----------------------------------------------------------------------------
 
 def main(arguments):
-    conditions = read_conditions(arguments, os.environ)
+    needed = needed_conditions()
+    conditions = read_conditions(arguments, os.environ, needed)
     light = conditions["light"]
     print(f"model_light = {int(light)}")
     print(f"model_cload_pf = {conditions['cload'] * 1e12:.6g}")
     print(f"model_rload_kohm = {conditions['rload'] / 1e3:.6g}")
+    if "trim" in conditions:
+        print(f"model_trim = {conditions['trim']}")
 
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise ModelError("SPICE_USERINIT_DIR is not set, so ngspice would miss signoff's settings")
@@ -298,12 +336,11 @@ def main(arguments):
     transistor_noise = figure(noise_log, "vn_1mhz_nv")
 
     # Command for the files' headers
-    if arguments:
-        command = f"signoff sim signoff/tobra_drive.toml model --corner {corner}"
-    else:
-        command = (f"signoff sim signoff/tobra_drive.toml model_range --corner {corner} "
-                   + " ".join(f"--at {name}={os.environ[variable]}"
-                              for name, variable in CONDITIONS.items()))
+    from_row = [name for name in needed if CONDITIONS[name] in os.environ]
+    bench = "model_range" if "light" in from_row else "model"
+    command = " ".join([f"signoff sim signoff/tobra_drive.toml {bench} --corner {corner}"]
+                       + [f"--at {name}={os.environ[CONDITIONS[name]]}"
+                          for name in from_row])
 
     # Parameter files, one for each input level
     buffers = {}
@@ -312,11 +349,14 @@ def main(arguments):
         parameters = extract_parameters(devices, printed[name], load, light)
         parameters["operating"] = {"level": level, **operating,
                                    "light": float(light)}
+        if "trim" in conditions:
+            parameters["operating"]["trim"] = float(conditions["trim"])
         if name == "1v15":
             parameters["noise"] = noise
         path = os.path.join(directory, f"parameters_{name}.toml")
         write_parameters(path, parameters, [
-            f"Model parameters at {corner}, input {level} V, {describe(conditions)},",
+            f"Model parameters at {corner} ({operating['vdd']:g} V, {operating['temp']:g} C), "
+            f"input {level} V, {describe(conditions)},",
             "generated by model/tobra_bench.py from an operating point of the core",
             f"({command})"])
         buffers[name] = Buffer(load_parameters(path))

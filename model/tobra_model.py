@@ -511,16 +511,24 @@ class Buffer:
             sigmas[name] = finger / math.sqrt(values["fingers"])
         return sigmas
 
-    def offset_samples(self, count, seed, kit=None):
+    def threshold_shifts(self, count, seed, kit=None):
+        """Drawn threshold shift of each group's mean finger, in volts."""
         sigmas = self.offset_sigmas(kit)
         generator = np.random.default_rng(seed)
-        shifts = {name: generator.normal(0.0, sigma, count)
-                  for name, sigma in sigmas.items()}
+        return {name: generator.normal(0.0, sigma, count)
+                for name, sigma in sigmas.items()}
+
+    def offset_from_shifts(self, shifts):
+        """Input offset of threshold shifts, the mirror's referred to the
+        input by its gm over the pair's at this operating point."""
         mirror_weight = {name: self.group(name)["gm"] / self.gm_pair
                          for name in ("m3", "m4")}
         return (shifts["m2"] - shifts["m1"]
                 + mirror_weight["m4"] * shifts["m4"]
                 - mirror_weight["m3"] * shifts["m3"])
+
+    def offset_samples(self, count, seed, kit=None):
+        return self.offset_from_shifts(self.threshold_shifts(count, seed, kit))
 
     def offset_sigma(self, kit=None):
         sigmas = self.offset_sigmas(kit)
@@ -528,6 +536,102 @@ class Buffer:
         for name in ("m3", "m4"):
             variance += (self.group(name)["gm"] / self.gm_pair * sigmas[name]) ** 2
         return math.sqrt(variance)
+
+
+# ----------------------------------------------------------------------------
+# Offset trim
+# ----------------------------------------------------------------------------
+
+TRIM_CODES = 128
+TRIM_MID = 64
+TRIM_WEIGHTS = [64, 32, 16, 8, 4, 2, 1]
+
+
+def read_sweep(path):
+    """Offset in volts at each trim code, from the log of the trim sweep."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise ModelError(f"no trim sweep log {path}")
+    offsets = {}
+    for code, value in re.findall(r"^code (\d+) (failed|offset \S+ mV)\s*$", text, re.M):
+        code = int(code)
+        if value == "failed":
+            raise ModelError(f"{path}: the operating point at code {code} failed")
+        if code in offsets:
+            raise ModelError(f"{path}: code {code} appears twice")
+        offsets[code] = float(value.split()[1]) * 1e-3
+    missing = [code for code in range(TRIM_CODES) if code not in offsets]
+    if missing:
+        raise ModelError(f"{path}: no offset at code {missing[0]} "
+                         f"({len(missing)} codes missing)")
+    return np.array([offsets[code] for code in range(TRIM_CODES)])
+
+
+class Trim:
+    """Offset of the nominal devices against the trim code, at the trim
+    conditions and at a corner's own supply and temperature. A mismatch
+    sample adds its untrimmed offset at each to every code."""
+
+    def __init__(self, at_trim, at_corner):
+        self.at_trim = self.checked(at_trim, "at the trim conditions")
+        self.at_corner = self.checked(at_corner, "at the corner")
+
+    @staticmethod
+    def checked(offsets, where):
+        offsets = np.asarray(offsets, float)
+        if offsets.shape != (TRIM_CODES,):
+            raise ModelError(f"the sweep {where} has {offsets.size} codes, "
+                             f"not {TRIM_CODES}")
+        if not np.all(np.isfinite(offsets)):
+            raise ModelError(f"the sweep {where} holds an offset that is not finite")
+        return offsets
+
+    # Correction of each code
+    def correction(self, corner=False):
+        offsets = self.at_corner if corner else self.at_trim
+        return offsets - offsets[TRIM_MID]
+
+    def steps(self, corner=False):
+        return np.diff(self.at_corner if corner else self.at_trim)
+
+    def step(self, corner=False):
+        """Mean step between adjacent codes."""
+        offsets = self.at_corner if corner else self.at_trim
+        return (offsets[-1] - offsets[0]) / (TRIM_CODES - 1)
+
+    def drift(self):
+        """Mean step at the corner over that at the trim conditions."""
+        return self.step(corner=True) / self.step()
+
+    # Search and residuals
+    def search(self, untrimmed):
+        """Code of each sample of untrimmed offset at the trim conditions,
+        by successive approximation, MSB first, ending on the nearer of
+        the two codes that bracket zero."""
+        untrimmed = np.atleast_1d(np.asarray(untrimmed, float))
+        code = np.zeros(untrimmed.shape, int)
+        for weight in TRIM_WEIGHTS:
+            trial = code + weight
+            code = np.where(self.at_trim[trial] + untrimmed < 0, trial, code)
+        upper = np.minimum(code + 1, TRIM_CODES - 1)
+        low = self.at_trim[code] + untrimmed
+        high = self.at_trim[upper] + untrimmed
+        nearer = (low < 0) & (code < TRIM_CODES - 1) & (np.abs(high) < np.abs(low))
+        return np.where(nearer, upper, code)
+
+    def trimmed(self, untrimmed_trim, untrimmed_corner):
+        """Code, residual at the trim conditions and residual at the corner
+        of each sample, from its untrimmed offset at both."""
+        untrimmed_trim = np.atleast_1d(np.asarray(untrimmed_trim, float))
+        untrimmed_corner = np.atleast_1d(np.asarray(untrimmed_corner, float))
+        if untrimmed_trim.shape != untrimmed_corner.shape:
+            raise ModelError("the untrimmed offsets at the trim conditions and at "
+                             "the corner differ in number")
+        codes = self.search(untrimmed_trim)
+        return (codes, self.at_trim[codes] + untrimmed_trim,
+                self.at_corner[codes] + untrimmed_corner)
 
 
 # ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tobra_records.py    long settling and offset records of the model
+# tobra_records.py    long settling, offset and trim records of the model
 # ----------------------------------------------------------------------------
 
 import glob
@@ -13,12 +13,15 @@ from scipy import stats
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tobra_model import Buffer, ModelError, load_parameters
+from tobra_model import Buffer, ModelError, Trim, load_parameters, read_sweep
 
 LEVELS = {"1v0": 1.0, "1v15": 1.15, "1v3": 1.3}
 LOW, HIGH = 1.0, 1.3
 SETTLE_LIMIT_NS = 300
 OFFSET_LIMIT_MV = 10
+TRIM_LIMIT_MV = 0.1
+CORNER_LIMIT_MV = 1.0
+TRIM_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CHUNK = 500
 
 
@@ -118,6 +121,90 @@ def record_offset(run_directory, mismatch_directory, count, seed):
 
 
 # ----------------------------------------------------------------------------
+# Trimmed offset over mismatch samples
+# ----------------------------------------------------------------------------
+
+def search_figures(directory):
+    """Figures of each transistor sample of the trim search, by name."""
+    names = ["trim_code", "trim_residual_mv", "trim_corner_residual_mv",
+             "trim_mid_mv", "trim_corner_mid_mv"]
+    samples = []
+    for log in sorted(glob.glob(os.path.join(directory, "search_*.log"))):
+        with open(log) as handle:
+            text = handle.read()
+        values = {}
+        for name in names:
+            match = re.search(rf"^{name} = (\S+)\s*$", text, re.M)
+            if not match:
+                raise ModelError(f"no {name} in {log}")
+            values[name] = float(match.group(1))
+        samples.append(values)
+    if not samples:
+        raise ModelError(f"no trim search samples under {directory}")
+    return {name: np.array([sample[name] for sample in samples]) for name in names}
+
+
+def spread(values):
+    return (f"mean {values.mean():8.4f}  sigma {values.std(ddof=1):7.4f}  "
+            f"largest {np.abs(values).max():7.4f} mV")
+
+
+def record_trim_corner(directory, corner, count, seed):
+    trim = Trim(read_sweep(os.path.join(directory, "sweep_trim.log")),
+                read_sweep(os.path.join(directory, "sweep_corner.log")))
+    at_trim = Buffer(load_parameters(os.path.join(directory, "parameters_trim.toml")))
+    at_corner = Buffer(load_parameters(os.path.join(directory, "parameters_corner.toml")))
+
+    # One draw of threshold shifts, referred to the input at both
+    shifts = at_trim.threshold_shifts(count, seed)
+    codes, residual, corner_residual = trim.trimmed(at_trim.offset_from_shifts(shifts),
+                                                    at_corner.offset_from_shifts(shifts))
+    residual_mv, corner_mv = residual * 1e3, corner_residual * 1e3
+
+    print(f"corner {corner}")
+    for name, where in (("trim conditions", False), ("corner", True)):
+        steps = trim.steps(where) * 1e3
+        correction = trim.correction(where) * 1e3
+        print(f"  sweep at the {name:15}  step mean {trim.step(where) * 1e3:.4f}  "
+              f"min {steps.min():.4f}  max {steps.max():.4f} mV  "
+              f"range {correction[0]:.3f} to {correction[-1]:.3f} mV  "
+              f"mid code {(trim.at_corner if where else trim.at_trim)[64] * 1e3:.4f} mV")
+    print(f"  step at the corner over the step at the trim conditions {trim.drift():.3f}")
+    print(f"  model: codes {codes.min()} to {codes.max()}")
+    print(f"  model: residual at the trim conditions  {spread(residual_mv)}")
+    print(f"  model: residual at the corner           {spread(corner_mv)}")
+    beyond_trim = int(np.sum(np.abs(residual_mv) > TRIM_LIMIT_MV))
+    beyond_corner = int(np.sum(np.abs(corner_mv) > CORNER_LIMIT_MV))
+    print(f"  model: beyond {TRIM_LIMIT_MV} mV at the trim conditions {beyond_trim}, "
+          f"beyond {CORNER_LIMIT_MV} mV at the corner {beyond_corner} "
+          f"({beyond_corner / count * 100:.3f} %)")
+
+    transistors = search_figures(directory)
+    samples = len(transistors["trim_code"])
+    print(f"  transistors: {samples} samples, codes "
+          f"{transistors['trim_code'].min():.0f} to {transistors['trim_code'].max():.0f}")
+    print(f"  transistors: untrimmed at the trim conditions "
+          f"{spread(transistors['trim_mid_mv'])}")
+    print(f"  transistors: residual at the trim conditions "
+          f"{spread(transistors['trim_residual_mv'])}")
+    print(f"  transistors: residual at the corner          "
+          f"{spread(transistors['trim_corner_residual_mv'])}")
+    untrimmed = at_trim.offset_from_shifts(shifts) * 1e3 + trim.at_trim[64] * 1e3
+    print(f"  model: untrimmed at the trim conditions      {spread(untrimmed)}")
+    return beyond_trim + beyond_corner
+
+
+def record_trim(record_directory, count, seed):
+    print(f"Trim record of the model, {count} mismatch samples at 1.15 V, seed {seed}")
+    print(f"sweeps, parameters and searches: {record_directory}")
+    failures = 0
+    for corner in TRIM_CORNERS:
+        failures += record_trim_corner(os.path.join(record_directory, corner),
+                                       corner, count, seed)
+    return failures
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -127,9 +214,12 @@ def main(arguments):
             record_settling(arguments[1], int(arguments[2]), int(arguments[3]))
         elif arguments[:1] == ["offset"] and len(arguments) == 5:
             record_offset(arguments[1], arguments[2], int(arguments[3]), int(arguments[4]))
+        elif arguments[:1] == ["trim"] and len(arguments) == 4:
+            record_trim(arguments[1], int(arguments[2]), int(arguments[3]))
         else:
             print("usage: tobra_records.py settling RUN COUNT SEED\n"
-                  "       tobra_records.py offset RUN MISMATCH COUNT SEED", file=sys.stderr)
+                  "       tobra_records.py offset RUN MISMATCH COUNT SEED\n"
+                  "       tobra_records.py trim RECORD COUNT SEED", file=sys.stderr)
             return 2
     except ModelError as error:
         print(f"records: {error}", file=sys.stderr)

@@ -15,14 +15,17 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 CASES = os.path.join(HERE, "cases")
 MODEL = os.path.join(os.path.dirname(HERE), "model")
+BENCH = os.path.join(os.path.dirname(HERE), "bench")
 sys.path.insert(0, MODEL)
+sys.path.insert(0, BENCH)
 
 from tobra_extract import (MOSFET_PARAMETERS, find_groups, find_passives,
                            group_parameters, instance_paths, read_subcircuit,
                            stray_capacitances)
-from tobra_model import (BOLTZMANN, EDGE, FINE_STEP, NODES, Buffer, ModelError,
-                         Network, load_parameters, noise_error_pct,
-                         settle_error_pct, settling_times, worst_settling)
+from tobra_model import (BOLTZMANN, EDGE, FINE_STEP, NODES, TRIM_CODES, Buffer,
+                         ModelError, Network, Trim, load_parameters,
+                         noise_error_pct, read_sweep, settle_error_pct,
+                         settling_times, worst_settling)
 
 
 def case(name):
@@ -477,6 +480,211 @@ class Conditions(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no rload", result.stderr)
         self.assertNotIn("model_light", result.stdout)
+
+
+# ----------------------------------------------------------------------------
+# Offset trim
+# ----------------------------------------------------------------------------
+
+CODES = np.arange(TRIM_CODES)
+
+
+def linear_sweep(step, offset=0.0):
+    """Offset binary with every unit flowing: codes 63 and 64 sit half a
+    step either side of the untrimmed offset."""
+    return offset + step * (CODES - 63.5)
+
+
+def sweep_log(offsets_mv, skip=(), failed=()):
+    lines = ["Circuit: trim sweep"]
+    for code, value in enumerate(offsets_mv):
+        if code in skip:
+            continue
+        lines.append(f"code {code} failed" if code in failed
+                     else f"code {code} offset {value:.6g} mV")
+    return "\n".join(lines) + "\n"
+
+
+class TrimModel(unittest.TestCase):
+    STEP = 0.1e-3
+
+    def test_residual_within_half_a_step(self):
+        trim = Trim(linear_sweep(self.STEP, 0.2e-3), linear_sweep(self.STEP, 0.2e-3))
+        untrimmed = np.random.default_rng(1).uniform(-6e-3, 6e-3, 20000)
+        _, residual, _ = trim.trimmed(untrimmed, untrimmed)
+        self.assertLessEqual(np.abs(residual).max(), self.STEP / 2 * (1 + 1e-9))
+
+    def test_search_ends_on_the_nearest_code(self):
+        # A monotonic sweep whose step grows by 1.7 across the codes
+        steps = self.STEP * np.linspace(0.8, 1.36, TRIM_CODES - 1)
+        offsets = np.concatenate([[0.0], np.cumsum(steps)]) - 6.5e-3
+        trim = Trim(offsets, offsets)
+        untrimmed = np.random.default_rng(2).uniform(-4e-3, 4e-3, 5000)
+        nearest = np.argmin(np.abs(offsets[None, :] + untrimmed[:, None]), axis=1)
+        np.testing.assert_array_equal(trim.search(untrimmed), nearest)
+
+    def test_known_drift_gives_the_expected_corner_residual(self):
+        # Step 1.3 times larger at the corner, the systematic offset 0.2 mV
+        # higher there, and the mismatch part 10 % larger
+        ratio, shift, growth = 1.3, 0.2e-3, 1.1
+        trim = Trim(linear_sweep(self.STEP), linear_sweep(ratio * self.STEP, shift))
+        codes = np.array([5, 20, 63, 64, 100, 122])
+        untrimmed = -self.STEP * (codes - 63.5)
+        found, residual, corner = trim.trimmed(untrimmed, growth * untrimmed)
+        np.testing.assert_array_equal(found, codes)
+        np.testing.assert_allclose(residual, 0.0, atol=1e-15)
+        expected = (ratio - growth) * self.STEP * (codes - 63.5) + shift
+        np.testing.assert_allclose(corner, expected, atol=1e-15)
+        self.assertAlmostEqual(trim.drift(), ratio)
+
+    def test_offset_beyond_the_range_takes_the_end_code(self):
+        trim = Trim(linear_sweep(self.STEP), linear_sweep(self.STEP))
+        codes = trim.search(np.array([10e-3, -10e-3]))
+        self.assertEqual(list(codes), [0, TRIM_CODES - 1])
+
+    def test_correction_is_zero_at_the_mid_code(self):
+        trim = Trim(linear_sweep(self.STEP, 0.3e-3), linear_sweep(self.STEP))
+        correction = trim.correction()
+        self.assertEqual(correction[64], 0.0)
+        self.assertAlmostEqual(correction[63], -self.STEP)
+        self.assertAlmostEqual(correction[0], -64 * self.STEP)
+
+    def test_short_sweep_fails(self):
+        with self.assertRaises(ModelError):
+            Trim(linear_sweep(self.STEP)[:-1], linear_sweep(self.STEP))
+        with self.assertRaises(ModelError):
+            Trim(linear_sweep(self.STEP), np.full(TRIM_CODES, np.nan))
+
+    def test_unequal_samples_fail(self):
+        trim = Trim(linear_sweep(self.STEP), linear_sweep(self.STEP))
+        with self.assertRaises(ModelError):
+            trim.trimmed(np.zeros(3), np.zeros(4))
+
+    def test_same_draw_at_both_conditions(self):
+        buffer = Buffer(load_parameters(case("parameters_tt_1v15.toml")))
+        shifts = buffer.threshold_shifts(1000, 3)
+        np.testing.assert_array_equal(buffer.offset_from_shifts(shifts),
+                                      buffer.offset_samples(1000, 3))
+
+
+class SweepLog(unittest.TestCase):
+    OFFSETS_MV = linear_sweep(0.1)
+
+    def read(self, text):
+        with tempfile.NamedTemporaryFile("w", suffix=".log", delete=False) as handle:
+            handle.write(text)
+        try:
+            return read_sweep(handle.name)
+        finally:
+            os.unlink(handle.name)
+
+    def test_every_code_in_volts(self):
+        offsets = self.read(sweep_log(self.OFFSETS_MV))
+        np.testing.assert_allclose(offsets, self.OFFSETS_MV * 1e-3, rtol=1e-6)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(ModelError):
+            self.read(sweep_log(self.OFFSETS_MV, skip={77}))
+
+    def test_failed_code_fails(self):
+        with self.assertRaises(ModelError):
+            self.read(sweep_log(self.OFFSETS_MV, failed={0}))
+
+    def test_repeated_code_fails(self):
+        text = sweep_log(self.OFFSETS_MV) + "code 5 offset 0.1 mV\n"
+        with self.assertRaises(ModelError):
+            self.read(text)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ModelError):
+            read_sweep(case("no_such_sweep.log"))
+
+
+class TrimSearchLog(unittest.TestCase):
+    """The search bench replays the successive approximation from its log."""
+
+    def log(self, untrimmed_mv, step_mv=0.1, drop=None):
+        offsets = linear_sweep(step_mv) + untrimmed_mv
+        lines, code = [], 0
+        for weight in (64, 32, 16, 8, 4, 2, 1):
+            trial = code + weight
+            lines.append(f"measure trial code {trial} offset {offsets[trial]:.6g}")
+            if offsets[trial] < 0:
+                code = trial
+        lines.append(f"measure low code {code} offset {offsets[code]:.6g}")
+        final = code
+        if offsets[code] < 0 and code < TRIM_CODES - 1:
+            lines.append(f"measure high code {code + 1} offset {offsets[code + 1]:.6g}")
+            if abs(offsets[code + 1]) < abs(offsets[code]):
+                final = code + 1
+        lines.append(f"measure final code {final} offset {offsets[final]:.6g}")
+        lines.append(f"measure corner code {final} offset {offsets[final] + 0.3:.6g}")
+        lines.append(f"measure corner_mid code 64 offset {offsets[64] + 0.3:.6g}")
+        return "\n".join(line for line in lines if drop is None or f" {drop} " not in line)
+
+    def test_consistent_search(self):
+        from trim_search import check_search, read_measures
+        result = check_search(read_measures(self.log(1.23)))
+        # Zero falls at code 51.2, between -0.02 mV at 51 and 0.08 mV at 52
+        self.assertEqual(result["code"], 51)
+        self.assertAlmostEqual(result["residual"], -0.02, places=6)
+        self.assertAlmostEqual(result["corner_residual"], 0.28, places=6)
+
+    def test_missing_measure_fails(self):
+        from trim_search import check_search, read_measures
+        for label in ("low", "final", "corner", "corner_mid"):
+            with self.assertRaises(ModelError):
+                check_search(read_measures(self.log(1.23, drop=label)))
+
+    def test_failed_point_fails(self):
+        from trim_search import read_measures
+        text = self.log(1.23).replace("code 64 offset 1.28", "code 64 failed")
+        with self.assertRaises(ModelError):
+            read_measures(text)
+
+    def test_slip_in_the_search_fails(self):
+        from trim_search import check_search, read_measures
+        text = self.log(1.23).replace("measure trial code 48", "measure trial code 32")
+        with self.assertRaises(ModelError):
+            check_search(read_measures(text))
+
+    def test_bench_exits_without_the_corner(self):
+        environment = {key: value for key, value in os.environ.items()
+                       if not key.startswith("SIGNOFF_")}
+        environment["SIGNOFF_TEMP"] = "-40"
+        result = subprocess.run([sys.executable, os.path.join(BENCH, "trim_search.py"),
+                                 "--light", "0", "--cload", "50p", "--rload", "20k"],
+                                env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("SIGNOFF_VDD", result.stderr)
+        self.assertNotIn("trim_code", result.stdout)
+
+
+class TrimCondition(unittest.TestCase):
+    ROW = {"SIGNOFF_LIGHT": "0", "SIGNOFF_CLOAD": "50p", "SIGNOFF_RLOAD": "20k"}
+    NAMES = ("light", "cload", "rload", "trim")
+
+    def test_trim_from_the_row(self):
+        from tobra_bench import condition_line, read_conditions
+        conditions = read_conditions([], {**self.ROW, "SIGNOFF_TRIM": "101"}, self.NAMES)
+        self.assertEqual(conditions["trim"], 101)
+        self.assertTrue(condition_line(conditions).endswith(" trim=101"))
+
+    def test_missing_trim_fails(self):
+        from tobra_bench import read_conditions
+        with self.assertRaises(ModelError):
+            read_conditions([], self.ROW, self.NAMES)
+
+    def test_code_outside_the_range_fails(self):
+        from tobra_bench import read_conditions
+        for code in ("128", "-1", "6.5"):
+            with self.assertRaises(ModelError):
+                read_conditions([], {**self.ROW, "SIGNOFF_TRIM": code}, self.NAMES)
+
+    def test_trim_without_trim_bits_fails(self):
+        from tobra_bench import read_conditions
+        with self.assertRaises(ModelError):
+            read_conditions(["--trim", "64"], self.ROW)
 
 
 # ----------------------------------------------------------------------------
