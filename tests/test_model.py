@@ -5,6 +5,7 @@
 import copy
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -598,6 +599,20 @@ class SweepLog(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(ModelError):
             read_sweep(case("no_such_sweep.log"))
+
+
+class TrimFixture(unittest.TestCase):
+    def test_bit_sources_give_every_code(self):
+        path = os.path.join(BENCH, "trim_fixture.spice")
+        with open(path) as handle:
+            sources = {int(bit): expression for bit, expression in re.findall(
+                r"^vtrim(\d)\s+trim\d\s+0\s+\{(.*)\}\s*$", handle.read(), re.M)}
+        self.assertEqual(sorted(sources), list(range(7)))
+        for code in range(TRIM_CODES):
+            levels = {bit: eval(expression, {"floor": math.floor, "vdd": 1.8, "trim": code})
+                      for bit, expression in sources.items()}
+            self.assertTrue(all(level in (0.0, 1.8) for level in levels.values()))
+            self.assertEqual(sum(2 ** bit for bit, level in levels.items() if level), code)
 
 
 class TrimSearchLog(unittest.TestCase):
