@@ -3,6 +3,9 @@
 * bias.sp    reference start-up under the amplifier load
 * ----------------------------------------------------------------------------
 
+* Trim code, set by the rows that take it
+.param trim=64
+
 * ----------------------------------------------------------------------------
 * Supply and controls
 * ----------------------------------------------------------------------------
@@ -20,6 +23,9 @@ ROE  oe_src  out_en  50
 VLT  lt_src  0 0
 RLT  lt_src  light_en 50
 
+* Trim inputs
+.include trim_code.spice
+
 * ----------------------------------------------------------------------------
 * Bias loaded by the amplifier in its BIAS phase
 * ----------------------------------------------------------------------------
@@ -29,7 +35,8 @@ RLT  lt_src  light_en 50
 .include ../netlist/tobra_amp.spice
 
 XBIAS vdd vss bias_en pre vbn vbff tobra_bias
-XAMP  vdd vss vin out out vbn vbff out_en light_en pre tobra_amp
+XAMP  vdd vss vin out out vbn vbff out_en light_en pre
++     trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 VIN  vin_src 0 1.15
 RIN  vin_src vin 50

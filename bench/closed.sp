@@ -3,8 +3,8 @@
 * closed.sp    closed-loop response, PSRR and output impedance
 * ----------------------------------------------------------------------------
 
-* Range and load, set by the rows that take them
-.param light=0 cload=50p rload=20k
+* Range, load and trim code, set by the rows that take them
+.param light=0 cload=50p rload=20k trim=64
 
 * Supply and controls. The high controls follow vdd, as the kit buffers on
 * VDD make them do, so the supply ripple reaches their gates as in the macro.
@@ -18,6 +18,15 @@ rpre    pre_s   pre     50
 elight  light_s 0       vdd     0       {light}
 rlight  light_s light_en 50
 
+* Trim code, offset binary, one source a bit
+etrim6  trim6   0       vdd     0       {floor(trim/64)-2*floor(trim/128)}
+etrim5  trim5   0       vdd     0       {floor(trim/32)-2*floor(trim/64)}
+etrim4  trim4   0       vdd     0       {floor(trim/16)-2*floor(trim/32)}
+etrim3  trim3   0       vdd     0       {floor(trim/8)-2*floor(trim/16)}
+etrim2  trim2   0       vdd     0       {floor(trim/4)-2*floor(trim/8)}
+etrim1  trim1   0       vdd     0       {floor(trim/2)-2*floor(trim/4)}
+etrim0  trim0   0       vdd     0       {trim-2*floor(trim/2)}
+
 * Input at 1.15 V
 vin     in_s    0       dc 1.15 ac 1
 rin     in_s    inp     50
@@ -26,7 +35,8 @@ rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre
++       trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 * Load behind a sense source, so the buffer's own current is known
 vsense  out     load    0

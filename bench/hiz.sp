@@ -3,6 +3,9 @@
 * hiz.sp    output current of the buffer in power-down
 * ----------------------------------------------------------------------------
 
+* Trim code, set by the rows that take it
+.param trim=64
+
 * Supply and controls, all off
 vdd     vdd     0       {vdd}
 vbias   bias_s  0       0
@@ -14,13 +17,17 @@ rpre    pre_s   pre     50
 vlight  light_s 0       0
 rlight  light_s light_en 50
 
+* Trim inputs
+.include trim_code.spice
+
 * Input at 1.15 V
 vin     in_s    0       1.15
 rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre
++       trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 * Output held at VSS, then at VDD from 10 us
 vhold   hold_s  0       pwl(0 0 10u 0 10.002u {vdd})

@@ -3,8 +3,8 @@
 * loop.sp    loop gain and offset of the unity-gain buffer
 * ----------------------------------------------------------------------------
 
-* Range and load, set by the rows that take them
-.param light=0 cload=50p rload=20k
+* Range, load and trim code, set by the rows that take them
+.param light=0 cload=50p rload=20k trim=64
 
 * Supply and controls
 vdd     vdd     0       {vdd}
@@ -17,6 +17,9 @@ rpre    pre_s   pre     50
 vlight  light_s 0       {light*vdd}
 rlight  light_s light_en 50
 
+* Trim inputs
+.include trim_code.spice
+
 * Input, stepped to 1.0, 1.15 and 1.3 V in the control section
 vin     in_s    0       1.15
 rin     in_s    inp     50
@@ -25,7 +28,8 @@ rin     in_s    inp     50
 
 * Blocks
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp inn out vbn vbff out_en light_en pre tobra_amp
+xamp    vdd 0 inp inn out vbn vbff out_en light_en pre
++       trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 * Load
 cload   out     0       {cload}

@@ -2,8 +2,8 @@
 * noise_fixture.spice    amplifier and bias at 1.15 V for noise
 * ----------------------------------------------------------------------------
 
-* Range and load, set by the rows that take them
-.param light=0 cload=50p rload=20k
+* Range, load and trim code, set by the rows that take them
+.param light=0 cload=50p rload=20k trim=64
 
 * Supply and controls
 vdd     vdd     0       {vdd}
@@ -16,13 +16,17 @@ rpre    pre_s   pre     50
 vlight  light_s 0       {light*vdd}
 rlight  light_s light_en 50
 
+* Trim inputs
+.include trim_code.spice
+
 * Input at 1.15 V
 vin     in_s    0       dc 1.15 ac 1
 rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre
++       trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 * Load
 cload   out     0       {cload}

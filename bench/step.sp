@@ -3,8 +3,8 @@
 * step.sp    settling of the buffer, 1.0 V to 1.3 V and back
 * ----------------------------------------------------------------------------
 
-* Range and load, set by the rows that take them
-.param light=0 cload=50p rload=20k
+* Range, load and trim code, set by the rows that take them
+.param light=0 cload=50p rload=20k trim=64
 
 * Supply and controls
 vdd     vdd     0       {vdd}
@@ -17,6 +17,9 @@ rpre    pre_s   pre     50
 vlight  light_s 0       {light*vdd}
 rlight  light_s light_en 50
 
+* Trim inputs
+.include trim_code.spice
+
 * Input steps at 1 us and 8 us, 2 ns edges. Each window is 7 us, more than
 * five time constants of the Rb Cf doublet at ss_hot.
 vin     in_s    0       pwl(0 1.0 1u 1.0 1.002u 1.3 8u 1.3 8.002u 1.0)
@@ -24,7 +27,8 @@ rin     in_s    inp     50
 
 * Blocks, with the feedback wire
 xbias   vdd 0 bias_en pre vbn vbff tobra_bias
-xamp    vdd 0 inp out out vbn vbff out_en light_en pre tobra_amp
+xamp    vdd 0 inp out out vbn vbff out_en light_en pre
++       trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 * Load
 cload   out     0       {cload}

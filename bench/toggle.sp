@@ -6,8 +6,8 @@ enable glitches in every phase of the wake-up sequence
 .include ../netlist/tobra_seq_cosim.spice
 .include ../netlist/tobra_drive.spice
 
-* Range and load, set by the rows that take them
-.param light=0 cload=50p rload=20k
+* Range, load and trim code, set by the rows that take them
+.param light=0 cload=50p rload=20k trim=64
 
 * ----------------------------------------------------------------------------
 * Supply, stimulus and load
@@ -73,7 +73,11 @@ rsig     sig_in vin     50
 vlight   light_in 0     {light*vdd}
 rlight   light_in light 50
 
-xdut     vdd vss vin vout en light clk ready tobra_drive
+* Trim inputs
+.include trim_code.spice
+
+xdut     vdd vss vin vout en light clk ready
++        trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_drive
 
 cload    vout   vss     {cload}
 rload    vout   vss     {rload}

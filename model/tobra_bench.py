@@ -87,7 +87,7 @@ def describe(conditions):
 
 def bench_text(name):
     """A testbench of bench/ without its title, its cells, its range and load
-    defaults and its .end."""
+    defaults and its .end; its other parameters stay."""
     lines = []
     with open(os.path.join(ROOT, "bench", name)) as handle:
         source = handle.read().splitlines()[1:]
@@ -101,23 +101,27 @@ def bench_text(name):
         if words and words[0].lower() == ".end":
             continue
         if words and words[0].lower() == ".param":
-            names = {word.split("=")[0].lower() for word in words[1:]}
-            if names & set(CONDITIONS):
-                if names - set(CONDITIONS):
-                    raise ModelError(f"bench/{name} sets other parameters beside "
-                                     "the range and load on one line")
-                continue
+            others = [word for word in words[1:]
+                      if word.split("=")[0].lower() not in CONDITIONS]
+            if others:
+                lines.append(" ".join([".param", *others]))
+            continue
         lines.append(line)
     return lines
 
 
 def deck(title, body, conditions):
     """The model's own range and load come last, after signoff's header and
-    the bench, because ngspice keeps the last value of a parameter."""
+    the bench, because ngspice keeps the last value of a parameter. The
+    bench's other parameters (the trim code) are defaults, so they go first
+    and a row's values in the header replace them."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
-                      *body, condition_line(conditions), ".end", ""])
+    defaults = [line for line in body if line.split()[:1] == [".param"]]
+    rest = [line for line in body if line.split()[:1] != [".param"]]
+    return "\n".join([f"* {title}", *defaults, f".include {header}",
+                      f".include {netlist}", *rest, condition_line(conditions),
+                      ".end", ""])
 
 
 def operating_point_deck(devices, conditions):

@@ -17,11 +17,18 @@
 *   full, rmid    driven by the light_en inverter, and through mrn2
 *   hsrcl, hsrcr  through the channels of the off m5l and m5r to out
 *   out           left to the load, with both m5 stacks and m6 off
+*   dac6 to dac0  through each bit's on switch to a or mirror, with every
+*                 trim unit off since vbff is at vss
+*   dac1s, dac0s1 to dac0s3
+*                 inner nodes of the stacks of bits 1 and 0, off
+*   trim6_n to trim0_n
+*                 driven by their inverters from the static trim inputs
 *
 * light_en high (the light range, latched by the sequencer) leaves only the
 * light segment of m5, its header and m6 in the loop.
 
-.subckt tobra_amp vdd vss inp inn out vbn vbff out_en light_en pre
+.subckt tobra_amp vdd vss inp inn out vbn vbff out_en light_en pre trim6 trim5
++ trim4 trim3 trim2 trim1 trim0
 
 * ----------------------------------------------------------------------------
 * First stage
@@ -152,6 +159,177 @@ xcc4   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc5   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc6   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
 xcc7   zc     out        sky130_fd_pr__cap_mim_m3_1 w=21.54 l=21.54
+
+* ----------------------------------------------------------------------------
+* Offset trim
+* ----------------------------------------------------------------------------
+
+* Trim code: offset binary on trim6 .. trim0, static from the chip's trim
+* register. Every unit current always flows, and a set bit steers its 2^k LSB
+* of current from mirror to a, so the correction is (2 code - 127) LSB and
+* vout - vin rises by about 0.1 mV a code. Codes 63 and 64 sit half a step
+* either side of the offset with the units split evenly.
+
+* Units, w=0.42 l=17.5 on the gate of the M6 unit (vbff), 130 nA or 4 LSB at
+* tt. The long unit gains on the short vbff unit as the temperature falls,
+* while the pair's I/gm1 rises, so the step stays within 0.09 to 0.12 mV over
+* the corners, where a copy of the tail current would spread it by 1.6. The
+* long gates (290 um^2) load vbff rather than vbn, and leave the middle code
+* 0.34 LSB of mismatch (sigma at tt). Bits 6 to 2 hold 16, 8, 4, 2 and 1
+* units, interleaved about the middle of one row. Each unit is an instance
+* of its own: the kit moves an instance's corner threshold with its total
+* width, so one nf=16 device differs from 16 units by up to 8 % at ss_cold.
+xmu6a   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6b   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6c   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6d   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6e   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6f   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6g   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6h   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6i   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6j   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6k   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6l   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6m   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6n   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6o   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu6p   dac6      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+xmu5a   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5b   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5c   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5d   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5e   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5f   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5g   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu5h   dac5      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+xmu4a   dac4      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu4b   dac4      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu4c   dac4      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu4d   dac4      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+xmu3a   dac3      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmu3b   dac3      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+xmu2a   dac2      vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* Bits 1 and 0 as two and four strips in series under the same plate. A stack
+* passes less than its share, so its strips are widened (0.455 and 0.48 um,
+* within the width bin of the unit) to keep every step within 0.1 LSB.
+xmu1a   dac1      vbff     dac1s   vss sky130_fd_pr__nfet_01v8 w=0.455 l=17.5 nf=1
++       ad=0.273 as=0.273 pd=2.11 ps=2.11
+xmu1b   dac1s     vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.455 l=17.5 nf=1
++       ad=0.273 as=0.273 pd=2.11 ps=2.11
+
+xmu0a   dac0      vbff     dac0s1  vss sky130_fd_pr__nfet_01v8 w=0.48 l=17.5 nf=1
++       ad=0.288 as=0.288 pd=2.16 ps=2.16
+xmu0b   dac0s1    vbff     dac0s2  vss sky130_fd_pr__nfet_01v8 w=0.48 l=17.5 nf=1
++       ad=0.288 as=0.288 pd=2.16 ps=2.16
+xmu0c   dac0s2    vbff     dac0s3  vss sky130_fd_pr__nfet_01v8 w=0.48 l=17.5 nf=1
++       ad=0.288 as=0.288 pd=2.16 ps=2.16
+xmu0d   dac0s3    vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.48 l=17.5 nf=1
++       ad=0.288 as=0.288 pd=2.16 ps=2.16
+
+* Dummy strips at both ends of the row, held off at vss
+xmud1   vss       vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+xmud2   vss       vbff     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=17.5 nf=1
++       ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* Steering switches. The dac nodes sit at least 0.5 V above vss at ss_cold,
+* so an NMOS switch with its gate at vdd passes 2 uA (bit 6) with the unit
+* still saturated. l=0.5 leaves room for a contact on each gate.
+xmsa6   a         trim6    dac6    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm6   mirror    trim6_n  dac6    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa5   a         trim5    dac5    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm5   mirror    trim5_n  dac5    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa4   a         trim4    dac4    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm4   mirror    trim4_n  dac4    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa3   a         trim3    dac3    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm3   mirror    trim3_n  dac3    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa2   a         trim2    dac2    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm2   mirror    trim2_n  dac2    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa1   a         trim1    dac1    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm1   mirror    trim1_n  dac1    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsa0   a         trim0    dac0    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsm0   mirror    trim0_n  dac0    vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++       ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Inverters for the mirror switches, off leakage below 1 nA at ff_hot
+xmtp6   trim6_n   trim6    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn6   trim6_n   trim6    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp5   trim5_n   trim5    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn5   trim5_n   trim5    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp4   trim4_n   trim4    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn4   trim4_n   trim4    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp3   trim3_n   trim3    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn3   trim3_n   trim3    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp2   trim2_n   trim2    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn2   trim2_n   trim2    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp1   trim1_n   trim1    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn1   trim1_n   trim1    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtp0   trim0_n   trim0    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtn0   trim0_n   trim0    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1
++       ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
 * Power-down clamps

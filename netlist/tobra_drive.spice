@@ -11,12 +11,14 @@
 *   vbn, vbff                clamped to vss in tobra_bias
 *   vout                     high impedance, held by the external load
 *   vin, en, light, clk      driven from outside the macro
+*   trim6 .. trim0           static, from the chip's trim register
 *   vdd, vss                 supply pins
 
 .include tobra_bias.spice
 .include tobra_amp.spice
 
-.subckt tobra_drive vdd vss vin vout en light clk ready
+.subckt tobra_drive vdd vss vin vout en light clk ready trim6 trim5 trim4
++ trim3 trim2 trim1 trim0
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -45,7 +47,8 @@ xbuf_ready    seq_ready    vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
 xbias vdd vss bias_en pre vbn vbff tobra_bias
 
 * The feedback wire ties inn to vout
-xamp  vdd vss vin vout vout vbn vbff out_en light_en pre tobra_amp
+xamp  vdd vss vin vout vout vbn vbff out_en light_en pre
++     trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
 * ----------------------------------------------------------------------------
 * Wire load
@@ -58,6 +61,13 @@ cw_en            en            vss  10f
 cw_light         light         vss  10f
 cw_clk           clk           vss  10f
 cw_ready         ready         vss  10f
+cw_trim6         trim6         vss  10f
+cw_trim5         trim5         vss  10f
+cw_trim4         trim4         vss  10f
+cw_trim3         trim3         vss  10f
+cw_trim2         trim2         vss  10f
+cw_trim1         trim1         vss  10f
+cw_trim0         trim0         vss  10f
 cw_seq_bias_en   seq_bias_en   vss  2f
 cw_seq_pre       seq_pre       vss  2f
 cw_seq_out_en    seq_out_en    vss  2f
