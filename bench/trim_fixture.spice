@@ -2,11 +2,8 @@
 * trim_fixture.spice    buffer at 1.15 V with its trim bits
 * ----------------------------------------------------------------------------
 
-* Range and load, set by the rows that take them
-.param light=0 cload=50p rload=20k
-
-* Trim code, offset binary, 64 just above the middle
-.param trim=64
+* Range, load and trim code, set by the rows that take them
+.param light=0 cload=50p rload=20k trim=64
 
 * Supply and controls
 vdd     vdd     0       {vdd}
@@ -19,14 +16,8 @@ rpre    pre_s   pre     50
 vlight  light_s 0       {light*vdd}
 rlight  light_s light_en 50
 
-* Trim bits, trim6 the MSB, each high at vdd
-vtrim6  trim6   0       {vdd*(floor(trim/64) - 2*floor(trim/128))}
-vtrim5  trim5   0       {vdd*(floor(trim/32) - 2*floor(trim/64))}
-vtrim4  trim4   0       {vdd*(floor(trim/16) - 2*floor(trim/32))}
-vtrim3  trim3   0       {vdd*(floor(trim/8)  - 2*floor(trim/16))}
-vtrim2  trim2   0       {vdd*(floor(trim/4)  - 2*floor(trim/8))}
-vtrim1  trim1   0       {vdd*(floor(trim/2)  - 2*floor(trim/4))}
-vtrim0  trim0   0       {vdd*(trim           - 2*floor(trim/2))}
+* Trim inputs, altered bit by bit in the control sections
+.include trim_code.spice
 
 * Input at 1.15 V
 vin     in_s    0       1.15

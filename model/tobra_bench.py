@@ -147,8 +147,9 @@ def bench_text(name):
 
 
 def deck(title, body, conditions):
-    """The model's own range and load come last, after signoff's header and
-    the bench, because ngspice keeps the last value of a parameter."""
+    """The model's own range, load and trim code come last, after signoff's
+    header and the bench, because ngspice keeps the last value of a
+    parameter."""
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",

@@ -603,7 +603,7 @@ class SweepLog(unittest.TestCase):
 
 class TrimFixture(unittest.TestCase):
     def test_bit_sources_give_every_code(self):
-        path = os.path.join(BENCH, "trim_fixture.spice")
+        path = os.path.join(BENCH, "trim_code.spice")
         with open(path) as handle:
             sources = {int(bit): expression for bit, expression in re.findall(
                 r"^vtrim(\d)\s+trim\d\s+0\s+\{(.*)\}\s*$", handle.read(), re.M)}
