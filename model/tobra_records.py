@@ -13,7 +13,8 @@ from scipy import stats
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from tobra_model import Buffer, ModelError, Trim, load_parameters, read_sweep
+from tobra_model import (TRIM_MID, Buffer, ModelError, Trim, load_parameters,
+                         read_sweep)
 
 LEVELS = {"1v0": 1.0, "1v15": 1.15, "1v3": 1.3}
 LOW, HIGH = 1.0, 1.3
@@ -154,43 +155,44 @@ def record_trim_corner(directory, corner, count, seed):
                 read_sweep(os.path.join(directory, "sweep_corner.log")))
     at_trim = Buffer(load_parameters(os.path.join(directory, "parameters_trim.toml")))
     at_corner = Buffer(load_parameters(os.path.join(directory, "parameters_corner.toml")))
+    transistors = search_figures(directory)
 
     # One draw of threshold shifts, referred to the input at both
     shifts = at_trim.threshold_shifts(count, seed)
-    codes, residual, corner_residual = trim.trimmed(at_trim.offset_from_shifts(shifts),
+    untrimmed = at_trim.offset_from_shifts(shifts)
+    codes, residual, corner_residual = trim.trimmed(untrimmed,
                                                     at_corner.offset_from_shifts(shifts))
+    untrimmed_mv = (untrimmed + trim.at_trim[TRIM_MID]) * 1e3
     residual_mv, corner_mv = residual * 1e3, corner_residual * 1e3
 
     print(f"corner {corner}")
-    for name, where in (("trim conditions", False), ("corner", True)):
-        steps = trim.steps(where) * 1e3
-        correction = trim.correction(where) * 1e3
-        print(f"  sweep at the {name:15}  step mean {trim.step(where) * 1e3:.4f}  "
+    for name, at_corner_too in (("trim conditions", False), ("corner", True)):
+        steps = trim.steps(at_corner_too) * 1e3
+        correction = trim.correction(at_corner_too) * 1e3
+        offsets = trim.at_corner if at_corner_too else trim.at_trim
+        print(f"  sweep at the {name:15}  step mean {trim.step(at_corner_too) * 1e3:.4f}  "
               f"min {steps.min():.4f}  max {steps.max():.4f} mV  "
               f"range {correction[0]:.3f} to {correction[-1]:.3f} mV  "
-              f"mid code {(trim.at_corner if where else trim.at_trim)[64] * 1e3:.4f} mV")
+              f"mid code {offsets[TRIM_MID] * 1e3:.4f} mV")
     print(f"  step at the corner over the step at the trim conditions {trim.drift():.3f}")
+
     print(f"  model: codes {codes.min()} to {codes.max()}")
-    print(f"  model: residual at the trim conditions  {spread(residual_mv)}")
-    print(f"  model: residual at the corner           {spread(corner_mv)}")
+    print(f"  model: untrimmed at the trim conditions      {spread(untrimmed_mv)}")
+    print(f"  model: residual at the trim conditions       {spread(residual_mv)}")
+    print(f"  model: residual at the corner                {spread(corner_mv)}")
     beyond_trim = int(np.sum(np.abs(residual_mv) > TRIM_LIMIT_MV))
     beyond_corner = int(np.sum(np.abs(corner_mv) > CORNER_LIMIT_MV))
     print(f"  model: beyond {TRIM_LIMIT_MV} mV at the trim conditions {beyond_trim}, "
-          f"beyond {CORNER_LIMIT_MV} mV at the corner {beyond_corner} "
-          f"({beyond_corner / count * 100:.3f} %)")
+          f"beyond {CORNER_LIMIT_MV} mV at the corner {beyond_corner}")
 
-    transistors = search_figures(directory)
     samples = len(transistors["trim_code"])
     print(f"  transistors: {samples} samples, codes "
           f"{transistors['trim_code'].min():.0f} to {transistors['trim_code'].max():.0f}")
-    print(f"  transistors: untrimmed at the trim conditions "
-          f"{spread(transistors['trim_mid_mv'])}")
-    print(f"  transistors: residual at the trim conditions "
+    print(f"  transistors: untrimmed at the trim conditions {spread(transistors['trim_mid_mv'])}")
+    print(f"  transistors: residual at the trim conditions  "
           f"{spread(transistors['trim_residual_mv'])}")
-    print(f"  transistors: residual at the corner          "
+    print(f"  transistors: residual at the corner           "
           f"{spread(transistors['trim_corner_residual_mv'])}")
-    untrimmed = at_trim.offset_from_shifts(shifts) * 1e3 + trim.at_trim[64] * 1e3
-    print(f"  model: untrimmed at the trim conditions      {spread(untrimmed)}")
     return beyond_trim + beyond_corner
 
 

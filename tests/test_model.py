@@ -600,6 +600,20 @@ class SweepLog(unittest.TestCase):
         with self.assertRaises(ModelError):
             read_sweep(case("no_such_sweep.log"))
 
+    def test_figures_of_the_testbench(self):
+        # The testbench's own figures, taken from the same offsets
+        path = case("trim_sweep_tt.log")
+        with open(path) as handle:
+            printed = {name: float(value) for name, value in
+                       re.findall(r"^(trim_\w+) = (\S+)$", handle.read(), re.M)}
+        trim = Trim(read_sweep(path), read_sweep(path))
+        correction, steps = trim.correction() * 1e3, trim.steps() * 1e3
+        self.assertAlmostEqual(-correction[0], printed["trim_below_mv"], places=4)
+        self.assertAlmostEqual(correction[-1], printed["trim_above_mv"], places=4)
+        self.assertAlmostEqual(steps.max(), printed["trim_step_max_mv"], places=4)
+        self.assertAlmostEqual(steps.min(), printed["trim_step_min_mv"], places=4)
+        self.assertGreater(steps.min(), 0)
+
 
 class TrimFixture(unittest.TestCase):
     def test_bit_sources_give_every_code(self):
