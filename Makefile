@@ -218,6 +218,7 @@ record-trim: build
 	    done; \
 	done
 	OMP_NUM_THREADS=1 $(PYTHON) model/tobra_records.py trim $(TRIM_RECORD) 100000 $(RECORD_SEED)
+	OMP_NUM_THREADS=1 $(PYTHON) doc/trim_plots.py
 
 clean:
 	rm -rf build
