@@ -107,6 +107,8 @@ vout   output    buffer output, high impedance while en is low
 en     input     enable, active high, core-domain logic level
 light  input     load range, taken at each wake-up (Section 5): low for
                  the full range, high for the light range
+trimk  input     bit k of the offset trim code trim[6:0], k = 0 to 6, on
+                 the nets trim6 .. trim0, static, offset binary (Section 9)
 clk    input     16 MHz clock (62.5 ns), gated inside by en
 ready  output    asserted once the output has settled after en rose
 ====== ========= ======================================================
@@ -161,7 +163,9 @@ Flow         tobra_seq as routed by the OpenROAD flow
 Model        the Python model, fed from simulations at the same corner
 ============ ==================================================================
 
-The runs that made the figures are listed below. Run A gives the minimum,
+The figures of Sections 3 to 8 come from run A, on the design before the
+offset trim was added, and the trim's figures and what it moved from run B
+(Section 9). The runs that made the figures are listed below. Run A gives the minimum,
 typical and maximum of every row, from the figures that signoff keeps for
 each corner (spec/values.csv of the run) and from each bench's log, and its
 model benches give the model's figures. Runs P and C are made on the same
@@ -183,6 +187,12 @@ C   make characteristics (doc/characteristics.py) at commit 7886f17, which
     build/characteristics/table.md
 X   make crossings-drawn at commit 7886f17, the bias, loop, step, hiz and
     wake testbenches at nine crossings on both extracted blocks (Section 8.2)
+B   signoff run on signoff/tobra_amp.toml and signoff/tobra_drive.toml at
+    commit cb3667e, with the offset trim; each ended SIGNOFF PASS
+    (Section 9)
+T   make record-trim at commit 232876e, the trim sweep, the model bench and
+    40 trim searches at each corner and the model's trim record, with the
+    plots of Section 9 drawn from it by doc/trim_plots.py
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -699,6 +709,13 @@ tobra_amp  vbff     met3  15.8 to 16.6 4.5 to 186.2
 tobra_amp  out_en   met3  17.4 to 18.2 15.2 to 119.5
 tobra_amp  pre      met3  19.0 to 19.8 14.4 to 15.4
 tobra_amp  light_en met3  22.2 to 23.0 16.8 to 120.3
+tobra_amp  trim6    met3  3.8 to 4.6   99.1 to 100.6
+tobra_amp  trim5    met3  11.0 to 11.8 99.9 to 101.4
+tobra_amp  trim4    met3  12.6 to 13.4 100.6 to 102.1
+tobra_amp  trim3    met3  14.2 to 15.0 101.4 to 102.9
+tobra_amp  trim2    met3  19.0 to 19.8 102.1 to 103.6
+tobra_amp  trim1    met3  28.6 to 29.4 102.9 to 104.4
+tobra_amp  trim0    met3  31.8 to 32.6 103.6 to 105.1
 tobra_bias vdd      met3  1.0 to 3.0   48.4 to 122.0
 tobra_bias vss      met3  3.8 to 5.8   1.6 to 102.3
 tobra_bias bias_en  met3  6.6 to 7.4   77.2 to 96.4
@@ -717,8 +734,12 @@ end), the interdigitated mirror, the clamps with the PMOS of both inverters
 and of the range gate, the two headers beside M5 with the light segments
 side by side in the middle, M6 with its light segment first and then the
 gate switch and the rest's pull-down, and the Rb and Rz strips with Cf to
-their right. The seven Cc units are placed at the top. The inner nets of the
-range gate and the segments (gr, rest_n, hsrcl and hsrcr) are not labelled. Each block has its own tap ring. The pictures below are made by
+their right. The seven Cc units are placed at the top. The trim's unit row,
+its steering switches and inverters are placed beside the pair, the mirror
+and the clamps, in the white space to their right. The inner nets of the
+range gate and the segments (gr, rest_n, hsrcl and hsrcr) are not labelled.
+With the trim the core keeps its outline, and its wiring is 2.15 pF (run B).
+Each block has its own tap ring. The pictures below are made by
 make picture from the GDS files.
 
 .. figure:: tobra_amp_layout.png
@@ -831,6 +852,12 @@ caught them.
        which COUPLE sets too, so ready rises six cycles early
      - sequencer_bench
      - fails in run A with 3563 failed checks of 14162 (design notes, 3.8)
+   * - trim_bits_swapped
+     - the stacks of trim bits 1 and 0 swapped in the layout script, built
+       by make -B gds, so bit 0 steers two LSB and bit 1 one
+     - trim_step_min
+     - fails at all five corners in run B, -0.112 to -0.097 mV against the
+       limit above zero
    * - light_header_on_rest
      - the gates of the light segment's header drawn on rest_n instead of
        en_n in the layout script, built by make -B gds, so in the light
@@ -864,3 +891,118 @@ Their results are given below.
        95 % interval is 0.6669 to 1.0454 mV; largest model offset 4.216 mV,
        no sample beyond 10 mV
      - make record-offset at commit 7886f17 (model records, Section 2)
+
+9. Offset trim
+==============
+
+9.1 Circuit and coding
+----------------------
+
+A seven-bit current-steering DAC in tobra_amp trims the input offset. Its
+unit is an NMOS of w=0.42 um and l=17.5 um on vbff, the gate of the M6 unit,
+and carries about 130 nA (four LSB) at tt. Bits 6 to 2 hold 16, 8, 4, 2 and 1
+units, interleaved about the middle of one row, and bits 1 and 0 are stacks
+of two and four strips in series. Every unit current always flows. A set bit
+steers its current from the mirror node to node A through an NMOS switch,
+and a clear bit steers it to the mirror node, so the correction is
+(2 code - 127) LSB and the load on the first stage does not move with the
+code. The table gives the coding.
+
+=============== ============================================================
+Item            Value
+=============== ============================================================
+Pins            trim6 .. trim0 (trim[6:0]), static, VDD logic level
+Coding          offset binary, code = sum of 2^k trimk
+Sign            vout - vin rises with the code
+Mid code        64; codes 63 and 64 lie half a step either side of the
+                untrimmed offset, so a die with no offset takes one of them
+Supply cost     4.3 uA at tt (0.6988 against 0.6946 mA, runs B and A)
+Power-down      vbff is clamped to VSS, so no unit conducts at any code
+=============== ============================================================
+
+9.2 Range and step
+------------------
+
+The sweep testbench (bench/trim_sweep.sp) runs all 128 codes at the nominal
+devices at 1.15 V input, in one run at each corner. The range is taken from
+the mid code to each end code. The figures of run B (signoff run
+signoff/tobra_drive.toml at commit cb3667e) are listed below.
+
+========================= ======= ======= ======= ======= ======= ======= ====
+Figure                    Limit   tt      ss_cold ss_hot  ff_cold ff_hot  Unit
+========================= ======= ======= ======= ======= ======= ======= ====
+Range below the mid code  >= 4    6.362   6.218   6.212   6.727   7.228   mV
+Range above the mid code  >= 4    6.262   6.124   6.116   6.622   7.108   mV
+Largest step              <= 0.15 0.1001  0.1003  0.0987  0.1061  0.1219  mV
+Smallest step             > 0     0.0960  0.0892  0.0923  0.1005  0.1091  mV
+========================= ======= ======= ======= ======= ======= ======= ====
+
+The smallest step is positive at every corner, so the trim is monotonic over
+all 128 codes. The unit on vbff gains on the short vbff device as the
+temperature falls while the pair's I/gm1 rises, so the step stays within
+0.089 to 0.122 mV over the corners. The offset against the code at tt is
+shown below (run T).
+
+.. figure:: plot_trim_sweep.png
+
+   Offset at 1.15 V input against the trim code, and the step between
+   adjacent codes, at tt with the nominal devices (run T).
+
+9.3 Trim procedure
+------------------
+
+A test program trims each die once, at 27 C and 1.8 V, with the macro in the
+full range, en high after ready, and 1.15 V on vin. It finds the code by
+successive approximation, MSB first, from the sign of vout - vin, then
+measures the two codes that bracket zero and keeps the nearer. The code is
+written to the chip's trim register and holds at every supply and
+temperature. The trim search bench (bench/trim_search.py) runs exactly this
+in one ngspice run for each mismatch sample, then sets the corner's supply
+and temperature and measures the trimmed offset again with the same draw.
+
+9.4 Residual over supply and temperature
+----------------------------------------
+
+The table gives the trimmed offset of 40 mismatch samples at each corner's
+process, at the trim conditions and at the corner's own supply and
+temperature, from run B. Their codes run from 35 to 84.
+
+========== ============= ========================= ==========================
+Corner     Codes         Residual at 27 C, 1.8 V   Residual at the corner
+                         (mV, limit +-0.1)         (mV, limit +-1)
+========== ============= ========================= ==========================
+tt         38 to 80      -0.047 to 0.049           -0.047 to 0.049
+ss_cold    35 to 84      -0.045 to 0.058           -0.217 to -0.009
+ss_hot     35 to 84      -0.045 to 0.058           -0.087 to 0.189
+ff_cold    40 to 76      -0.058 to 0.051           -0.176 to 0.068
+ff_hot     40 to 76      -0.058 to 0.051           0.015 to 0.463
+========== ============= ========================= ==========================
+
+At tt the corner's conditions are the trim conditions, so both columns are
+equal. The largest residual at a corner is 0.46 mV, at ff_hot, where the
+systematic offset and the step both move with the temperature. The model's
+record over 100,000 samples is given beside the transistor samples below
+(run T and the model records, Section 3).
+
+.. figure:: plot_trim_residual.png
+
+   Trimmed offset at each corner's supply and temperature, model and
+   transistor samples (run T).
+
+9.5 Cost and checks
+-------------------
+
+The trim adds 4.3 uA of supply current at tt and 0.17 nV/rtHz of input
+noise at 1 MHz at the mid code (11.348 against 11.178 nV/rtHz, runs B and
+A), within the budgets of 10 uA and 0.5 nV/rtHz. It adds 0.27 pF of wiring
+to the core (2.15 against 1.88 pF) in the same outline. The loop testbench
+at codes 0 and 127 at ss_hot and ff_hot, run once outside CI at commit
+cb3667e (signoff sim signoff/tobra_drive.toml loop --corner C --at trim=N),
+gave at least 57.79 deg of phase margin and 12.36 MHz of unity-gain
+bandwidth with 50 pF and 20 kOhm, and 67.95 deg in the light range, so no
+binding row moves at the end codes. The DC gain stretch goal, already
+missed at the slow corners, is now also missed at ff_hot (65.86 dB at the
+mid code, run B), because the steering switches load node A. The planted
+fault trim_bits_swapped swaps the stacks of bits 1 and 0 in the layout
+script, built by make -B gds, and fails trim_step_min at all five corners
+(-0.112 to -0.097 mV in run B).

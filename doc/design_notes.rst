@@ -10,8 +10,8 @@ tobra-drive design notes
 Each note records one failure met while the design was built, with its cause
 and its fix. Sections 1 to 3 cover the blocks, Section 4 the runs made outside
 CI, Section 5 the layout of the amplifier core, Section 6 the model of the
-buffer, Section 7 the layout of the bias reference and Section 8 the load
-range. Figures of the first
+buffer, Section 7 the layout of the bias reference, Section 8 the load
+range and Section 9 the offset trim. Figures of the first
 cut, which was judged on its schematic, come from the sign-off run of commit
 d869e95 (make test), figures of the drawn core from the run of commit a844c40
 (bash .ci/run on a clean clone), figures with both analog blocks drawn from
@@ -1050,3 +1050,48 @@ buffer (light_en), the range latch with its logic in the sequencer, the range
 gate of the core and the split header. The power-down current at ff_hot rose
 from 0.679 to 1.080 uA, against the 10 uA limit, and that at tt fell from
 0.210 to 0.191 uA. The share of each part was not measured.
+
+9. Offset trim
+==============
+
+The trim (datasheet, Section 9) steers 127 LSB of unit current between node
+A and the mirror node. Figures of this section come from run B of the
+datasheet (signoff run at commit cb3667e) unless another run is named.
+
+9.1 Units on vbn or a copy of the tail spread the step too far
+---------------------------------------------------------------
+A unit that copies the tail current moves the input by a step in proportion
+to I_tail/gm1, which spreads by 1.6 over the corners (0.073 V at ss_cold to
+0.116 V at ff_hot, from the model parameters of run A), and 127
+long unit gates on vbn would add several picofarads to the node that the
+bias start-up charges. The units sit on vbff instead, the gate of the short
+M6 unit. Their long channel gains on that short device as the temperature
+falls, while the pair's I/gm1 rises, so the step stays within 0.089 to
+0.122 mV over the corners, and vbn keeps its load (bias start-up
+359.9 ns at ss_hot, as before the trim).
+
+9.2 One device of many fingers is not many units
+------------------------------------------------
+The kit moves an instance's corner threshold with its total width, so one
+device of nf=16 differed from 16 unit instances by up to 8 % at ss_cold.
+Every unit is an instance of its own. Bits 1 and 0 are stacks of two and
+four strips in series, which pass less than their share, so their strips are
+widened to 0.455 and 0.48 um, within the width bin of the unit, to keep
+every step within 0.1 LSB.
+
+9.3 The steering switches cost the DC gain at ff_hot
+----------------------------------------------------
+The switches and units hang on node A and on the mirror node. The DC gain at
+ff_hot fell from 66.43 dB (run A) to 65.86 dB at the mid code, under the
+stretch goal of 66 dB, which was already missed at ss_hot and ss_cold. The
+row gates nothing, and signoff/pending states it. No attempt was made to win
+it back at this stage.
+
+9.4 Residual at the corners
+---------------------------
+With the code found at 27 C and 1.8 V, the 40 samples' residual at the
+corner's own supply and temperature is 0.46 mV at worst (ff_hot), within
+the 1 mV row, and within 0.058 mV at the trim conditions, against 0.1 mV.
+The code chosen at 27 C cannot follow the drift of the systematic offset or
+of the step with the temperature; the share of each at ff_hot was not
+separated.

@@ -24,7 +24,8 @@ with the split output stage), in which every bench simulates both analog
 blocks as extracted, and from run C (make characteristics at the same
 commit). Another run is named where it is used, and the failing cases name
 their own runs. Runs outside CI are listed with their commands in the design
-notes, Section 4. DR-23 belongs to the offset trim, which is not built yet.
+notes, Section 4. DR-23, and the trim's part of DR-24, come from run B
+(signoff run at commit cb3667e, with the offset trim).
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +342,22 @@ notes, Section 4. DR-23 belongs to the offset trim, which is not built yet.
        bias start-up 244.7 to 359.9 ns, limit 1000 ns. On the schematic at
        commit 72af689 every figure equals that of commit b403dab (design
        notes, 7.4).
+   * - DR-23 a six-bit trim cannot hold its range and its step over
+       temperature
+     - A DAC that tracks the reference with 31 steps above the mid code
+       needs a step of 0.129 mV at -40 C for +-4 mV, which grows to about
+       0.22 mV at 125 C, over the 0.15 mV limit.
+     - high
+     - Seven bits, trim[6:0], with 63 steps above the mid code. The units
+       sit on vbff, whose long channel gains on the short vbff device as
+       the temperature falls, so the step spreads only from 0.089 to
+       0.122 mV over the corners (design notes, 9.1). The search ends on the
+       nearer of the two codes that bracket zero.
+     - Rows trim_range_below and trim_range_above (6.116 mV or more),
+       trim_step_max (0.1219 mV at worst) and trim_step_min (0.0892 mV or
+       more) at every corner in run B, and trim_residual (within
+       0.058 mV) and trim_corner_residual (0.463 mV at worst) over 40
+       samples at every corner.
    * - DR-24 rows with samples run at tt alone, and a command ignores at
      - A residual row with samples and no corners runs only at tt, and
        model/tobra_bench.py fixed its load at 50 pF and 20 kOhm, so a
@@ -350,13 +367,15 @@ notes, Section 4. DR-23 belongs to the offset trim, which is not built yet.
        SIGNOFF_CLOAD and SIGNOFF_RLOAD (model_range) or from its command
        line (model), fails when one is missing or given twice, and prints
        model_light, model_cload_pf and model_rload_kohm. The
-       mismatch_bandwidth row lists its corners. The trim's residual rows
-       come with the offset trim.
+       mismatch_bandwidth row lists its corners, and so do the trim's two
+       residual rows, all five.
      - Row model_settling_light at every corner in run A: 5.08 to 8.88 %,
        with the bench printing light 1, 10 pF and 100 kOhm. The model's
        unit tests check the conditions and that the light and full ranges'
        phase margins differ (8 deg at tt); the case on their rises is a
-       listed miss (design notes, 8.5).
+       listed miss (design notes, 8.5). In run B trim_corner_residual
+       ranges over the five corners, -0.217 to 0.463 mV, where tt alone
+       would have given the trim conditions' -0.047 to 0.049 mV.
    * - DR-25 the power-down glitch measure reads the load's decay
      - wake at every corner: the largest move in 200 ns reads the decay
        through the load itself, 157 to 204 mV with no glitch at all.

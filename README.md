@@ -9,7 +9,9 @@ is AC-coupled from the first-stage output, so the output transconductance is
 gm5 + gm6, while its quiescent current is set by a mirror. The pin light
 selects a light-load range at each wake-up, for 10 pF in parallel with
 100 kOhm and lighter loads, which runs the output stage on a light segment
-for 0.264 mA instead of 0.695 mA at typical.
+for 0.264 mA instead of 0.695 mA at typical. A static seven-bit code on
+trim6 .. trim0 trims the input offset over +-6 mV in steps of 0.09 to
+0.12 mV.
 
 ```
                 ┌────────────────┐ bias_en, pre  ┌──────────────┐  vbn, vbff  ┌──────────────────────────────┐
@@ -23,67 +25,73 @@ for 0.264 mA instead of 0.695 mA at typical.
 ```
 
 The results below are spec/table.md of `signoff run signoff/tobra_drive.toml`
-at commit 7886f17, run A of the datasheet, with the netlists of each row
-added. signoff/tobra_amp.toml and signoff/tobra_bias.toml ended SIGNOFF PASS
-in the same run, and so did signoff/tobra_drive.toml, with its four planted
-faults caught. Every bench simulates both analog blocks, tobra_amp and
-tobra_bias, as extracted from their layouts. signoff marks the whole-macro
-rows "on the schematic" because the kit buffers and the gate-level sequencer
-are simulated from the kit's SPICE netlists, with no layout extracted, so the
-last column names the netlists that each figure comes from. The DC gain
-stretch goal is missed at 1.3 V input at the slow corners, gates nothing, and
-stands in signoff/pending as out of reach after three recorded attempts
+at commit cb3667e (run B of the datasheet), with the netlists of each row
+added. signoff/tobra_amp.toml and signoff/tobra_drive.toml ended SIGNOFF PASS
+in the same run, with the five planted faults of signoff/tobra_drive.toml
+caught. Every bench simulates both analog blocks, tobra_amp and tobra_bias,
+as extracted from their layouts, at the trim's mid code (64). signoff marks
+the whole-macro rows "on the schematic" because the kit buffers and the
+gate-level sequencer are simulated from the kit's SPICE netlists, with no
+layout extracted, so the last column names the netlists that each figure
+comes from. The DC gain stretch goal is missed at 1.3 V input at the slow
+corners and at ff_hot, gates nothing, and stands in signoff/pending
 (Section 7). The sequencer and flow benches have no analog corner, and
 signoff lists their rows under tt; the flow's slacks are the worse of its
 slow and fast Liberty corners (datasheet, Section 3.5). The rows after the
 specification's are the project's own: the mismatch bandwidth and the model's
-noise, and then the load range's rows, whose Where column gives the range
-(light) and the load (cload, rload) of each figure. The last three are the
-wrong range's goals, which gate nothing.
+noise, the load range's rows, whose Where column gives the range (light) and
+the load (cload, rload) of each figure, the wrong range's three goals, which
+gate nothing, and the offset trim's rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 57.891 | deg | ff_hot | 57.891 | 79.663 | met | both blocks extracted |
-| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 12.475 | MHz | ss_hot | 12.475 | 18.88 | met | both blocks extracted |
-| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 114.19 | ns | ss_cold | 62.858 | 114.19 | met | both blocks extracted |
-| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 125.55 | ns | ss_cold | 63.131 | 125.55 | met | both blocks extracted |
+| Phase margin in unity gain, 50 pF and 20 kOhm load | at least 50 | 57.715 | deg | ff_hot | 57.715 | 79.049 | met | both blocks extracted |
+| Unity-gain bandwidth, 50 pF and 20 kOhm load | at least 10 | 12.44 | MHz | ss_hot | 12.44 | 18.846 | met | both blocks extracted |
+| Settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 113.81 | ns | ss_cold | 62.894 | 113.81 | met | both blocks extracted |
+| Settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 125.27 | ns | ss_cold | 63.465 | 125.27 | met | both blocks extracted |
 | Share of 40 samples with phase margin of 45 deg or more and offset within 10 mV at 1.15 V | at least 0.95 | 1 |  | ss_cold, mean of 40 samples | 1 | 1 | met | both blocks extracted |
-| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.0975 | us | ss_cold | 0.71607 | 1.0975 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Active supply current | at most 2.2 | 0.69456 | mA | tt | 0.69456 | 0.69456 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
-| Power-down supply current | at most 10 | 1.0803 | uA | ff_hot | 1.0803 | 1.0803 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
-| DC open-loop gain | at least 66 | 60.522 | dB | ss_hot | 60.522 | 71.059 | missed (stretch) | both blocks extracted |
-| Input-referred noise at 1 MHz | at most 12 | 11.178 | nV/rtHz | tt | 11.178 | 11.178 | met (stretch) | both blocks extracted |
-| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0022496 | uA | ff_hot | 0.00042329 | 0.0022496 | met | both blocks extracted |
-| Ready rise after the output has settled within 1 mV | at least 0 | 473.2 | ns | ss_cold | 473.2 | 855.04 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.0671 | us | ss_cold | 0.71083 | 1.0671 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Ready rise after settling, for every enable toggle | at least 0 | 498.73 | ns | ss_cold | 498.73 | 863.05 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Whole macro, largest output error after ready, typical | at most 10 | 0.17235 | mV | tt | 0.17235 | 0.17235 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Whole macro, largest output error after ready | at most 10 | 0.44859 | mV | ff_hot | 0.067878 | 0.44859 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Wake-up, enable to output settled within 1 mV, whole macro | at most 2 | 1.208 | us | ff_hot | 0.81796 | 1.208 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Active supply current | at most 2.2 | 0.69884 | mA | tt | 0.69884 | 0.69884 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| Power-down supply current | at most 10 | 1.0719 | uA | ff_hot | 1.0719 | 1.0719 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| DC open-loop gain | at least 66 | 60.352 | dB | ss_hot | 60.352 | 70.865 | missed (stretch) | both blocks extracted |
+| Input-referred noise at 1 MHz | at most 12 | 11.348 | nV/rtHz | tt | 11.348 | 11.348 | met (stretch) | both blocks extracted |
+| Output current with enable low, output held at VSS and at VDD | at most 1 | 0.0018747 | uA | ss_hot | 6.5537e-05 | 0.0018747 | met | both blocks extracted |
+| Ready rise after the output has settled within 1 mV | at least 0 | 362.94 | ns | ff_hot | 362.94 | 752.92 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Wake-up after enable toggles at every phase of the sequence | at most 2 | 1.2581 | us | ff_cold | 0.80103 | 1.2581 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Ready rise after settling, for every enable toggle | at least 0 | 363.2 | ns | ff_hot | 363.2 | 764.85 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Whole macro, largest output error after ready, typical | at most 10 | 0.30169 | mV | tt | 0.30169 | 0.30169 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Whole macro, largest output error after ready | at most 10 | 0.66306 | mV | ff_hot | 0.18801 | 0.66306 | met on the schematic | both blocks extracted, sequencer by d_cosim |
 | Bias start-up, enable to reference current within 1 percent | at most 1000 | 359.88 | ns | ss_hot | 244.69 | 359.88 | met | both blocks extracted |
-| Model settling time against the transistors | at most 15 | 6.448 | % | ss_cold | 2.983 | 6.448 | met | model, and both blocks extracted |
+| Model settling time against the transistors | at most 15 | 6.673 | % | ss_cold | 2.968 | 6.673 | met | model, and both blocks extracted |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
 | Sequencer reset test in Icarus, unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met | sequencer RTL in Icarus |
 | Sequencer setup slack, slow and fast, 5 percent derate | at least 0 | 6.3042 | ns | tt | 6.3042 | 6.3042 | met | routed sequencer |
 | Sequencer hold slack, slow and fast, 5 percent derate | at least 0 | 0.1184 | ns | tt | 0.1184 | 0.1184 | met | routed sequencer |
 | Sequencer routing and DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| Unity-gain bandwidth of every one of 40 mismatch samples, 50 pF and 20 kOhm load | at least 10 | 11.331 | MHz | ss_cold sample 2 | 11.331 | 14.413 | met | both blocks extracted |
-| Model input noise at 1 MHz against .noise | at least -15, at most 15 | -1.639 | % | ff_cold | -1.639 | -1.386 | met | model, and both blocks extracted |
-| Light range, phase margin in unity gain, 10 pF and 100 kOhm load | at least 50 | 68.112 | deg | ff_hot cload=10p light=1 rload=100k | 68.112 | 84.378 | met | both blocks extracted |
-| Light range, unity-gain bandwidth, 10 pF and 100 kOhm load | at least 10 | 11.413 | MHz | ss_hot cload=10p light=1 rload=100k | 11.413 | 19.431 | met | both blocks extracted |
-| Light range, settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 108.38 | ns | ss_cold cload=10p light=1 rload=100k | 51.995 | 108.38 | met | both blocks extracted |
-| Light range, settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 121.78 | ns | ss_cold cload=10p light=1 rload=100k | 55.381 | 121.78 | met | both blocks extracted |
-| Light range, wake-up, enable to output settled within 1 mV | at most 2 | 1.2011 | us | ff_cold cload=10p light=1 rload=100k | 0.70847 | 1.2011 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Light range, ready rise after the output has settled within 1 mV | at least 0 | 369.99 | ns | ff_cold cload=10p light=1 rload=100k | 369.99 | 862.04 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Light range, whole macro, largest output error after ready | at most 10 | 0.73366 | mV | ff_hot cload=10p light=1 rload=100k | 0.19422 | 0.73366 | met on the schematic | both blocks extracted, sequencer by d_cosim |
-| Light range, active supply current with the gate-level sequencer | at most 0.3 | 0.26437 | mA | tt cload=10p light=1 rload=100k | 0.26437 | 0.26437 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
-| Light range, model settling time against the transistors | at most 15 | 8.884 | % | ff_hot cload=10p light=1 rload=100k | 5.079 | 8.884 | met | model, and both blocks extracted |
-| Full range, phase margin in unity gain, 10 pF and 100 kOhm load | at least 50 | 91.843 | deg | ff_hot cload=10p light=0 rload=100k | 91.843 | 107.08 | met | both blocks extracted |
-| Full range, unity-gain bandwidth, 10 pF and 100 kOhm load | at least 10 | 14.381 | MHz | ss_cold cload=10p light=0 rload=100k | 14.381 | 25.886 | met | both blocks extracted |
-| Full range, settling to 1 mV, 1.0 V to 1.3 V, 10 pF and 100 kOhm load | at most 300 | 126.62 | ns | ss_cold cload=10p light=0 rload=100k | 66.794 | 126.62 | met | both blocks extracted |
-| Full range, settling to 1 mV, 1.3 V to 1.0 V, 10 pF and 100 kOhm load | at most 300 | 138.17 | ns | ss_cold cload=10p light=0 rload=100k | 73.219 | 138.17 | met | both blocks extracted |
-| Light range with 50 pF and 20 kOhm, phase margin (goal) | at least 30 | 40.141 | deg | ff_hot cload=50p light=1 rload=20k | 40.141 | 54.653 | met (stretch) | both blocks extracted |
-| Light range with 50 pF and 20 kOhm, settling, 1.0 V to 1.3 V | at most 300 | 190.15 | ns | ff_hot cload=50p light=1 rload=20k | 158.49 | 190.15 | met (stretch) | both blocks extracted |
-| Light range with 50 pF and 20 kOhm, settling, 1.3 V to 1.0 V | at most 300 | 179.46 | ns | ss_cold cload=50p light=1 rload=20k | 153.15 | 179.46 | met (stretch) | both blocks extracted |
+| Unity-gain bandwidth of every one of 40 mismatch samples, 50 pF and 20 kOhm load | at least 10 | 11.492 | MHz | ss_cold sample 27 | 11.492 | 13.998 | met | both blocks extracted |
+| Model input noise at 1 MHz against .noise | at least -15, at most 15 | -2.777 | % | ff_cold | -2.777 | -2.388 | met | model, and both blocks extracted |
+| Light range, phase margin in unity gain, 10 pF and 100 kOhm load | at least 50 | 67.869 | deg | ff_hot cload=10p light=1 rload=100k | 67.869 | 83.786 | met | both blocks extracted |
+| Light range, unity-gain bandwidth, 10 pF and 100 kOhm load | at least 10 | 11.383 | MHz | ss_hot cload=10p light=1 rload=100k | 11.383 | 19.402 | met | both blocks extracted |
+| Light range, settling to 1 mV, input step 1.0 V to 1.3 V | at most 300 | 108.31 | ns | ss_cold cload=10p light=1 rload=100k | 51.994 | 108.31 | met | both blocks extracted |
+| Light range, settling to 1 mV, input step 1.3 V to 1.0 V | at most 300 | 121.41 | ns | ss_cold cload=10p light=1 rload=100k | 55.326 | 121.41 | met | both blocks extracted |
+| Light range, wake-up, enable to output settled within 1 mV | at most 2 | 1.2083 | us | ff_hot cload=10p light=1 rload=100k | 0.82324 | 1.2083 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Light range, ready rise after the output has settled within 1 mV | at least 0 | 362.24 | ns | ff_hot cload=10p light=1 rload=100k | 362.24 | 747.52 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Light range, whole macro, largest output error after ready | at most 10 | 0.96785 | mV | ff_hot cload=10p light=1 rload=100k | 0.317 | 0.96785 | met on the schematic | both blocks extracted, sequencer by d_cosim |
+| Light range, active supply current with the gate-level sequencer | at most 0.3 | 0.26853 | mA | tt cload=10p light=1 rload=100k | 0.26853 | 0.26853 | met on the schematic | both blocks extracted, sequencer as routed kit cells |
+| Light range, model settling time against the transistors | at most 15 | 9.249 | % | ff_hot cload=10p light=1 rload=100k | 5.715 | 9.249 | met | model, and both blocks extracted |
+| Full range, phase margin in unity gain, 10 pF and 100 kOhm load | at least 50 | 91.621 | deg | ff_hot cload=10p light=0 rload=100k | 91.621 | 106.45 | met | both blocks extracted |
+| Full range, unity-gain bandwidth, 10 pF and 100 kOhm load | at least 10 | 14.309 | MHz | ss_cold cload=10p light=0 rload=100k | 14.309 | 25.78 | met | both blocks extracted |
+| Full range, settling to 1 mV, 1.0 V to 1.3 V, 10 pF and 100 kOhm load | at most 300 | 126.45 | ns | ss_cold cload=10p light=0 rload=100k | 66.862 | 126.45 | met | both blocks extracted |
+| Full range, settling to 1 mV, 1.3 V to 1.0 V, 10 pF and 100 kOhm load | at most 300 | 137.97 | ns | ss_cold cload=10p light=0 rload=100k | 73.232 | 137.97 | met | both blocks extracted |
+| Light range with 50 pF and 20 kOhm, phase margin (goal) | at least 30 | 40.014 | deg | ff_hot cload=50p light=1 rload=20k | 40.014 | 54.183 | met (stretch) | both blocks extracted |
+| Light range with 50 pF and 20 kOhm, settling, 1.0 V to 1.3 V | at most 300 | 190.89 | ns | ff_hot cload=50p light=1 rload=20k | 158.36 | 190.89 | met (stretch) | both blocks extracted |
+| Light range with 50 pF and 20 kOhm, settling, 1.3 V to 1.0 V | at most 300 | 180.88 | ns | ss_cold cload=50p light=1 rload=20k | 162.35 | 180.88 | met (stretch) | both blocks extracted |
+| Offset trim, range from the mid code down to code 0 | at least 4 | 6.212 | mV | ss_hot | 6.212 | 7.2282 | met | both blocks extracted |
+| Offset trim, range from the mid code up to code 127 | at least 4 | 6.1156 | mV | ss_hot | 6.1156 | 7.1081 | met | both blocks extracted |
+| Offset trim, largest step between adjacent codes | at most 0.15 | 0.12188 | mV | ff_hot | 0.09867 | 0.12188 | met | both blocks extracted |
+| Offset trim, smallest step between adjacent codes | at least 0.001 | 0.089188 | mV | ss_cold | 0.089188 | 0.10911 | met | both blocks extracted |
+| Trimmed offset of every one of 40 mismatch samples at 27 C and 1.8 V | at least -0.1, at most 0.1 | -0.058209 | mV | ff_cold sample 10 | -0.058209 | 0.057997 | met | both blocks extracted |
+| Trimmed offset of every one of 40 mismatch samples at the corner's supply and temperature | at least -1, at most 1 | 0.46324 | mV | ff_hot sample 36 | -0.21654 | 0.46324 | met | both blocks extracted |
 
 ## 1. Set-up
 
@@ -158,6 +166,7 @@ The macro has the following pins.
 | vout | output | buffer output, high impedance while en is low |
 | en | input | enable, active high, core-domain logic level |
 | light | input | load range, taken at each wake-up: low for the full range (50 pF in parallel with 20 kOhm, down to 10 pF in parallel with 100 kOhm), high for the light range (10 pF in parallel with 100 kOhm and lighter) |
+| trim6 .. trim0 | input | offset trim code trim[6:0], static, offset binary with trim6 the MSB; the code rises with the offset vout - vin (datasheet, Section 9) |
 | clk | input | 16 MHz bench clock, gated inside by en |
 | ready | output | high once the output has settled after en rose |
 
@@ -168,7 +177,7 @@ and the sequencer is synthesisable SystemVerilog.
 
 | Block | File | Function |
 |---|---|---|
-| tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch. M5, its header and M6 are split into a light segment and the rest, which the range gate turns off in the light range |
+| tobra_amp | netlist/tobra_amp.spice, layout/tobra_amp.py | NMOS input pair with low-Vt PMOS mirror, low-Vt PMOS common source M5 behind a regular-Vt header, feed-forward sink M6 with Cf and Rb, Rz and Cc, power-down clamps and the precharge switch. M5, its header and M6 are split into a light segment and the rest, which the range gate turns off in the light range. A seven-bit current-steering DAC on vbff steers 127 LSB units between node A and the mirror node for the offset trim |
 | tobra_bias | netlist/tobra_bias.spice, layout/tobra_bias.py | beta-multiplier reference (10 uA at tt, K = 8), start-up injector, power-down clamps, the vbff leg and its boost leg while pre is high |
 | tobra_seq | rtl/tobra_seq.sv | clock gate on the raw en, enable synchroniser, range latch, counter and phase state machine; flow/ takes it through the stock OpenROAD flow for sky130hd |
 | tobra_drive | netlist/tobra_drive.spice | top level; drives each control line through a kit buffer. A testbench includes one view of tobra_seq ahead of it: the RTL by d_cosim (netlist/tobra_seq_cosim.spice), or, in the supply testbench, the routed kit cells (build/flow/tobra_seq.spice) |
@@ -216,11 +225,11 @@ Both analog blocks are drawn with the klayout.db module from layer
 rectangles, by layout/tobra_amp.py and layout/tobra_bias.py, which share the
 primitives of layout/primitives.py (finger array, MIM unit, resistor strip,
 tap ring and via stack). The table gives their sizes, the area_um2 and
-wiring_fF figures of the run of commit 7886f17.
+wiring_fF figures of the run of commit cb3667e (run B of the datasheet).
 
 | Block | Width (um) | Height (um) | Area (um^2) | Wiring (fF) |
 |---|---|---|---|---|
-| tobra_amp | 108.3 | 283.5 | 30,719 | 1,884 |
+| tobra_amp | 108.3 | 283.5 | 30,719 | 2,151 |
 | tobra_bias | 72.7 | 134.9 | 9,807 | 520 |
 
 Each block has its own configuration of kind analog, signoff/tobra_amp.toml
@@ -239,8 +248,10 @@ the light segments side by side in the middle, M6 with its light segment
 first and then the gate switch and the rest's pull-down, and the Rb and Rz
 strips with Cf to their right. The seven Cc units sit at the top, and the
 met3 trunks that join the blocks run up the left side. Each block has its
-own tap ring. The inner nets of the range gate and the segments are not
-labelled.
+own tap ring. The trim's unit row, its steering switches and inverters are
+placed beside the pair, the mirror and the clamps, in the white space to
+their right, and trim6 .. trim0 are labelled on met3. The inner nets of the
+range gate and the segments are not labelled.
 
 ![Layout of tobra_amp](doc/tobra_amp_layout.png)
 
@@ -258,15 +269,16 @@ met3 trunks on the left. Both pictures are generated by `make picture`.
 
 signoff/pending lists every row that is not met, with its reason, and CI
 prints it. It now holds one row: the DC gain stretch goal, which is missed at
-1.3 V input at the slow corners and which three recorded attempts did not
-reach (design notes, 1.11). It also lists, as a comment, one model unit test
+1.3 V input at the slow corners, and since the offset trim also at ff_hot,
+and which three recorded attempts did not reach (design notes, 1.11 and
+9.3). It also lists, as a comment, one model unit test
 that fails its bar and runs as an expected failure (design notes, 8.5). The
 power-down glitch (66 to 88 mV with 50 pF, 177 to 290 mV with the light
 range's 10 pF) is above the review's goal of about 10 mV, which gates
 nothing (design notes, 1.13, 1.14 and 8.6). With 10 pF in the full range the
 loop's gain margin is 5 to 8 dB, which no row judges (design notes, 8.2).
-The offset trim and the whole macro drawn as one block, with its LEF, are
-the stages that follow. The design review and its covering runs are in
+The whole macro drawn as one block, with its LEF, is the stage that
+follows. The design review and its covering runs are in
 doc/design_review.rst, design failures with their causes and fixes in
 doc/design_notes.rst, the model's long records in doc/records.rst, and the
 datasheet in doc/datasheet.rst.
