@@ -20,8 +20,8 @@ CODES = 128
 MID_CODE = 64
 WEIGHTS = [64, 32, 16, 8, 4, 2, 1]
 
-# Supplies of the fixture that follow vdd, with their share of it
-SUPPLIES = {"vdd": 1.0, "vbias": 1.0, "vouten": 1.0}
+# Sources of the fixture at vdd, beside vlight and the trim bits
+SUPPLIES = ["vdd", "vbias", "vouten"]
 
 # An offset this large means that the reference sat at zero current or that
 # the loop is open, so the operating point counts as failed
@@ -34,7 +34,7 @@ FOLLOW_LIMIT_MV = 50
 
 def supply_lines(vdd, light, temp):
     lines = [f"option temp = {temp:g}", f"let supply = {vdd:g}"]
-    lines += [f"alter {source} dc = {vdd * share:g}" for source, share in SUPPLIES.items()]
+    lines += [f"alter {source} dc = {vdd:g}" for source in SUPPLIES]
     lines.append(f"alter vlight dc = {vdd * light:g}")
     return lines
 
