@@ -234,8 +234,9 @@ def trim_units(x0, y0):
     strips += [(STACK0_W, "dac0", ""), (STACK0_W, "", ""), (STACK0_W, "", ""),
                (STACK0_W, "vss", ""), (STACK1_W, "dac1", ""), (STACK1_W, "vss", ""),
                (UNIT_W, "vss", "vss")]
-    bottom_jumpers = [(32, 33), (34, 35), (36, 37)]
-    top_jumpers = [(33, 34)]
+    first = 1 + len(unit_order())
+    bottom_jumpers = [(first, first + 1), (first + 2, first + 3), (first + 4, first + 5)]
+    top_jumpers = [(first + 1, first + 2)]
 
     contact_x = x0 + RING_GAP
     left = contact_x + 0.75
