@@ -781,8 +781,12 @@ and caught its four faults, in 8 min 49 s. Of its five stretch rows, the
 DC gain row is printed as missed (60.52 dB at ss_hot against 66 dB) and
 gates nothing. It stands in signoff/pending as out of reach after three
 recorded attempts (design notes, 1.11). The noise row and the wrong range's
-three goals are met. The model's 45 unit tests (make model-test) pass, with
-one listed miss run as an expected failure (design notes, 8.5).
+three goals are met. The model's 45 unit tests (make model-test) passed in run A, with
+one listed miss run as an expected failure (design notes, 8.5). In run B, with the offset trim,
+signoff/tobra_drive.toml met its 42 gating rows, the six of the trim among them, and caught
+its five faults, trim_bits_swapped among them, and signoff/tobra_amp.toml
+ended SIGNOFF PASS; the two runs took 16 min 23 s. With the trim's tests the
+model has 69 unit tests, one of them the listed expected failure.
 
 8.2 Crossings
 -------------
@@ -885,6 +889,13 @@ Their results are given below.
        (1.2959 V to 1.0007 V); no step over the 300 ns of the settling
        rows, and every step settled
      - make record-settling at commit 7886f17 (model records, Section 1)
+   * - Trimmed offset over 100,000 mismatch samples at each corner, the
+       code found at 27 C and 1.8 V, against the 40 transistor samples of
+       the trim search
+     - residual within 0.053 mV at the trim conditions and 0.595 mV at worst
+       at the corner (ff_hot); mean and sigma within 0.011 mV of the
+       transistors' at every corner
+     - make record-trim at commit 7d7acc7 (model records, Section 3)
    * - Offset over 100,000 mismatch samples at ss_cold and 1.15 V input,
        against the 40 transistor samples of the mismatch row
      - model sigma 0.9519 mV against 0.8142 mV for the transistors, whose
@@ -960,6 +971,12 @@ temperature. The trim search bench (bench/trim_search.py) runs exactly this
 in one ngspice run for each mismatch sample, then sets the corner's supply
 and temperature and measures the trimmed offset again with the same draw.
 
+The trim holds for the range in which it was found. The nominal offset at
+the mid code is 0.14 to 0.31 mV higher in the light range than in the full
+range (trim sweeps at tt, ss_cold and ff_hot at commit e9edcdb), so a die
+trimmed in the full range and run in the light range carries that shift as
+well. No search was run in the light range, and no row judges it.
+
 9.4 Residual over supply and temperature
 ----------------------------------------
 
@@ -981,8 +998,10 @@ ff_hot     40 to 76      -0.058 to 0.051           0.015 to 0.463
 At tt the corner's conditions are the trim conditions, so both columns are
 equal. The largest residual at a corner is 0.46 mV, at ff_hot, where the
 systematic offset and the step both move with the temperature. The model's
-record over 100,000 samples is given beside the transistor samples below
-(run T and the model records, Section 3).
+record over 100,000 samples (model records, Section 3, made at commit
+7d7acc7 on the same design) gives 0.595 mV at worst, at ff_hot, and its mean
+and sigma at each corner are within 0.011 mV of the transistor samples'. It
+is shown beside the transistor samples below.
 
 .. figure:: plot_trim_residual.png
 

@@ -1095,3 +1095,14 @@ the 1 mV row, and within 0.058 mV at the trim conditions, against 0.1 mV.
 The code chosen at 27 C cannot follow the drift of the systematic offset or
 of the step with the temperature; the share of each at ff_hot was not
 separated.
+
+9.5 ngspice in the trim's benches
+---------------------------------
+A failed op in .control leaves a new, empty plot, and the next let that
+reads it stops the run with "RHS invalid". The sweep resets each offset
+before its operating point and reads it after, and counts a code beyond
+50 mV as failed, so no stale value can stand. wrdata of vectors in the
+const plot writes one row, so the sweep echoes one line for each code.
+Plot names compared with eq are read as vectors, so the search compares
+them with strcmp. signoff appends a row's at values as .param lines at the
+end of the deck as well as in the header, so the last value wins.
