@@ -1106,3 +1106,17 @@ const plot writes one row, so the sweep echoes one line for each code.
 Plot names compared with eq are read as vectors, so the search compares
 them with strcmp. signoff appends a row's at values as .param lines at the
 end of the deck as well as in the header, so the last value wins.
+
+9.6 The supply testbench at the end codes, not traced
+-----------------------------------------------------
+The supply testbench was run once outside CI at ff_hot with --at trim=0 and
+--at trim=127 (signoff sim signoff/tobra_drive.toml supply --corner ff_hot
+--at trim=N at commit 467eb5d), which also ran it in the light range. The
+power-down current read 1.09 to 1.22 uA, within the 10 uA limit, and the
+output current in power-down (hiz) 0.0018 uA at both codes. In the light
+range at trim=0 the active current read 1000 mA, the value that the deck
+leaves when its measure fails, and at trim=127 in the full range ready rose
+1.709 us after en against 1.772 us in run B, one clock period early. The
+gate-level sequencer is simulated in transistors there, as in note 3.6, and
+the trim does not reach it, but neither run was traced further. No row
+judges these runs, and they stand open.
