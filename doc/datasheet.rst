@@ -1019,7 +1019,10 @@ at codes 0 and 127 at ss_hot and ff_hot, run once outside CI at commit
 cb3667e (signoff sim signoff/tobra_drive.toml loop --corner C --at trim=N),
 gave at least 57.79 deg of phase margin and 12.36 MHz of unity-gain
 bandwidth with 50 pF and 20 kOhm, and 67.95 deg in the light range, so no
-binding row moves at the end codes. The DC gain stretch goal, already
+binding row moves at the end codes. At those codes the wake-up rises to 1.22 to
+1.24 us, against 1.10 us or less at the mid code, because the units pass
+the spike on vbff at the fall of pre to the first stage (design notes,
+9.7); the wake-up rows still hold. The DC gain stretch goal, already
 missed at the slow corners, is now also missed at ff_hot (65.86 dB at the
 mid code, run B), because the steering switches load node A. The planted
 fault trim_bits_swapped swaps the stacks of bits 1 and 0 in the layout

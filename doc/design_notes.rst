@@ -1120,3 +1120,39 @@ leaves when its measure fails, and at trim=127 in the full range ready rose
 gate-level sequencer is simulated in transistors there, as in note 3.6, and
 the trim does not reach it, but neither run was traced further. No row
 judges these runs, and they stand open.
+
+9.7 The end codes slow the wake-up
+----------------------------------
+When pre falls, the boost leg of tobra_bias switches off and vbff jumps by
+about 217 mV for about 3 ns. The trim's units sit on vbff, so at code 0 or
+127 they pass that spike to node A or the mirror node as a 2.3 mV glitch of
+about 30 ns on the output. The wake-up then rises to 1.22 to 1.24 us at
+every corner, with a ready margin of about 340 ns, against 1.10 us or less at
+code 64 (wake testbench with --at trim=N at commit eb5ae8e, the same GDS as
+run B). The rows still hold. An RC on the units' gates of 10 to 80 um of
+res_high_po_0p35 helped at most corners but not at ff_hot and code 0, and a
+useful filter needs about 200 kOhm, so none is built. Softening the boost
+leg's switch-off in tobra_bias is the other lever, left open.
+
+9.8 DAC forms that were dropped
+-------------------------------
+The table gives the forms tried on the schematic before the units on vbff,
+and why each was dropped.
+
+=============================== =============================================
+Form                            Reason it was dropped
+=============================== =============================================
+M-2M ladder on vbn              series composition left the MSB 1.6 % heavy,
+                                2 LSB of error at the mid code
+Units of w=0.42 and w=0.84      the two width bins differ by 20 to 40 % over
+                                the corners
+One device of nf=16 for bit 6   0.95 LSB of error at the mid code at ss_cold
+                                (note 9.2)
+PMOS units on their own diode   the gate slewed 1.1 V at about 1.25 V/us,
+leg                             a wake-up of 1.36 us at the end codes, and
+                                the units left saturation at ff_hot
+=============================== =============================================
+
+At tt the input noise at 1 MHz is 11.892 nV/rtHz at code 0 and
+11.592 nV/rtHz at code 127, against 11.348 nV/rtHz at code 64, where the
+stretch row is judged.
