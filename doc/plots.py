@@ -115,13 +115,13 @@ def curves(path, count):
     return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(count)]
 
 
-def save(fig, name):
+def save(fig, name, generated=GENERATED):
     path = DOC / name
     if SCHEMATIC:
         fig.text(0.995, 0.005, "schematic of both blocks", ha="right",
                  va="bottom", fontsize=7, color="grey")
     fig.tight_layout()
-    fig.savefig(path, dpi=DPI, metadata={"Description": GENERATED})
+    fig.savefig(path, dpi=DPI, metadata={"Description": generated})
     plt.close(fig)
     size = path.stat().st_size
     if size >= LARGEST_PNG:
