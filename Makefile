@@ -50,7 +50,7 @@ build/rtl/tobra_seq.vvp: rtl/tobra_seq.sv
 
 FLOW_RESULT  := build/flow/results/sky130hd/tobra_seq/base
 FLOW_SOURCES := rtl/tobra_seq.sv flow/run.sh flow/config.mk flow/tobra_seq.sdc \
-                flow/post_cts.tcl
+                flow/post_cts.tcl flow/keep_buffers.tcl flow/pdn.tcl flow/pins.tcl
 
 flow: $(FLOW_RESULT)/6_final.odb
 

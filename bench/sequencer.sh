@@ -30,6 +30,8 @@ checks=$(count tobra_seq_tb checks)
 random_failures=$(count tobra_seq_tb failures)
 reset_failures=$(count tobra_seq_reset_tb reset_failures)
 unknown_outputs=$(count tobra_seq_reset_tb unknown_outputs)
+random_ready_edges=$(count tobra_seq_tb ready_clock_edges)
+reset_ready_edges=$(count tobra_seq_reset_tb ready_clock_edges)
 
 grep -E '^(FAIL|UNKNOWN)' "$work"/tobra_seq_tb.log "$work"/tobra_seq_reset_tb.log \
     | head -n 20 || true
@@ -39,3 +41,4 @@ echo "checks = $checks"
 echo "enable_rises = $(count tobra_seq_tb enable_rises)"
 echo "failures = $(( random_failures + reset_failures ))"
 echo "unknown_outputs = $unknown_outputs"
+echo "ready_clock_edges = $(( random_ready_edges + reset_ready_edges ))"

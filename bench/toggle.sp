@@ -93,8 +93,8 @@ rload    vout   vss     {rload}
 * The 0.25 ns step sets the grid on which mid-rail outputs are timed
 .control
 save v(vout) v(en) v(ready) v(xdut.bias_en) v(xdut.pre) v(xdut.out_en)
-+    v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en) v(xdut.seq_light_en)
-+    v(xdut.seq_ready)
++    v(xdut.xseq.bias_en_logic) v(xdut.xseq.pre_logic) v(xdut.xseq.out_en_logic)
++    v(xdut.xseq.light_en_logic) v(xdut.xseq.ready_logic)
 tran 0.25n 56u 0 2n
 set tran_plot = $curplot
 
@@ -158,16 +158,17 @@ end
 * Sequencer outputs between 10 % and 90 % of VDD for more than 5 ns
 * ----------------------------------------------------------------------------
 
-* Taken at the bridges ahead of the kit buffers, because a buffer restores a
-* mid-rail input to a clean rail. An episode counts once it fills 21 points
-* of the 0.25 ns grid.
-linearize v(xdut.seq_bias_en) v(xdut.seq_pre) v(xdut.seq_out_en)
-+          v(xdut.seq_light_en) v(xdut.seq_ready)
+* Taken at the bridges ahead of the sequencer's kit buffers, because a buffer
+* restores a mid-rail input to a clean rail. An episode counts once it fills
+* 21 points of the 0.25 ns grid.
+linearize v(xdut.xseq.bias_en_logic) v(xdut.xseq.pre_logic)
++          v(xdut.xseq.out_en_logic) v(xdut.xseq.light_en_logic)
++          v(xdut.xseq.ready_logic)
 set grid_plot = $curplot
 let span = 21
 let undefined_outputs = 0
-foreach line seq_bias_en seq_pre seq_out_en seq_light_en seq_ready
-  let level  = v(xdut.$line)
+foreach line bias_en_logic pre_logic out_en_logic light_en_logic ready_logic
+  let level  = v(xdut.xseq.$line)
   let middle = (level gt vlow) * (level lt vhigh)
   let points = length(middle)
   let full   = middle[0,points-span]

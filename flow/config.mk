@@ -33,3 +33,17 @@ export HOLD_SLACK_MARGIN      = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(TOBRA_ROOT)/flow/post_cts.tcl
 export TOBRA_SDC              = $(TOBRA_ROOT)/flow/tobra_seq.sdc
+
+# ----------------------------------------------------------------------------
+# Control buffers, supply grid and pins
+# ----------------------------------------------------------------------------
+
+# The RTL's kit buf_2 drive the control outputs, so only the inputs get port
+# buffers, and the hook marks the five buffers dont_touch before any repair.
+export BUFFER_PORTS_ARGS  = -inputs
+export PRE_FLOORPLAN_TCL  = $(TOBRA_ROOT)/flow/keep_buffers.tcl
+
+# Nothing above met4: the grid stops there, and so does routing
+export PDN_TCL            = $(TOBRA_ROOT)/flow/pdn.tcl
+export MAX_ROUTING_LAYER  = met4
+export IO_CONSTRAINTS     = $(TOBRA_ROOT)/flow/pins.tcl

@@ -24,8 +24,10 @@ set_timing_derate -late  1.05
 # Ports
 # ----------------------------------------------------------------------------
 
+# Each output's kit buf_2 drives the top's wire and the analog gates, up to
+# about 30 fF on pre
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+set_load 0.03 [all_outputs]
 
 # en is asynchronous to clk. It reaches the clock gate, the asynchronous clear
 # of every register and the output gating. The synchroniser absorbs its
@@ -39,5 +41,4 @@ set_false_path -hold -from [get_ports en]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports light]
 set_false_path -hold -from [get_ports light]
 
-# The outputs drive the analog controls through the macro's own buffers
 set_output_delay 2.0 -clock clk [all_outputs]

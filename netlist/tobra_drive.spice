@@ -4,10 +4,9 @@
 * ----------------------------------------------------------------------------
 *
 * Power-down (en low):
-*   bias_en, out_en, ready   driven low by their kit buffers
+*   bias_en, out_en, ready   driven low by the sequencer's kit buffers
 *   light_en                 driven low by its kit buffer, the latch cleared
 *   pre                      driven high by its kit buffer
-*   seq_*                    driven by the sequencer, low but seq_pre
 *   vbn, vbff                clamped to vss in tobra_bias
 *   vout                     high impedance, held by the external load
 *   vin, en, light, clk      driven from outside the macro
@@ -26,19 +25,9 @@
 
 * The deck includes one view of tobra_seq ahead of this file: the RTL by
 * d_cosim (tobra_seq_cosim.spice) or the flow's kit cells
-* (build/flow/tobra_seq.spice)
-xseq vdd vss clk en light seq_bias_en seq_pre seq_out_en seq_light_en seq_ready
-+    tobra_seq
-
-* ----------------------------------------------------------------------------
-* Control buffers on VDD
-* ----------------------------------------------------------------------------
-
-xbuf_bias_en  seq_bias_en  vss vss vdd vdd bias_en  sky130_fd_sc_hd__buf_2
-xbuf_pre      seq_pre      vss vss vdd vdd pre      sky130_fd_sc_hd__buf_2
-xbuf_out_en   seq_out_en   vss vss vdd vdd out_en   sky130_fd_sc_hd__buf_2
-xbuf_light_en seq_light_en vss vss vdd vdd light_en sky130_fd_sc_hd__buf_2
-xbuf_ready    seq_ready    vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
+* (build/flow/tobra_seq.spice). Either view drives each control through its
+* own kit buf_2.
+xseq vdd vss clk en light bias_en pre out_en light_en ready tobra_seq
 
 * ----------------------------------------------------------------------------
 * Analog blocks
@@ -68,11 +57,6 @@ cw_trim3         trim3         vss  10f
 cw_trim2         trim2         vss  10f
 cw_trim1         trim1         vss  10f
 cw_trim0         trim0         vss  10f
-cw_seq_bias_en   seq_bias_en   vss  2f
-cw_seq_pre       seq_pre       vss  2f
-cw_seq_out_en    seq_out_en    vss  2f
-cw_seq_light_en  seq_light_en  vss  2f
-cw_seq_ready     seq_ready     vss  2f
 cw_bias_en       bias_en       vss  15f
 cw_pre           pre           vss  25f
 cw_out_en        out_en        vss  15f

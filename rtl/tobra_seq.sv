@@ -36,6 +36,7 @@ module tobra_seq #(
     localparam int COUNT_BITS = (LONGEST > 2) ? $clog2(LONGEST) : 1;
 
     logic                  gated_clk;
+    logic                  clock_open;
     logic                  clear;
     logic [1:0]            sync;
     logic                  running;
@@ -43,12 +44,23 @@ module tobra_seq #(
     phase_t                phase;
     logic [COUNT_BITS-1:0] count;
     logic [COUNT_BITS-1:0] last;
+    logic                  bias_en_logic;
+    logic                  pre_logic;
+    logic                  out_en_logic;
+    logic                  light_en_logic;
+    logic                  ready_logic;
 
     // Clock gate
-    // The raw en gates the clock, so nothing toggles in power-down.
+    // The clock runs only while en is high and the phase is short of READY,
+    // so nothing toggles in power-down or beside the sampled output. The
+    // gate's latch is shut while clk is high, so the edge that enters READY
+    // passes whole and the next one is held off. en low reopens it through
+    // the clear.
+    assign clock_open = en & (phase != READY);
+
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .GCLK (gated_clk),
-        .GATE (en),
+        .GATE (clock_open),
         .CLK  (clk)
     );
 
@@ -108,10 +120,20 @@ module tobra_seq #(
 
     // Analog controls
     // Each one is also gated by the raw en, so power-down needs no clock edge.
-    assign bias_en  = en & running;
-    assign pre      = ~en | ~running | ~phase[1];
-    assign out_en   = en & running & (phase != BIAS);
-    assign light_en = en & light_taken;
-    assign ready    = en & running & (phase == READY);
+    assign bias_en_logic  = en & running;
+    assign pre_logic      = ~en | ~running | ~phase[1];
+    assign out_en_logic   = en & running & (phase != BIAS);
+    assign light_en_logic = en & light_taken;
+    assign ready_logic    = en & running & (phase == READY);
+
+    // Control buffers
+    // Kit cells here, so the routed block, the macro's schematic and the
+    // d_cosim view share one driver for each control. The flow must neither
+    // resize nor replace them.
+    sky130_fd_sc_hd__buf_2 bias_en_buffer  (.A (bias_en_logic),  .X (bias_en));
+    sky130_fd_sc_hd__buf_2 pre_buffer      (.A (pre_logic),      .X (pre));
+    sky130_fd_sc_hd__buf_2 out_en_buffer   (.A (out_en_logic),   .X (out_en));
+    sky130_fd_sc_hd__buf_2 light_en_buffer (.A (light_en_logic), .X (light_en));
+    sky130_fd_sc_hd__buf_2 ready_buffer    (.A (ready_logic),    .X (ready));
 
 endmodule

@@ -53,6 +53,12 @@ package tobra_seq_reference;
         return enable && edges >= 1 && taken;
     endfunction
 
+    // The clock gate closes once the phase reaches READY, so a clock rise that
+    // finds this many edges counted must not reach the registers
+    function automatic logic gate_closed(input logic enable, input int edges);
+        return enable && edges >= COUPLE_END;
+    endfunction
+
 endpackage
 
 // ----------------------------------------------------------------------------
@@ -111,6 +117,9 @@ module tobra_seq_tb;
     int   short_pulses = 0;
     int   near_edge    = 0;
     int   phase_hits [5];
+
+    int   ready_clock_edges   = 0;
+    logic ready_at_rise       = 1'b0;
 
     int   light_changes       = 0;
     int   light_near_sampling = 0;
@@ -173,9 +182,20 @@ module tobra_seq_tb;
         return 1'b0;
     endfunction
 
+    // Whether every live reference count has reached READY
+    function automatic logic reference_ready();
+        if (alive == 2'b00)
+            return 1'b0;
+        for (int i = 0; i < 2; i++)
+            if (alive[i] && !gate_closed(en, edge_count[i]))
+                return 1'b0;
+        return 1'b1;
+    endfunction
+
     // Reference edge count
     always @(posedge clk) begin
         clock_rise_ns = $realtime;
+        ready_at_rise = reference_ready();
         if (en) begin
             if ($realtime - en_rise_ns <= GUARD_NS) begin
                 near_edge += 1;
@@ -340,6 +360,17 @@ module tobra_seq_tb;
         end
     endtask
 
+    // Gated clock edges in READY
+    // The edge is judged 0.5 ns later, once the reference has taken the clock
+    // rise of the same time step. ready is read before the registers move.
+    always @(posedge dut.gated_clk) begin
+        logic ready_before;
+        ready_before = ready;
+        #0.5;
+        if (ready_before === 1'b1 || ready_at_rise)
+            ready_clock_edges += 1;
+    end
+
     // Record the phase that each check saw
     function automatic int phase_of(input logic [3:0] outputs);
         case (outputs)
@@ -396,6 +427,7 @@ module tobra_seq_tb;
         $display("READY cycles with light_en low and high: %0d %0d",
                  light_ready_hits[0], light_ready_hits[1]);
         $display("unknown_checks = %0d", unknown);
+        $display("ready_clock_edges = %0d", ready_clock_edges);
         $display("failures = %0d", failures);
         $finish;
     end
@@ -479,10 +511,12 @@ module tobra_seq_reset_tb;
     logic [COPIES-1:0] light_start = 8'b0110_0111;
     real light_change_ns [COPIES] = '{300.0, 230.0, 1000.0, 100.0, 290.0, 400.0, 600.0, 1100.0};
 
-    int unknown_outputs = 0;
-    int failures        = 0;
+    int unknown_outputs   = 0;
+    int failures          = 0;
+    int ready_clock_edges = 0;
     int edges [COPIES];
     logic [COPIES-1:0] taken;
+    logic [COPIES-1:0] ready_at_rise = '0;
 
     // Low by an assignment at time 0, as in the self-checking run
     initial en = '0;
@@ -511,6 +545,15 @@ module tobra_seq_reset_tb;
                 #(light_change_ns[copy]);
                 light[copy] = ~light_start[copy];
             end
+
+            // Gated clock edges in READY, judged as in the self-checking run
+            always @(posedge dut.gated_clk) begin
+                logic ready_before;
+                ready_before = ready[copy];
+                #0.5;
+                if (ready_before === 1'b1 || ready_at_rise[copy])
+                    ready_clock_edges += 1;
+            end
         end
     endgenerate
 
@@ -519,12 +562,14 @@ module tobra_seq_reset_tb;
 
     // Reference edge counts, with no en rise or light change near a clock edge
     always @(posedge clk)
-        for (int i = 0; i < COPIES; i++)
+        for (int i = 0; i < COPIES; i++) begin
+            ready_at_rise[i] = gate_closed(en[i], edges[i]);
             if (en[i] && edges[i] < EDGE_LIMIT) begin
                 edges[i] += 1;
                 if (takes_light(edges[i]))
                     taken[i] = light[i];
             end
+        end
 
     // Any unknown value on an output between samples
     always @(bias_en or pre or out_en or light_en or ready) begin
@@ -581,6 +626,7 @@ module tobra_seq_reset_tb;
             end
         $display("reset_failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("ready_clock_edges = %0d", ready_clock_edges);
         $finish;
     end
 
