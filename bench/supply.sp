@@ -42,24 +42,33 @@ rload    vout   vss     {rload}
 * Measurement
 * ----------------------------------------------------------------------------
 
-* Both windows span whole clock periods. The off window opens 6.1 us after en
-* falls, once the output has decayed through the load and Cc has stopped
-* drawing current through the clamped first-stage output.
+* Both windows span whole clock periods. The active window lies in READY,
+* where the sequencer's clock gate is shut, so it holds no clock edge. The
+* off window opens 6.1 us after en falls, once the output has decayed through
+* the load and Cc has stopped drawing current through the clamped
+* first-stage output.
 .control
 * The gate-level sequencer miscounted under ngspice's default truncation
 * tolerance (trtol 7), which let its flops switch within one long step, so
 * the tolerance is tightened to 1.
 option trtol=1
-save v(vout) v(ready) i(vdd)
+save v(vout) v(ready) v(xdut.xseq.gated_clk) i(vdd)
 tran 1n 12.1u 0 2n
 
 let t_ready = -1
 meas tran t_ready when v(ready)=vhalf rise=1
 meas tran i_on    avg i(vdd) from=4.0u  to=5.0u
+meas tran i_peak  min i(vdd) from=4.0u  to=5.0u
 meas tran i_off   avg i(vdd) from=11.6u to=12.1u
 
-let idd_on_ma  = -i_on * 1e3
-let idd_off_ua = -i_off * 1e6
+* Gated clock in the active window
+let clock_peak = 1e3
+meas tran clock_peak max v(xdut.xseq.gated_clk) from=4.0u to=5.0u
+
+let idd_on_ma         = -i_on * 1e3
+let idd_ready_peak_ma = -i_peak * 1e3
+let idd_off_ua        = -i_off * 1e6
+let gated_clock_v     = clock_peak
 
 * Active current only counts once the macro is ready. ready must rise on
 * the 26th clock edge after en (1.77 us), so a sequencer that miscounts
@@ -70,7 +79,14 @@ end
 if t_ready < 1.7u
   let idd_on_ma = 1e3
 end
-print idd_on_ma idd_off_ua
+
+* Nor does it count if the gated clock still toggles in READY
+if gated_clock_v gt vhalf
+  let idd_on_ma         = 1e3
+  let idd_ready_peak_ma = 1e3
+end
+echo "idd_on_ma and idd_ready_peak_ma: READY, 4 to 5 us, with the sequencer's clock stopped"
+print idd_on_ma idd_ready_peak_ma gated_clock_v idd_off_ua
 .endc
 
 .end
