@@ -21,7 +21,7 @@ CROSSINGS        := ss_cold_low ff_hot_1v62 ff_hot_1v62_high ss_hot_low ff_cold_
 CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := bias loop step hiz wake
 
-.PHONY: all build rtl gds venv picture plots characteristics run test crossings crossings-drawn clean noise-split $(BENCHES) \
+.PHONY: all build rtl gds macro-gds venv picture plots characteristics run test crossings crossings-drawn clean noise-split $(BENCHES) \
         flow sequencer-spice
 
 all: build
@@ -30,7 +30,7 @@ all: build
 # Build
 # ----------------------------------------------------------------------------
 
-build: venv rtl gds flow sequencer-spice
+build: venv rtl gds flow sequencer-spice macro-gds
 
 rtl: build/rtl/tobra_seq.vvp
 
@@ -63,6 +63,19 @@ build/flow/tobra_seq.spice: flow/netlist_to_spice.py $(FLOW_RESULT)/6_final.odb
 	$(PYTHON_EXE) $< $(FLOW_RESULT)/6_final.v $(FLOW_RESULT)/6_final.def $@
 
 # ----------------------------------------------------------------------------
+# Whole macro from the two blocks and the routed sequencer
+# ----------------------------------------------------------------------------
+
+macro-gds: build/gds/tobra_drive.gds
+
+# The flow's GDS and DEF are taken as they stand, so a rebuild of the macro
+# alone (make -W layout/tobra_drive.py macro-gds) never reruns the flow
+build/gds/tobra_drive.gds: layout/tobra_drive.py layout/primitives.py \
+                           build/gds/tobra_amp.gds build/gds/tobra_bias.gds \
+                           $(FLOW_RESULT)/6_final.gds $(FLOW_RESULT)/6_final.def
+	$(PYTHON_EXE) $< $@
+
+# ----------------------------------------------------------------------------
 # Python packages of the model and plots
 # ----------------------------------------------------------------------------
 
@@ -81,7 +94,7 @@ $(VENV)/installed: requirements.txt
 build/gds/%.gds: layout/%.py layout/primitives.py
 	$(PYTHON_EXE) $< $@
 
-picture: doc/tobra_amp_layout.png doc/tobra_bias_layout.png
+picture: doc/tobra_amp_layout.png doc/tobra_bias_layout.png doc/tobra_drive_layout.png
 
 doc/%_layout.png: build/gds/%.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $* $@

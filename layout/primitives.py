@@ -17,7 +17,8 @@ LAYERS = {
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "rpm": (86, 20), "boundary": (235, 4),
-    "m3.label": (70, 5),
+    "m3.label": (70, 5), "m4.label": (71, 5), "m3.pin": (70, 16),
+    "m4.pin": (71, 16),
 }
 
 # Cut size, spacing and the metal margin kept around it

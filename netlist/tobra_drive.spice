@@ -4,15 +4,18 @@
 * ----------------------------------------------------------------------------
 *
 * Power-down (en low):
-*   bias_en, out_en, ready   driven low by their kit buffers
-*   light_en                 driven low by its kit buffer, the latch cleared
-*   pre                      driven high by its kit buffer
-*   seq_*                    driven by the sequencer, low but seq_pre
+*   bias_en, out_en, ready   driven low by the sequencer's output buffers
+*   light_en                 driven low, the latch cleared
+*   pre                      driven high
 *   vbn, vbff                clamped to vss in tobra_bias
 *   vout                     high impedance, held by the external load
 *   vin, en, light, clk      driven from outside the macro
 *   trim6 .. trim0           static, from the chip's trim register
 *   vdd, vss                 supply pins
+*
+* The top's wiring is extracted from the drawn macro. The whole-macro
+* testbenches add its estimated wire loads from their own file, after this
+* one, because LVS refuses ideal capacitors here.
 
 .include tobra_bias.spice
 .include tobra_amp.spice
@@ -21,24 +24,13 @@
 + trim3 trim2 trim1 trim0
 
 * ----------------------------------------------------------------------------
-* Sequencer
+* Sequencer, with a kit buffer on each control output
 * ----------------------------------------------------------------------------
 
 * The deck includes one view of tobra_seq ahead of this file: the RTL by
 * d_cosim (tobra_seq_cosim.spice) or the flow's kit cells
 * (build/flow/tobra_seq.spice)
-xseq vdd vss clk en light seq_bias_en seq_pre seq_out_en seq_light_en seq_ready
-+    tobra_seq
-
-* ----------------------------------------------------------------------------
-* Control buffers on VDD
-* ----------------------------------------------------------------------------
-
-xbuf_bias_en  seq_bias_en  vss vss vdd vdd bias_en  sky130_fd_sc_hd__buf_2
-xbuf_pre      seq_pre      vss vss vdd vdd pre      sky130_fd_sc_hd__buf_2
-xbuf_out_en   seq_out_en   vss vss vdd vdd out_en   sky130_fd_sc_hd__buf_2
-xbuf_light_en seq_light_en vss vss vdd vdd light_en sky130_fd_sc_hd__buf_2
-xbuf_ready    seq_ready    vss vss vdd vdd ready    sky130_fd_sc_hd__buf_2
+xseq vdd vss clk en light bias_en pre out_en light_en ready tobra_seq
 
 * ----------------------------------------------------------------------------
 * Analog blocks
@@ -49,35 +41,5 @@ xbias vdd vss bias_en pre vbn vbff tobra_bias
 * The feedback wire ties inn to vout
 xamp  vdd vss vin vout vout vbn vbff out_en light_en pre
 +     trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
-
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-cw_vdd           vdd           vss  100f
-cw_vin           vin           vss  20f
-cw_vout          vout          vss  50f
-cw_en            en            vss  10f
-cw_light         light         vss  10f
-cw_clk           clk           vss  10f
-cw_ready         ready         vss  10f
-cw_trim6         trim6         vss  10f
-cw_trim5         trim5         vss  10f
-cw_trim4         trim4         vss  10f
-cw_trim3         trim3         vss  10f
-cw_trim2         trim2         vss  10f
-cw_trim1         trim1         vss  10f
-cw_trim0         trim0         vss  10f
-cw_seq_bias_en   seq_bias_en   vss  2f
-cw_seq_pre       seq_pre       vss  2f
-cw_seq_out_en    seq_out_en    vss  2f
-cw_seq_light_en  seq_light_en  vss  2f
-cw_seq_ready     seq_ready     vss  2f
-cw_bias_en       bias_en       vss  15f
-cw_pre           pre           vss  25f
-cw_out_en        out_en        vss  15f
-cw_light_en      light_en      vss  15f
-cw_vbn           vbn           vss  15f
-cw_vbff          vbff          vss  20f
 
 .ends tobra_drive
