@@ -73,7 +73,7 @@ macro-gds: build/gds/tobra_drive.gds
 build/gds/tobra_drive.gds: layout/tobra_drive.py layout/primitives.py \
                            build/gds/tobra_amp.gds build/gds/tobra_bias.gds \
                            $(FLOW_RESULT)/6_final.gds $(FLOW_RESULT)/6_final.def
-	$(PYTHON_EXE) $< $@
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) $< $@
 
 # ----------------------------------------------------------------------------
 # Python packages of the model and plots

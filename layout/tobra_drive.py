@@ -2,6 +2,7 @@
 # tobra_drive.py    layout of the whole buffer macro
 # ----------------------------------------------------------------------------
 
+import os
 import re
 import sys
 
@@ -14,6 +15,7 @@ BIAS_GDS = "build/gds/tobra_bias.gds"
 FLOW     = "build/flow/results/sky130hd/tobra_seq/base"
 SEQ_GDS  = FLOW + "/6_final.gds"
 SEQ_DEF  = FLOW + "/6_final.def"
+KIT_GDS  = "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 canvas = start("tobra_drive")
 
@@ -79,6 +81,26 @@ def load(path, name):
     cell = canvas.layout.create_cell(name)
     cell.copy_tree(source.cell(name))
     return cell
+
+
+def kit_cells(cell):
+    """Redraw every kit cell under the sequencer from the kit's own GDS. The
+    flow streams out its own copy of the library, whose clkdlybuf4s15_1
+    differs in poly and licon and fails licon.8a in Magic's rules."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SystemExit("PDK_ROOT is not set")
+    kit = db.Layout()
+    kit.read(os.path.join(pdk_root, KIT_GDS))
+    layout = canvas.layout
+    for index in cell.called_cells():
+        child = layout.cell(index)
+        if not child.name.startswith("sky130_fd_sc_hd__"):
+            continue
+        if not kit.has_cell(child.name):
+            raise SystemExit(f"{child.name} is not in the kit's GDS")
+        child.clear()
+        child.copy_tree(kit.cell(child.name))
 
 
 def place(cell, trans):
@@ -215,6 +237,7 @@ def main(path):
     amp = load(AMP_GDS, "tobra_amp")
     bias = load(BIAS_GDS, "tobra_bias")
     seq = load(SEQ_GDS, "tobra_seq")
+    kit_cells(seq)
     amp_box = amp.dbbox()
     bias_box = bias.dbbox()
     die, seq_pins, stripes = read_def(SEQ_DEF)
