@@ -24,20 +24,21 @@ canvas = start("tobra_drive")
 # ----------------------------------------------------------------------------
 
 # Supply straps at the left edge, vdd outermost
-STRAP_W  = 4.0
-VDD_X    = 0.0
-VSS_X    = 5.0
+STRAP_W    = 4.0
+VDD_X      = 0.0
+VSS_X      = 5.0
 
 # Sequencer die, with its tap ring 1 um outside it
-SEQ_X    = 11.5
-SEQ_Y    = 146.0
-SEQ_GAP  = 1.0
+SEQ_X      = 11.5
+SEQ_Y      = 146.0
+SEQ_GAP    = 1.0
 
-# Channel between the left column and the core: one met3 lane a net
-LANE_X   = 75.2
-LANE_W   = 0.4
+# Channel between the left column and the core: one met3 lane a net, from
+# the ring's outer edge to the first lane and from the last lane to the core
+LANE_GAP   = 2.2
+LANE_W     = 0.4
 LANE_PITCH = 0.8
-CORE_X   = 88.0
+CORE_GAP   = 1.6
 
 # Lanes, from the sequencer outwards; the static trim lanes lie nearest the
 # core, whose out trunk runs beside them
@@ -47,25 +48,25 @@ TOP_PINS = ["clk", "en", "light", "ready", "trim6", "trim5", "trim4", "trim3",
             "trim2", "trim1", "trim0"]
 TOP_PIN_X     = 16.0
 TOP_PIN_PITCH = 4.0
-TURN_Y        = 210.0
+TURN_RISE     = 4.0   # sequencer die to the lowest turn row
 TURN_PITCH    = 1.0
 
-# Rows of the horizontal met4 links (centres)
-VSS_FEED  = (2.0, 5.0)
-VDD_FEED  = (119.5, 122.0)
-VOUT_ROW  = (136.0, 142.0)
-VIN_ROW   = (45.9, 46.9)
-PRE_ROW   = 14.9
-VBN_ROW   = 42.9
+# Rows of the horizontal met4 links: a centre, or a span from bottom to top
+VSS_FEED     = (2.0, 5.0)
+PRE_ROW      = 14.9
+VBN_ROW      = 42.9
+VIN_ROW      = (45.9, 46.9)
 FEEDBACK_ROW = (50.5, 51.3)
-VBFF_ROW  = 62.0
-BIAS_EN_ROW = 90.0
+VBFF_ROW     = 62.0
+BIAS_EN_ROW  = 90.0
 BIAS_PRE_ROW = 112.0
-OUT_EN_ROW = 115.5
+OUT_EN_ROW   = 115.5
 LIGHT_EN_ROW = 117.5
+VDD_FEED     = (119.5, 122.0)
+VOUT_ROW     = (136.0, 142.0)
 
 WIRE = 0.3           # signal link height in met4
-PAD = 0.25           # half side of a via pad
+PAD  = 0.25          # half side of a via pad
 
 
 # ----------------------------------------------------------------------------
@@ -248,8 +249,10 @@ def main(path):
 
     # The bias is mirrored, so its trunks face the core's; its right edge
     # meets the sequencer's ring
-    amp_trans = db.DTrans(CORE_X, 0.0)
     ring_right = SEQ_X + die.width() + SEQ_GAP + RING
+    lane_x = ring_right + LANE_GAP
+    core_x = lane_x + (len(LANES) - 1) * LANE_PITCH + CORE_GAP
+    amp_trans = db.DTrans(core_x, 0.0)
     bias_trans = db.DTrans(db.DTrans.M90, ring_right + bias_box.left, 0.0)
     trans = seq_trans(die, seq_pins)
     place(amp, amp_trans)
@@ -259,7 +262,7 @@ def main(path):
     reference = trunks(bias, bias_trans)
     seq_box = die.transformed(trans)
     pins = {name: (layer, shape.transformed(trans)) for name, (layer, shape) in seq_pins.items()}
-    width = CORE_X + amp_box.right
+    width = core_x + amp_box.right
     height = amp_box.top
 
     # ------------------------------------------------------------------------
@@ -315,7 +318,7 @@ def main(path):
     # Channel lanes
     # ------------------------------------------------------------------------
 
-    lane = {net: LANE_X + k * LANE_PITCH for k, net in enumerate(LANES)}
+    lane = {net: lane_x + k * LANE_PITCH for k, net in enumerate(LANES)}
     reach = {}
 
     def run(net, y):
@@ -337,7 +340,7 @@ def main(path):
     # Pins on the top edge, down to their turn rows and over to their lanes
     for k, net in enumerate(TOP_PINS):
         x = TOP_PIN_X + k * TOP_PIN_PITCH
-        y = TURN_Y + k * TURN_PITCH
+        y = seq_box.top + TURN_RISE + k * TURN_PITCH
         pin("m3", net, x - 0.4, height - 1.0, x + 0.4, height)
         box("m3", x - 0.2, y - PAD, x + 0.2, height - 0.5)
         pad(x, y)
@@ -360,7 +363,7 @@ def main(path):
         hlink(lane[net], core[net].center().x, y)
         run(net, y)
     for net in ("out_en", "light_en"):
-        label("m4", net, (lane[net] + CORE_X) / 2, dict(rows)[net])
+        label("m4", net, (lane[net] + core_x) / 2, dict(rows)[net])
 
     for net, (low, high) in reach.items():
         x = lane[net]
@@ -370,16 +373,15 @@ def main(path):
     # Analog wiring: vbn, vbff, vin, vout and the feedback
     # ------------------------------------------------------------------------
 
-    for net, y, height_net in (("vbn", VBN_ROW, 0.6), ("vbff", VBFF_ROW, 0.6)):
+    for net, y in (("vbn", VBN_ROW), ("vbff", VBFF_ROW)):
         drop(reference[net], y)
         drop(core[net], y)
-        hlink(reference[net].center().x, core[net].center().x, y, height_net)
-        label("m4", net, (reference["vdd"].right + LANE_X) / 2, y)
+        hlink(reference[net].center().x, core[net].center().x, y, 0.6)
+        label("m4", net, (reference["vdd"].right + lane_x) / 2, y)
 
     # vin enters under the straps in met3, over the bias's devices, and
     # rises to met4 before the bias's trunks
     low, high = VIN_ROW
-    middle = (low + high) / 2
     trunk = core["inp"]
     pin("m3", "vin", 0.0, low, 1.0, high)
     box("m3", 0.0, low, reference["kick"].left - 1.0, high)
