@@ -12,6 +12,10 @@
 *   vin, en, light, clk      driven from outside the macro
 *   trim6 .. trim0           static, from the chip's trim register
 *   vdd, vss                 supply pins
+*
+* The top's wiring is extracted from the drawn macro. The whole-macro
+* testbenches add its estimated wire loads from their own file, after this
+* one, because LVS refuses ideal capacitors here.
 
 .include tobra_bias.spice
 .include tobra_amp.spice
@@ -20,7 +24,7 @@
 + trim3 trim2 trim1 trim0
 
 * ----------------------------------------------------------------------------
-* Sequencer
+* Sequencer, with a kit buffer on each control output
 * ----------------------------------------------------------------------------
 
 * The deck includes one view of tobra_seq ahead of this file: the RTL by
@@ -38,30 +42,5 @@ xbias vdd vss bias_en pre vbn vbff tobra_bias
 * The feedback wire ties inn to vout
 xamp  vdd vss vin vout vout vbn vbff out_en light_en pre
 +     trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
-
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-cw_vdd           vdd           vss  100f
-cw_vin           vin           vss  20f
-cw_vout          vout          vss  50f
-cw_en            en            vss  10f
-cw_light         light         vss  10f
-cw_clk           clk           vss  10f
-cw_ready         ready         vss  10f
-cw_trim6         trim6         vss  10f
-cw_trim5         trim5         vss  10f
-cw_trim4         trim4         vss  10f
-cw_trim3         trim3         vss  10f
-cw_trim2         trim2         vss  10f
-cw_trim1         trim1         vss  10f
-cw_trim0         trim0         vss  10f
-cw_bias_en       bias_en       vss  15f
-cw_pre           pre           vss  25f
-cw_out_en        out_en        vss  15f
-cw_light_en      light_en      vss  15f
-cw_vbn           vbn           vss  15f
-cw_vbff          vbff          vss  20f
 
 .ends tobra_drive
