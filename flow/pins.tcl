@@ -1,18 +1,23 @@
 # ----------------------------------------------------------------------------
-# pins.tcl    sequencer signal pins on met3 at the side edges
+# pins.tcl    sequencer signal pins on met3 at one side edge
 # ----------------------------------------------------------------------------
 
-# Controls leave on the right edge toward the analog blocks, and the macro's
-# own signals on the left edge. Each y lies on a met3 track (0.34 + 0.68 k).
+# Every signal pin sits on the right edge, which faces the macro's routing
+# channel beside the core. Each y lies on a met3 track (0.34 + 0.68 k), and
+# the outputs toward the analog blocks are kept apart from clk.
 set die_width 60.0
 set pin_size  {1.00 0.30}
 
-foreach {port y} {bias_en 15.30  pre 24.82  out_en 34.34  light_en 43.86} {
+foreach {port y} {
+    clk      8.50
+    en       14.62
+    light    20.74
+    ready    26.86
+    bias_en  32.98
+    pre      39.10
+    out_en   45.22
+    light_en 51.34
+} {
     place_pin -pin_name $port -layer met3 -location [list $die_width $y] \
-              -pin_size $pin_size -force_to_die_boundary
-}
-
-foreach {port y} {clk 15.30  en 24.82  light 34.34  ready 43.86} {
-    place_pin -pin_name $port -layer met3 -location [list 0.0 $y] \
               -pin_size $pin_size -force_to_die_boundary
 }
