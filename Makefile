@@ -22,7 +22,7 @@ CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := bias loop step hiz wake
 
 .PHONY: all build rtl gds venv picture plots characteristics run test crossings crossings-drawn clean noise-split $(BENCHES) \
-        flow sequencer-spice
+        flow sequencer-spice lef antenna
 
 all: build
 
@@ -80,6 +80,21 @@ $(VENV)/installed: requirements.txt
 
 build/gds/%.gds: layout/%.py layout/primitives.py
 	$(PYTHON_EXE) $< $@
+
+# ----------------------------------------------------------------------------
+# Views of the whole macro
+# ----------------------------------------------------------------------------
+
+lef: build/lef/tobra_drive.lef
+
+build/lef/%.lef: build/gds/%.gds layout/write_lef.py
+	$(PYTHON_EXE) layout/write_lef.py $< $@
+
+# Magic's antenna check of one layout (make antenna ANTENNA_CELL=tobra_amp)
+ANTENNA_CELL ?= tobra_drive
+
+antenna: build/gds/$(ANTENNA_CELL).gds
+	$(PYTHON_EXE) bench/antenna.py $<
 
 picture: doc/tobra_amp_layout.png doc/tobra_bias_layout.png
 
