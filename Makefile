@@ -22,7 +22,7 @@ CROSSING_BENCHES := bias loop step hiz wake
 DRAWN_BENCHES    := bias loop step hiz wake
 
 .PHONY: all build rtl gds venv picture plots characteristics run test crossings crossings-drawn clean noise-split $(BENCHES) \
-        flow sequencer-spice lef antenna
+        flow sequencer-spice lef extracted wires antenna
 
 all: build
 
@@ -81,25 +81,36 @@ $(VENV)/installed: requirements.txt
 build/gds/%.gds: layout/%.py layout/primitives.py
 	$(PYTHON_EXE) $< $@
 
+picture: doc/tobra_amp_layout.png doc/tobra_bias_layout.png
+
+doc/%_layout.png: build/gds/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $* $@
+
 # ----------------------------------------------------------------------------
 # Views of the whole macro
 # ----------------------------------------------------------------------------
 
 lef: build/lef/tobra_drive.lef
 
-build/lef/%.lef: build/gds/%.gds layout/write_lef.py
+build/lef/%.lef: build/gds/%.gds layout/write_lef.py layout/magic_batch.py
 	$(PYTHON_EXE) layout/write_lef.py $< $@
+
+# The drawn macro's netlist, sequencer flattened (build/extracted/tobra_drive.spice)
+extracted: build
+	$(SIGNOFF) extract signoff/tobra_macro.toml tobra_drive
+
+# Top-level wire loads of the whole-macro benches, from the drawn macro's
+# extraction less the blocks' own; the file is committed, so this stays
+# outside CI
+wires: extracted
+	$(SIGNOFF) extract $(CONFIG) tobra_amp tobra_bias
+	$(PYTHON_EXE) bench/top_wires.py
 
 # Magic's antenna check of one layout (make antenna ANTENNA_CELL=tobra_amp)
 ANTENNA_CELL ?= tobra_drive
 
 antenna: build/gds/$(ANTENNA_CELL).gds
 	$(PYTHON_EXE) bench/antenna.py $<
-
-picture: doc/tobra_amp_layout.png doc/tobra_bias_layout.png
-
-doc/%_layout.png: build/gds/%.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py $< $* $@
 
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI, one run at a time

@@ -33,6 +33,9 @@ rlight   light_in light 50
 xdut     vdd vss vin vout en light clk ready
 +        trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_drive
 
+* Top-level wire loads, outside the LVS schematic
+.include tobra_drive_wires.spice
+
 cload    vout   vss     {cload}
 rload    vout   vss     {rload}
 

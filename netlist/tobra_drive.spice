@@ -50,34 +50,4 @@ xbias vdd vss bias_en pre vbn vbff tobra_bias
 xamp  vdd vss vin vout vout vbn vbff out_en light_en pre
 +     trim6 trim5 trim4 trim3 trim2 trim1 trim0 tobra_amp
 
-* ----------------------------------------------------------------------------
-* Wire load
-* ----------------------------------------------------------------------------
-
-cw_vdd           vdd           vss  100f
-cw_vin           vin           vss  20f
-cw_vout          vout          vss  50f
-cw_en            en            vss  10f
-cw_light         light         vss  10f
-cw_clk           clk           vss  10f
-cw_ready         ready         vss  10f
-cw_trim6         trim6         vss  10f
-cw_trim5         trim5         vss  10f
-cw_trim4         trim4         vss  10f
-cw_trim3         trim3         vss  10f
-cw_trim2         trim2         vss  10f
-cw_trim1         trim1         vss  10f
-cw_trim0         trim0         vss  10f
-cw_seq_bias_en   seq_bias_en   vss  2f
-cw_seq_pre       seq_pre       vss  2f
-cw_seq_out_en    seq_out_en    vss  2f
-cw_seq_light_en  seq_light_en  vss  2f
-cw_seq_ready     seq_ready     vss  2f
-cw_bias_en       bias_en       vss  15f
-cw_pre           pre           vss  25f
-cw_out_en        out_en        vss  15f
-cw_light_en      light_en      vss  15f
-cw_vbn           vbn           vss  15f
-cw_vbff          vbff          vss  20f
-
 .ends tobra_drive
