@@ -11,6 +11,7 @@ import klayout.db as db
 import magic_batch
 
 CORE = "tobra_amp"
+ABOVE_MET4 = {"via4": (71, 44), "met5": (72, 20)}
 
 # Class and use of each port, for the macro and its amplifier core
 PINS = {
@@ -66,6 +67,14 @@ def read_layout(gds):
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each(db.Shapes.STexts):
             labels.add(shape.text.string)
+
+    # Nothing above met4, so a chip's met5 straps cross the bias and the
+    # sequencer freely
+    for name, number in ABOVE_MET4.items():
+        index = layout.find_layer(*number)
+        count = 0 if index is None else sum(1 for _ in top.begin_shapes_rec(index))
+        if count:
+            fail(f"{gds} holds {count} {name} shapes, where the macro must stop at met4")
 
     # The core's outline, or the whole cell when it is the core
     if top.name == CORE:
