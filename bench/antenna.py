@@ -2,6 +2,7 @@
 # antenna.py    Magic's antenna check on a drawn layout
 # ----------------------------------------------------------------------------
 
+import functools
 import os
 import re
 import sys
@@ -40,6 +41,38 @@ def magic_script(gds, cell):
     ]) + "\n"
 
 
+def flat_devices(folder, cell):
+    """Devices of the cell with every use expanded, from Magic's .ext files."""
+    files = {path.stem: path.read_text(errors="replace").splitlines()
+             for path in folder.glob("*.ext")}
+
+    @functools.lru_cache(maxsize=None)
+    def count(name):
+        if name not in files:
+            fail(f"Magic wrote no extraction of {name}")
+        total = 0
+        for line in files[name]:
+            words = line.split()
+            if words[:1] == ["device"]:
+                total += 1
+            elif words[:1] == ["use"]:
+                copies = 1
+                for low, high in re.findall(r"\[(-?\d+):(-?\d+):-?\d+\]", words[2]):
+                    copies *= abs(int(high) - int(low)) + 1
+                total += copies * count(words[1])
+        return total
+
+    return count(cell)
+
+
+def netlist_devices(path, cell):
+    text = path.read_text(errors="replace").replace("\n+", " ")
+    body = re.search(rf"(?ms)^\.subckt {re.escape(cell)}\s.*?^\.ends", text)
+    if not body:
+        fail(f"{path} holds no subcircuit {cell}")
+    return len(re.findall(r"(?m)^X", body[0]))
+
+
 def main():
     if len(sys.argv) not in (2, 3):
         fail("usage: antenna.py CELL.gds [CELL]")
@@ -64,10 +97,15 @@ def main():
     for marker in ("Running antenna checks.", "antennacheck finished.", "antenna check done"):
         if log.count(marker) != 1:
             fail(f"'{marker}' appears {log.count(marker)} times in the log, not once")
-    devices = sum(line.startswith("device ") for ext in folder.glob("*.ext")
-                  for line in ext.read_text(errors="replace").splitlines())
+    devices = flat_devices(folder, cell)
     if devices == 0:
         fail(f"the extraction of {cell} holds no device, so no gate was checked")
+
+    # The layout checked is the circuit that signoff extracted
+    if os.environ.get("SIGNOFF_NETLIST"):
+        extracted = netlist_devices(Path(os.environ["SIGNOFF_NETLIST"]), cell)
+        if extracted != devices:
+            fail(f"Magic checked {devices} devices, but the extracted {cell} holds {extracted}")
 
     # Violations, every one parsed
     found = VIOLATION.findall(log)
@@ -78,7 +116,7 @@ def main():
         print(f"{plane}{contact}: ratio {float(ratio):g} over {float(limit):g}")
     for plane, count in sorted(Counter(plane for plane, *_ in found).items()):
         print(f"{cell} on {plane}: {count}")
-    print(f"devices checked = {devices}")
+    print(f"{cell}: {devices} devices checked")
     print(f"violations = {len(found)}")
 
 

@@ -15,9 +15,9 @@ DRAW = os.path.join(HERE, "cases", "antenna_wire.py")
 CHECK = os.path.join(ROOT, "bench", "antenna.py")
 
 
-def run(*words, folder):
+def run(*words, folder, netlist=""):
     return subprocess.run(list(words), cwd=folder, capture_output=True, text=True, timeout=300,
-                          env={**os.environ, "SIGNOFF_DIR": folder})
+                          env={**os.environ, "SIGNOFF_DIR": folder, "SIGNOFF_NETLIST": netlist})
 
 
 class AntennaCheck(unittest.TestCase):
@@ -50,6 +50,17 @@ class AntennaCheck(unittest.TestCase):
             checked = run(sys.executable, CHECK, os.path.join(folder, "absent.gds"), folder=folder)
             self.assertNotEqual(checked.returncode, 0)
             self.assertNotIn("violations =", checked.stdout)
+
+    def test_other_netlist_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = os.path.join(folder, "cells.spice")
+            with open(netlist, "w") as out:
+                out.write(".subckt wire_long a b\nX0 a b a b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                          "X1 a b a b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+            checked = run(sys.executable, CHECK, self.draw("long", folder), folder=folder,
+                          netlist=netlist)
+            self.assertNotEqual(checked.returncode, 0)
+            self.assertIn("holds 2", checked.stderr)
 
     def test_wrong_cell_fails(self):
         with tempfile.TemporaryDirectory() as folder:
