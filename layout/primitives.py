@@ -417,9 +417,10 @@ def trunk_positions(trunks, x=1.0, space=0.8):
     return centres, x
 
 
-def draw_trunks(trunks, centres):
+def draw_trunks(trunks, centres, breaks=None):
     """A met3 trunk over the reach of each net's buses, and each bus run out
-    to its trunk; returns the reach of each net."""
+    to its trunk; returns the reach of each net. A net in breaks has its
+    trunk cut at each span given, and every cut bridged in met4."""
     reach = {}
     for net, x1, x2, yb, height in canvas.buses:
         if net not in centres:
@@ -427,9 +428,17 @@ def draw_trunks(trunks, centres):
         low, high = reach.get(net, (yb, yb))
         reach[net] = (min(low, yb), max(high, yb))
     widths = dict(trunks)
+    breaks = breaks or {}
     for net, (low, high) in reach.items():
         tx, half = centres[net], widths[net] / 2
-        box("m3", tx - half, low - 0.5, tx + half, high + 0.5)
+        bottom = low - 0.5
+        for cut_low, cut_high in sorted(breaks.get(net, [])):
+            box("m3", tx - half, bottom, tx + half, cut_low)
+            via_stack(tx - half, cut_low - 0.8, tx + half, cut_low, "m3", "m4")
+            via_stack(tx - half, cut_high, tx + half, cut_high + 0.8, "m3", "m4")
+            box("m4", tx - half, cut_low - 0.8, tx + half, cut_high + 0.8)
+            bottom = cut_high
+        box("m3", tx - half, bottom, tx + half, high + 0.5)
 
     for net, x1, x2, yb, height in canvas.buses:
         if net not in centres:

@@ -553,7 +553,11 @@ def main(path):
                                        CC_COLUMNS, CC_ROWS, CC_UNITS)
 
     # Trunks and the buses' runs to them
-    reach = draw_trunks(TRUNKS, trunk_x)
+    # light_en's trunk is cut twice and bridged in met4, so that each range
+    # gate's small gate sees a short piece of met3 while met3 is etched
+    # (antenna ratio). The cuts keep clear of the macro's trim links in met4,
+    # which cross this column at 99 to 105 um.
+    reach = draw_trunks(TRUNKS, trunk_x, breaks={"light_en": [(38.0, 40.0), (106.0, 108.0)]})
 
     # Capacitor terminals
     out_x, zc_x = trunk_x["out"], trunk_x["zc"]

@@ -61,7 +61,7 @@ VBFF_ROW     = 62.0
 BIAS_EN_ROW  = 90.0
 BIAS_PRE_ROW = 112.0
 OUT_EN_ROW   = 115.5
-LIGHT_EN_ROW = 117.5
+LIGHT_EN_ROW = 97.5
 VDD_FEED     = (119.5, 122.0)
 VOUT_ROW     = (136.0, 142.0)
 
@@ -210,8 +210,8 @@ def pad(x, y, lower="m3", upper="m4"):
     via_stack(x - PAD, y - PAD, x + PAD, y + PAD, lower, upper)
 
 
-def hlink(x1, x2, y, height=WIRE):
-    box("m4", x1, y - height / 2, x2, y + height / 2)
+def hlink(x1, x2, y, height=WIRE, layer="m4"):
+    box(layer, x1, y - height / 2, x2, y + height / 2)
 
 
 def drop(trunk, y):
@@ -321,10 +321,10 @@ def main(path):
     lane = {net: lane_x + k * LANE_PITCH for k, net in enumerate(LANES)}
     reach = {}
 
-    def run(net, y):
+    def run(net, y, lower="m3", upper="m4"):
         low, high = reach.get(net, (y, y))
         reach[net] = (min(low, y), max(high, y))
-        pad(lane[net], y)
+        pad(lane[net], y, lower, upper)
 
     # Sequencer pins out through the ring to their lanes
     stub_x = ring[2] + 0.6 + PAD
@@ -343,9 +343,12 @@ def main(path):
         y = seq_box.top + TURN_RISE + k * TURN_PITCH
         pin("m3", net, x - 0.4, height - 1.0, x + 0.4, height)
         box("m3", x - 0.2, y - PAD, x + 0.2, height - 0.5)
-        pad(x, y)
-        hlink(x - PAD, lane[net], y)
-        run(net, y)
+
+        # The long turn runs in met2, so the inputs' gates see no met4 of it
+        # while met4 is etched (antenna rule)
+        pad(x, y, "m2", "m3")
+        hlink(x - PAD, lane[net] + PAD, y, layer="m2")
+        run(net, y, "m2", "m3")
 
     # Links west into the bias
     for net, y in (("bias_en", BIAS_EN_ROW), ("pre", BIAS_PRE_ROW)):
