@@ -157,7 +157,9 @@ Layout       tobra_amp and tobra_bias extracted from their layouts
 Layout, RTL  as Layout, with tobra_seq as RTL in Icarus through d_cosim and the
              five kit buffers as transistors
 Layout, GL   as Layout, with tobra_seq as the flow's routed kit cells in
-             transistors and the five kit buffers as transistors
+             transistors, the five kit buffers among them
+Macro        the whole macro extracted from its layout, tobra_seq as
+             extracted kit cells
 RTL          tobra_seq in Icarus
 Flow         tobra_seq as routed by the OpenROAD flow
 Model        the Python model, fed from simulations at the same corner
@@ -165,7 +167,8 @@ Model        the Python model, fed from simulations at the same corner
 
 The figures of Sections 3 to 8 come from run A, on the design before the
 offset trim was added, and the trim's figures and what it moved from run B
-(Section 9). The runs that made the figures are listed below. Run A gives the minimum,
+(Section 9), and the whole macro's from run D (Section 10). The runs that
+made the figures are listed below. Run A gives the minimum,
 typical and maximum of every row, from the figures that signoff keeps for
 each corner (spec/values.csv of the run) and from each bench's log, and its
 model benches give the model's figures. Runs P and C are made on the same
@@ -193,6 +196,9 @@ B   signoff run on signoff/tobra_amp.toml and signoff/tobra_drive.toml at
 T   make record-trim at commit 232876e, the trim sweep, the model bench and
     40 trim searches at each corner and the model's trim record, with the
     plots of Section 9 drawn from it by doc/trim_plots.py
+D   signoff run on signoff/tobra_macro.toml, signoff/tobra_drive.toml,
+    signoff/tobra_bias.toml and signoff/tobra_amp.toml at commit b7971b8,
+    with the whole macro drawn; each ended SIGNOFF PASS (Section 10)
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -321,7 +327,12 @@ Output current with en low          <= 1        0.00042 0.00042 0.0022  uA   ff_
 The active current row is judged at tt and the power-down row at ff_hot; run
 A simulates the supply testbench at those two corners only, and at tt in the
 light range (Section 3.6). At ff_hot the active current is 1.005 mA, and the
-same run gives the power-down current at tt. ready rose 1.772 us after en at
+same run gives the power-down current at tt. Since the clock gate closes in READY
+(Section 5), the active current is read with the sequencer's clock stopped
+inside the macro while clk still runs at the pin. In run D it is 0.6945 mA
+at tt with a peak of 0.7121 mA in the same window, against peaks of 1.67 mA
+with the clock running through READY before the repair (design review,
+DR-27), and 0.2642 mA with a peak of 0.2817 mA in the light range. ready rose 1.772 us after en at
 both corners. The power-down current at ff_hot rose from 0.679 uA to
 1.080 uA with the load range's buffer, latch and range gate (design notes,
 8.7).
@@ -579,7 +590,9 @@ sigma is 0.67 to 1.05 mV, which holds the model's figure.
 
 The sequencer counts the rising edges of the gated 62.5 ns clock after en
 rises. The clock gate (sky130_fd_sc_hd__dlclkp_1) passes the first clock
-rise after en, so the first gated edge comes 0 to 62.5 ns after en. The
+rise after en, so the first gated edge comes 0 to 62.5 ns after en. It
+closes once the phase reaches READY, so the 26th gated edge is the last one
+and the clock stops beside the output that the chip samples. The
 phase lengths are parameters of tobra_seq (BIAS_CYCLES, DRIVE_CYCLES and
 COUPLE_CYCLES). The table gives the controls asserted in each phase, its
 length in cycles, the gated edge that ends it and the time from en to that
@@ -611,7 +624,9 @@ holds until en falls. out_en rises six cycles later, and both parts of the
 output stage are off until then, so a late or metastable sample is harmless.
 A change of light while en is high takes effect at the next wake-up and
 never within a transient. light_en, the latched bit gated by the raw en,
-reaches tobra_amp through its own kit buffer. In the light range the range
+reaches tobra_amp through its own kit buffer. Each of the five controls
+leaves tobra_seq through a kit buf_2 that the RTL instances and the flow
+keeps as it is. In the light range the range
 gate holds rest_n high, which keeps the rest's header off and pulls the
 rest's M6 gates to VSS, and opens the gate switch between them and G. light
 has the same input delay bound as en in the sequencer's constraints
@@ -619,8 +634,8 @@ has the same input delay bound as en in the sequencer's constraints
 
 en low clears every register asynchronously, and each analog control is
 also gated by the raw en, so bias_en, out_en, light_en and ready fall and
-pre rises without a clock edge. A new rise of en restarts the sequence from
-Synchronise and takes light again. The toggle testbench pulses en low for 20 ns at five clock
+pre rises without a clock edge. A new rise of en opens the clock gate,
+restarts the sequence from Synchronise and takes light again. The toggle testbench pulses en low for 20 ns at five clock
 phases (-1, +1, +16, +31 and +47 ns from a clock rise), one in each phase of
 the sequence, and high for 20 ns at the same clock phases in power-down. It
 counts every sequencer output held between 10 % and 90 % of VDD for more
@@ -681,8 +696,8 @@ layout/tobra_amp.py and layout/tobra_bias.py, which share the primitives of
 layout/primitives.py. The table gives their sizes, the area_um2 and
 wiring_fF figures of run A. The sequencer is placed and routed on its own by
 the stock OpenROAD flow for sky130hd, in a 60 um by 60 um block
-(flow/config.mk, make flow). The five kit buffers are not drawn, and the
-macro has no top-level layout yet.
+(flow/config.mk, make flow), with its five control buffers inside it. The
+whole macro is drawn from these three blocks (Section 10).
 
 ========== ========== =========== =========== ===========
 Block      Width (um) Height (um) Area (um^2) Wiring (fF)
@@ -767,7 +782,8 @@ fingers in the middle of the boost leg's NMOS units, and the boost PMOS.
 8.1 Sign-off run
 ----------------
 
-signoff run judges three configurations in CI. signoff/tobra_amp.toml and
+signoff run judges four configurations in CI, the whole macro's
+signoff/tobra_macro.toml among them since run D. signoff/tobra_amp.toml and
 signoff/tobra_bias.toml hold each drawn block to Magic and KLayout DRC,
 netgen LVS and its extraction, and to one row of its own at the five corners
 (the phase margin of the core, design review DR-13, and the start-up of the
@@ -786,7 +802,17 @@ one listed miss run as an expected failure (design notes, 8.5). In run B, with t
 signoff/tobra_drive.toml met its 42 gating rows, the six of the trim among them, and caught
 its five faults, trim_bits_swapped among them, and signoff/tobra_amp.toml
 ended SIGNOFF PASS; the two runs took 16 min 23 s. With the trim's tests the
-model has 69 unit tests, one of them the listed expected failure.
+model has 69 unit tests, one of them the listed expected failure. In run D,
+with the whole macro drawn, all four configurations ended SIGNOFF PASS.
+signoff/tobra_drive.toml passed its 44 spec items, among them the project's
+rows mismatch_phase_margin (56.745 deg at worst, ff_hot) and
+sequencer_clock_stopped (no gated-clock edge in READY), and caught its six
+faults, clock_in_ready among them, in 10 min 31 s. signoff/tobra_macro.toml
+passed DRC in both decks, LVS, the extraction (3,572 fF of wiring), the LEF
+check and its three rows, the wake-up on the extracted macro, the antenna
+count and the outline, and caught its fault feedback_to_inp, in 4 min 35 s
+(Section 10.5). make model-test at the same commit ran 74 unit tests, the antenna
+bench's five cases among them, with the one listed expected failure.
 
 8.2 Crossings
 -------------
@@ -869,6 +895,18 @@ caught them.
      - light_bandwidth
      - fails at all five corners in run A: the output falls to VSS and the
        loop gain never crosses 0 dB
+   * - clock_in_ready
+     - the clock gate opened on en alone in rtl/tobra_seq.sv, as before
+       the repair of DR-27, so the clock runs all through READY
+     - sequencer_clock_stopped
+     - fails in run D with 552 (328 in the random run and 224 in the reset
+       run) gated-clock edges in READY
+   * - feedback_to_inp
+     - the feedback link of layout/tobra_drive.py drawn to the core's inp
+       trunk instead of inn, built by make -W layout/tobra_drive.py
+       macro-gds
+     - lvs of tobra_drive in signoff/tobra_macro.toml
+     - fails LVS in run D, with vin and vout shorted
 
 8.4 Long records
 ----------------
@@ -1028,3 +1066,147 @@ mid code, run B), because the steering switches load node A. The planted
 fault trim_bits_swapped swaps the stacks of bits 1 and 0 in the layout
 script, built by make -B gds, and fails trim_step_min at all five corners
 (-0.112 to -0.097 mV in run B).
+
+10. Whole macro
+===============
+
+10.1 Outline and floorplan
+--------------------------
+
+The macro is one hard macro, drawn by layout/tobra_drive.py with klayout.db
+from the GDS of tobra_amp and tobra_bias and the flow's final GDS of
+tobra_seq, placed as cells. The script draws only the wires that join them,
+the supply straps, a substrate tap ring round the sequencer and the pins.
+The outline is 196.34 um by 283.54 um (55,670 um2, against a budget of
+0.06 mm2), and no shape lies above met4. The picture is made by make picture
+from the GDS.
+
+.. figure:: tobra_drive_layout.png
+
+   Layout of the whole macro, tobra_drive.
+
+The core is placed at the right as one column. The bias is mirrored so that
+its trunks face the core's, and sits beside the core's bottom, so vbn runs
+35 um to the tail. The sequencer sits above the bias, beside the core's
+middle band (headers, M5 and M6), inside its own tap ring. Between them a
+channel of 15 met3 lanes carries the digital nets, each joined to its block
+by a short met4 link. The table gives the placement, with the origin at the
+macro's lower left corner.
+
+============= =============================== ================ ================
+Part          Orientation                     x (um)           y (um)
+============= =============================== ================ ================
+tobra_amp     as drawn                        88.0 to 196.34   0 to 283.54
+tobra_bias    mirrored, trunks to the core    0.31 to 73.0     0 to 134.91
+tobra_seq     as routed, pins to the channel  11.5 to 71.5     146 to 206
+Tap ring      p+ on vss, 0.5 um wide          10.0 to 73.0     144.5 to 207.5
+Channel       15 met3 lanes, 0.8 um pitch     75.2 to 86.4     0 to 283.54
+============= =============================== ================ ================
+
+The sequencer's die lies 36.5 um from the nearest Cc unit and 57.4 um or
+more from the pair, the mirror, Rb, Rz and Cf. No digital wire enters the
+core beyond its trunks, so none crosses the pair, the mirror or the
+compensation network. The core's white space to the right of the pair and
+the mirror is kept as the reserve.
+
+10.2 Pins
+---------
+
+Every pin is on the macro's edge, on metal, and labelled in the top cell.
+The table gives each pin's layer, side and position.
+
+========= ====== ============ ======================== ===================
+Pin       Layer  Side         Position (um)            Size (um)
+========= ====== ============ ======================== ===================
+vdd       met4   left, top,   x 0 to 4, full height    4.0 wide
+                 bottom
+vss       met4   top, bottom  x 5 to 9, full height    4.0 wide
+vin       met3   left         y 45.9 to 46.9           1.0 high
+vout      met3   left         y 136.0 to 142.0         6.0 high
+clk       met3   top          x 15.6 to 16.4           0.8 wide, 1.0 deep
+en        met3   top          x 19.6 to 20.4           0.8 wide, 1.0 deep
+light     met3   top          x 23.6 to 24.4           0.8 wide, 1.0 deep
+ready     met3   top          x 27.6 to 28.4           0.8 wide, 1.0 deep
+trim6     met3   top          x 31.6 to 32.4           0.8 wide, 1.0 deep
+trim5     met3   top          x 35.6 to 36.4           0.8 wide, 1.0 deep
+trim4     met3   top          x 39.6 to 40.4           0.8 wide, 1.0 deep
+trim3     met3   top          x 43.6 to 44.4           0.8 wide, 1.0 deep
+trim2     met3   top          x 47.6 to 48.4           0.8 wide, 1.0 deep
+trim1     met3   top          x 51.6 to 52.4           0.8 wide, 1.0 deep
+trim0     met3   top          x 55.6 to 56.4           0.8 wide, 1.0 deep
+========= ====== ============ ======================== ===================
+
+vin enters beside the pair and crosses the bias through the gap between its
+reference array and its mirror row. vout leaves beside M5 and M6 on a 6 um
+wide wire. The inner nets pre, vbff, vbn, bias_en, out_en and light_en are
+labelled in the top cell, so that testbenches reach them by name.
+
+10.3 Supplies
+-------------
+
+vdd and vss are met4 straps along the left edge, which a chip's grid reaches
+from above. The MIM arrays cover met4 over the core's upper part, so no
+strap crosses the core. vss feeds the bias's and the core's trunks at
+y = 2 to 5 um, and vdd at y = 119.5 to 122 um. The sequencer's grid is met1
+rails and four met4 stripes, joined to the straps by bars of its own below
+and above its die, so its current does not flow through the amplifier's
+trunks. A chip may route met5 over the bias and the sequencer. The LEF
+blocks met5 over the core, where the MIM top plates of Cf and Cc are
+high-impedance nodes.
+
+10.4 Views
+----------
+
+A chip takes the macro as the views below. Each is built by the make target
+given.
+
+=================== =================================== ==========================
+View                File and target                     Use in a chip's flow
+=================== =================================== ==========================
+GDS                 build/gds/tobra_drive.gds,          merged at the macro's
+                    make macro-gds                      placement
+LEF abstract        build/lef/tobra_drive.lef,          floorplan and routing:
+                    make lef (Magic)                    CLASS BLOCK, 15 pins with
+                                                        direction and use, every
+                                                        other shape under OBS
+Black-box Verilog   netlist/tobra_drive.v               the chip's netlist and
+                                                        synthesis
+Extracted netlist   build/extracted/tobra_drive.spice,  chip-level simulation,
+                    make extracted                      flat, capacitance only
+Model               model/tobra_model.py                system-level settling,
+                                                        noise, offset and trim
+Datasheet           doc/datasheet.rst                   the integrator's
+                                                        reference
+=================== =================================== ==========================
+
+10.5 Wake-up of the extracted macro
+-----------------------------------
+
+signoff/tobra_macro.toml judges the macro as one cell. It runs Magic's and
+KLayout's DRC, LVS against netlist/tobra_drive.spice with the routed
+sequencer's netlist, the LEF check, the antenna check and one row on the
+whole: the wake-up at 1.3 V input with 50 pF and 20 kOhm, on the extracted
+macro with the sequencer as extracted kit cells, and en and clk from
+sources (bench/macro_wake.sp). The deck tightens ngspice's truncation
+tolerance as the supply testbench does, and voids its figure unless ready
+rises on the 26th clock edge after en and after the output has settled. The
+table gives the figures of run D.
+
+============================= ====== ======= ====== ======= ====== ====== =====
+Figure                        tt     ss_cold ss_hot ff_cold ff_hot Limit  Unit
+============================= ====== ======= ====== ======= ====== ====== =====
+Wake-up, en to vout in 1 mV   0.819  1.104   0.831  1.207   1.208  <= 2   us
+Ready after settling          752.4  468.3   740.8  363.7   363.0         ns
+Ready after the 26th edge     1.30   2.37    2.11   0.84    0.92          ns
+============================= ====== ======= ====== ======= ====== ====== =====
+
+At tt, ss_cold, ss_hot and ff_cold the wake-up on the extracted macro is
+within 2.1 ns of the 1.3 V figure of the wake testbench of
+signoff/tobra_drive.toml in run D, where the top's wiring comes from the
+wire-load file and the sequencer runs by d_cosim. At ff_hot the kick of the
+pre edge on the output lies close to the 1 mV band: 0.998 mV in that
+testbench, whose output is then settled from 0.711 us, and above 1 mV on
+the extracted macro, whose output settles after the kick at 1.208 us. Both
+are within the limit, and the wake row of Section 3.3 reads 1.209 us at
+ff_hot from its 1.0 V step. Magic's antenna check finds no violation in the
+macro, and the outline row reads 55,670 um2.

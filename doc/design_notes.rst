@@ -11,7 +11,8 @@ Each note records one failure met while the design was built, with its cause
 and its fix. Sections 1 to 3 cover the blocks, Section 4 the runs made outside
 CI, Section 5 the layout of the amplifier core, Section 6 the model of the
 buffer, Section 7 the layout of the bias reference, Section 8 the load
-range and Section 9 the offset trim. Figures of the first
+range, Section 9 the offset trim and Section 10 the whole macro drawn as
+one block. Figures of the first
 cut, which was judged on its schematic, come from the sign-off run of commit
 d869e95 (make test), figures of the drawn core from the run of commit a844c40
 (bash .ci/run on a clean clone), figures with both analog blocks drawn from
@@ -386,7 +387,7 @@ switch, a slower pre edge) would let the output settle ahead of the edge at
 ss_hot too, and only then would a shorter DRIVE give a faster wake-up there.
 
 3.6 The gate-level sequencer miscounted under the default truncation tolerance
------------------------------------------------------------------------------
+------------------------------------------------------------------------------
 The supply testbench runs the flow's routed sequencer as kit-cell
 transistors (build/flow/tobra_seq.spice, made by flow/netlist_to_spice.py).
 Under ngspice's default truncation tolerance (trtol 7) its count did not
@@ -1156,3 +1157,152 @@ leg                             a wake-up of 1.36 us at the end codes, and
 At tt the input noise at 1 MHz is 11.892 nV/rtHz at code 0 and
 11.592 nV/rtHz at code 127, against 11.348 nV/rtHz at code 64, where the
 stretch row is judged.
+
+10. Whole macro
+===============
+
+The macro is drawn as one block by layout/tobra_drive.py (datasheet,
+Section 10). Figures of this section come from run D of the datasheet
+(signoff run on the four configurations at commit b7971b8) unless another
+run is named.
+
+10.1 Floorplan
+--------------
+tobra_amp is one column 108.34 um wide and 283.54 um high, with the input
+pair and the tail at the bottom, the mirror and the clamps above them, the
+headers, M5 and M6 in the middle band (about 120 to 190 um), Rb, Rz and Cf
+above them and Cc at the top. Every port is on a met3 trunk along its left
+edge, so the other blocks are placed to its left. The table gives the
+placement, with the origin at the macro's lower left corner.
+
+============= ============================ ================ ================
+Part          Orientation                  x (um)           y (um)
+============= ============================ ================ ================
+tobra_amp     as drawn                     88.0 to 196.34   0 to 283.54
+tobra_bias    mirrored, trunks to the core 0.31 to 73.0     0 to 134.91
+tobra_seq     as routed, pins to the core  11.5 to 71.5     146 to 206
+Tap ring      p+ on vss, 0.5 um wide       10.0 to 73.0     144.5 to 207.5
+Channel       15 met3 lanes, 0.8 um pitch  75.2 to 86.4     0 to 283.54
+vdd strap     met4, 4 um wide              0 to 4           0 to 283.54
+vss strap     met4, 4 um wide              5 to 9           0 to 283.54
+============= ============================ ================ ================
+
+The bias sits beside the bottom of the core, so vbn crosses 35 um at
+y = 42.9 um to the tail's trunk. The sequencer sits beside the middle band,
+36.5 um from the nearest Cc unit and 57.4 um or more from the pair, the
+mirror, Rb, Rz and Cf, measured from its die (34.5 um from its tap ring).
+The digital lanes end at the core's trunk strip, so no digital wire crosses
+the pair, the mirror or the compensation network. The outline is
+196.34 um by 283.54 um, 55,670 um2 against the 0.06 mm2 budget, about 6 um
+wider than planned because of the supply straps at the left edge. The core's
+white space to the right of the pair and the mirror stays the reserve.
+
+10.2 The flow's copy of a kit cell broke Magic's rules
+------------------------------------------------------
+The first macro failed Magic's DRC with 14 licon.8a errors inside the
+sequencer. The flow streams out its own copy of the cell library, whose
+clkdlybuf4s15_1 differs from the kit's in poly and licon, and the flow's own
+DRC runs KLayout's deck alone. layout/tobra_drive.py now replaces every kit
+cell under the sequencer with the kit's own GDS of that cell, and both decks
+pass.
+
+10.3 The core's out trunk read as the whole Cc plate
+----------------------------------------------------
+The script first took each core trunk's extent from the bounding box of the
+met3 under its label. The out trunk merges into Cc's bottom plates, so its
+box covered the plate. Each trunk is now measured across its label and
+along its length.
+
+10.4 Antenna violations
+-----------------------
+Magic's antenna check (bench/antenna.py) found four violations in the first
+macro. The range gate's two small gates (1.0/0.15 um each) on the core's
+light_en trunk saw 103 um of met3 (ratio 588 against 400), and the top pins
+clk, en and light reached the sequencer's input cells through turns of
+51 to 59 um of met4 above the sequencer (433 to 481 on met4). The turns now
+run in met2, which the pins' met3 joins only when met3 is etched. The
+light_en trunk was first cut once, at 74 to 82 um, which left the PMOS gate
+at 441. Two cuts bridged in met4 (38 to 40 um and 106 to 108 um) leave each
+gate a short piece. A second placement of the upper cut at 104.5 to 106.5 um
+put its met4 bridge across the macro's trim links, which LVS reported as
+trim1 shorted to trim0, so the cut was moved above them. The macro, the core
+and the reference now show no violation.
+
+Magic prints each violation only after ``antennacheck debug``, and
+otherwise only leaves feedback areas that also hold the extraction's
+warnings, so the bench turns debug on and fails on any violation line that
+it cannot parse. Before the row gated anything, the bench was run on a
+generated layout with a 500 um met1 wire on the gate of one 0.42/0.15 um
+nfet (``$PYTHON_EXE tests/cases/antenna_wire.py long
+build/antenna/wire_long.gds``, then ``python3 bench/antenna.py
+build/antenna/wire_long.gds``). It reported one violation, a met1 ratio of
+5720 against 400, and none with a 5 um wire. The unit tests of
+tests/test_antenna.py repeat both cases in CI.
+
+10.5 The sequencer's repairs
+----------------------------
+The clock gate now opens on en while the phase is short of READY (design
+review, DR-27). With the gate on en alone, the sequencer testbench counted
+552 gated-clock edges in READY (328 in the random run and 224 in the reset
+run), and none with the repair. The old gate is kept as the planted fault
+clock_in_ready. The five control buffers moved into the RTL as kit buf_2
+(DR-29). The flow buffers only the input ports, and a floorplan hook
+(flow/keep_buffers.tcl) stops the flow unless each control output is driven
+by its buf_2 alone, which it then marks dont_touch. The sequencer's grid
+(flow/pdn.tcl) is met1 rails and four met4 stripes with the supply pins on
+met4 (DR-32), and its routing is capped at met4. A cap at met3 was tried
+first and dropped, because the platform routes the clock from met3 upward.
+The output load in the constraints rose from 10 fF to 30 fF for the pre
+net's wire and gates.
+
+The signal pins were first placed on two sides of the die, the macro's
+signals on one and the controls on the other. The macro's channel is on one
+side only, so every pin now sits on the right edge (flow/pins.tcl). The
+setup slack moved from 6.304 ns (run A) to 5.829 ns with two sides and to
+6.054 ns with one side, and the hold slack stayed at 0.106 ns or more.
+
+10.6 Views
+----------
+The LEF is written by Magic from the macro's GDS (layout/write_lef.py). The
+kit's tech file locks Magic's met5 obstruction layer, so painting it over the
+core did nothing until the layer was unlocked. ``lef write -hide`` merges
+each layer's obstructions into one region, so the sequencer's met5 stripes
+of the first flow build widened the met5 obstruction to most of the macro.
+The writer now refuses a GDS with any met5 or via4 shape, which also counts
+DR-32's layers.
+
+A configuration of kind analog runs only with a row that a bench measures.
+The macro's configuration first took the power-down current of the whole
+extracted macro at ff_hot, 1.19 uA, which cost 7 min 17 s a run. The wake-up
+row replaced it. In a configuration of kind analog a command bench must name
+its cell and read $SIGNOFF_NETLIST, so the antenna bench checks that Magic
+saw as many devices as the extracted netlist holds.
+
+10.7 Wire loads from the drawn top
+----------------------------------
+The top's wire loads left netlist/tobra_drive.spice for
+bench/tobra_drive_wires.spice (DR-30), which bench/top_wires.py writes from
+the drawn macro's extraction less the blocks' own (make wires, at commit
+9b6946e). The table compares the file with the estimates that it replaced.
+
+=================== ============= ==============
+Net                 Estimate (fF) Extracted (fF)
+=================== ============= ==============
+vdd                 100           361.0
+vin                 20            13.6
+vout                50            38.0
+en, light, clk      10 each       24.1 to 29.0
+ready               10            20.9
+trim6 .. trim0      10 each       31.8 to 39.9
+pre                 25            31.4
+bias_en, out_en     15 each       17.6 and 21.2
+light_en            15            26.1
+vbn                 15            6.8
+vbff                20            7.4
+=================== ============= ==============
+
+The supply's share is the straps and the sequencer's grid, and each digital
+input's the lane of about 130 um from its pin.
+
+A capacitor in the testbench reaches an inner net of the macro by its
+flattened name (xdut.pre), so the file stays outside the LVS schematic.

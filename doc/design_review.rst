@@ -25,7 +25,10 @@ blocks as extracted, and from run C (make characteristics at the same
 commit). Another run is named where it is used, and the failing cases name
 their own runs. Runs outside CI are listed with their commands in the design
 notes, Section 4. DR-23, and the trim's part of DR-24, come from run B
-(signoff run at commit cb3667e, with the offset trim).
+(signoff run at commit cb3667e, with the offset trim). The review of the
+drawn bias and of the plan for the whole macro gave DR-27 to DR-33, whose
+results come from run D (signoff run on all four configurations at commit
+b7971b8, with the whole macro drawn).
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +402,89 @@ notes, Section 4. DR-23, and the trim's part of DR-24, come from run B
        changes of light at random cycles, 138 of them near a sampling edge;
        sequencer_reset with no unknown output; flow setup slack 6.304 ns and
        hold slack 0.118 ns, no violation.
+   * - DR-27 the sequencer's clock runs all through READY
+     - Macro with the gate-level sequencer at tt, 1.3 V input, 50 pF and
+       20 kOhm, with 1 Ohm in vdd and in vss, from 4 us to 5 us: supply
+       peaks of 1.67 mA against 0.69 mA of mean, and 42 uV peak to peak on
+       the output, against 1 uV with the clock stopped.
+     - medium
+     - The clock gate opens on en while the phase is short of READY, so the
+       edge that enters READY is the last one. en low clears every register
+       without a clock edge and opens the gate for the next wake-up.
+     - sequencer in run D: 0 gated-clock edges in READY (row
+       sequencer_clock_stopped, at most 0), against 552 with the gate on en
+       alone, which the planted fault clock_in_ready restores and the row
+       catches. supply in run D at tt: 0.6945 mA of mean and 0.7121 mA of peak current in READY with
+       the clock stopped (0.2642 and 0.2817 mA in the light range). The run with 1 Ohm in
+       each supply was not repeated.
+   * - DR-28 the phase margin under mismatch is least at the fast corners
+     - 40 mismatch samples at ff_hot of another draw: 52.9 deg against a
+       nominal 56.6 deg.
+     - medium
+     - Row mismatch_phase_margin: every one of 40 samples at ff_hot and
+       ff_cold at 50 deg or more.
+     - mismatch_phase_margin in run D: 56.745 deg at ff_hot (sample 36) and 59.161 deg at
+       ff_cold, the least of 40 samples at each corner.
+   * - DR-29 the control buffers stand in two places at once
+     - LVS of the whole macro: the schematic held five kit buf_2 outside
+       the sequencer that the layout lacked, and moving them into the flow
+       alone would have left the d_cosim bridges driving the analog blocks.
+     - high
+     - The RTL instances a kit buf_2 on each of the five control outputs.
+       The flow buffers only the inputs, and flow/keep_buffers.tcl stops it
+       unless each output is driven by its buf_2 alone, then marks it
+       dont_touch. netlist/tobra_drive.spice holds no buffer, and the d_cosim
+       view places the same kit cells behind its bridges. The toggle
+       testbench counts mid-rail levels on the nets ahead of them.
+     - lvs of signoff/tobra_macro.toml in run D (682 devices after
+       netgen's merging and 347 nets, matched uniquely); toggle and wake
+       of signoff/tobra_drive.toml at every corner in run D: wake-up 1.209 us at worst (ff_hot), toggle wake-up
+       1.258 us (ff_cold), no control held at mid-rail ahead of the
+       buffers at any corner.
+   * - DR-30 the whole-macro benches lose the top's wiring
+     - wake, toggle, macro and supply after the wire loads leave
+       netlist/tobra_drive.spice, which LVS needs free of them.
+     - medium
+     - bench/tobra_drive_wires.spice, written by bench/top_wires.py from
+       the drawn macro's extraction less the blocks' own (make wires at
+       commit 9b6946e), is included by those four decks after the top.
+       The wake row of signoff/tobra_macro.toml judges the wiring as drawn.
+     - The whole-macro rows of signoff/tobra_drive.toml at every corner in
+       run D, and wake_up of signoff/tobra_macro.toml: 0.819 to 1.208 us
+       on the extracted macro.
+   * - DR-31 the extracted macro's row can pass with a miscounting sequencer
+     - wake on the extracted macro reads only en and vout, at ngspice's
+       default truncation tolerance, under which the gate-level sequencer
+       miscounted.
+     - medium
+     - bench/macro_wake.sp sets trtol to 1 and voids its figure unless ready
+       rises within 62.5 ns after the 26th clock edge and after the output
+       has settled. The planted assembly slip feedback_to_inp (the feedback
+       link drawn to inp in layout/tobra_drive.py) moves a pin join, so LVS
+       is its check.
+     - wake_up in run D: ready 0.84 to 2.37 ns after the 26th edge and
+       363 ns or more after settling at the five corners; a copy of the
+       deck that expected the 25th edge voided its figure. feedback_to_inp
+       fails LVS in run D (vin and vout shorted).
+   * - DR-32 the routed sequencer brings met5 into the macro
+     - The stock grid put the sequencer's supply pins and three stripes on
+       met5, so the LEF would show them as pins and a chip's met5 strap of
+       the other supply could short to them.
+     - medium
+     - flow/pdn.tcl gives met1 rails and met4 stripes with the supply pins
+       on met4, and routing stops at met4. The macro's met4 straps run at
+       its left edge, clear of the MIM arrays, and the LEF blocks met5 over
+       the core.
+     - The LEF check of signoff/tobra_macro.toml in run D; make lef refuses
+       a GDS with any met5 or via4 shape, and the macro's GDS holds none.
+   * - DR-33 the floorplan asked for a far end that the core lacks
+     - The core's pair sits at the bottom and Rb, Rz, Cc and Cf at the top,
+       so no place is far from all of them, and the budget summed the
+       blocks' areas, not the outline.
+     - low
+     - A dimensioned floorplan (design notes, 10.1): the bias beside the
+       core's bottom, the sequencer beside the middle band inside a tap
+       ring, 36.5 um from Cc and 57.4 um or more from the pair, the mirror,
+       Rb, Rz and Cf.
+     - outline_area in run D: 55,670 um2 against 60,000 um2, and the LEF's
+       SIZE 196.34 by 283.54 um.
