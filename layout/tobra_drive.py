@@ -113,10 +113,10 @@ def trunks(cell, trans):
     macro's frame. The trunk is the piece of met3 through the label across
     and then along it, since a trunk may run on into a plate."""
     layout = canvas.layout
-    region = db.Region(cell.begin_shapes_rec(layout.layer(70, 20))).merged()
+    region = db.Region(cell.begin_shapes_rec(canvas.index["m3"])).merged()
     far = 10 ** 7
     found = {}
-    for shape in cell.shapes(layout.layer(70, 5)).each():
+    for shape in cell.shapes(canvas.index["m3.label"]).each():
         if not shape.is_text():
             continue
         name, point = shape.text.string, shape.text.position()
