@@ -167,11 +167,13 @@ Model        the Python model, fed from simulations at the same corner
 
 The figures of Sections 3 to 8 come from run A, on the design before the
 offset trim was added, and the trim's figures and what it moved from run B
-(Section 9), and the whole macro's from run D (Section 10). The runs that
-made the figures are listed below. Run A gives the minimum,
-typical and maximum of every row, from the figures that signoff keeps for
-each corner (spec/values.csv of the run) and from each bench's log, and its
-model benches give the model's figures. Runs P and C are made on the same
+(Section 9), and the whole macro's from run D (Section 10). The wake-up,
+ready and output-error rows of Sections 3.3 and 3.6, and the kick at the pre
+edge, come from run E, on the design as it ships. The runs that made the
+figures are listed below. Runs A and E give the minimum, typical and maximum
+of their rows from the figures that signoff keeps for each corner
+(spec/values.csv of the run) and from each bench's log, and run A's model
+benches give the model's figures. Runs P and C are made on the same
 design, and run C gives the characteristics of Section 3.7.
 
 === ===========================================================================
@@ -199,6 +201,9 @@ T   make record-trim at commit 232876e, the trim sweep, the model bench and
 D   signoff run on signoff/tobra_macro.toml, signoff/tobra_drive.toml,
     signoff/tobra_bias.toml and signoff/tobra_amp.toml at commit b7971b8,
     with the whole macro drawn; each ended SIGNOFF PASS (Section 10)
+E   signoff run on signoff/tobra_drive.toml at commit ee588b7, after make
+    build, on the design as it ships; it ended SIGNOFF PASS, and every
+    figure of its results table equals run D's
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -280,22 +285,28 @@ Parameter                           Limit       Min    Typ    Max    Unit Worst 
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 Settling, 1.0 V to 1.3 V            <= 300      62.9   76.2   114.2  ns   ss_cold  Layout      A
 Settling, 1.3 V to 1.0 V            <= 300      63.1   84.1   125.6  ns   ss_cold  Layout      A
-Wake-up                             <= 2        0.716  0.831  1.098  us   ss_cold  Layout, RTL A
-Ready after settling                >= 0        473.2  740.4  855.0  ns   ss_cold  Layout, RTL A
-Wake-up after en toggles            <= 2        0.711  0.813  1.067  us   ss_cold  Layout, RTL A
-Ready after settling, en toggles    >= 0        498.7  753.5  863.0  ns   ss_cold  Layout, RTL A
-Output error after ready            <= 10       0.068  0.172  0.449  mV   ff_hot   Layout, RTL A
+Wake-up                             <= 2        0.818  0.818  1.209  us   ff_hot   Layout, RTL E
+Ready after settling                >= 0        361.9  752.5  752.5  ns   ff_hot   Layout, RTL E
+Wake-up after en toggles            <= 2        0.800  0.800  1.258  us   ff_cold  Layout, RTL E
+Ready after settling, en toggles    >= 0        362.4  766.1  766.1  ns   ff_hot   Layout, RTL E
+Output error after ready            <= 10       0.188  0.302  0.663  mV   ff_hot   Layout, RTL E
 Bias start-up                       <= 1000     244.7  296.6  359.9  ns   ss_hot   Layout      A
 Output glitch at power-down                     66.5   80.0   88.3   mV   ss_cold  Layout, RTL A
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 
-The output error at tt is also a row of its own, judged at tt alone ahead of
-the corners, with the same 0.172 mV. In the full range the kick at the pre
-edge that closes DRIVE stays between 0.37 and 0.90 mV, so the output settles
-ahead of the edge at every corner. At ss_cold it slews for longest and
-settles 1.098 us after en, about 0.1 us ahead of the edge. In the light range
-the same kick reaches 1.01 mV at ff_cold, and wake-up ends just after the
-edge (Section 3.6, design notes 3.5).
+The wake-up, ready and output-error rows come from run E, whose testbenches
+add the top's wire loads from the drawn macro's extraction (design notes,
+10.7). The output error at tt is also a row of its own, judged at tt alone
+ahead of the corners, with the same 0.302 mV. In run E pre falls 1.196 us
+after en, at the end of DRIVE (Section 5). At ff_cold and ff_hot the kick at
+that edge exceeds 1 mV (1.09 to 1.10 mV at ff_cold, 1.009 mV at ff_hot with
+1.0 V input), so wake-up ends just after the edge (1.209 us at ff_hot, runs
+D and E). At ff_hot with 1.3 V input the kick is 0.998 mV, and the output
+is settled from 0.711 us. At the other corners the kick is 0.49 to 0.78 mV
+and the output settles ahead of the edge. At ss_cold it slews for longest
+and settles 1.102 us after en, about 0.1 us ahead of the edge. In the light
+range the kick exceeds 1 mV at ff_cold and ff_hot too, and wake-up ends
+just after the edge there as well (Section 3.6, design notes 3.5).
 
 The output glitch at power-down is the largest departure of vout from the
 load's own decay in the 200 ns after en falls, with the output at 1.3 V
@@ -429,9 +440,9 @@ Light, phase margin                 >= 50       68.11  76.40  84.38  deg  ff_hot
 Light, unity-gain bandwidth         >= 10       11.41  15.23  19.43  MHz  ss_hot   Layout      A
 Light, settling, 1.0 V to 1.3 V     <= 300      52.0   72.0   108.4  ns   ss_cold  Layout      A
 Light, settling, 1.3 V to 1.0 V     <= 300      55.4   82.6   121.8  ns   ss_cold  Layout      A
-Light, wake-up                      <= 2        0.708  0.833  1.201  us   ff_cold  Layout, RTL A
-Light, ready after settling         >= 0        370.0  737.7  862.0  ns   ff_cold  Layout, RTL A
-Light, output error after ready     <= 10       0.194  0.315  0.734  mV   ff_hot   Layout, RTL A
+Light, wake-up                      <= 2        0.823  0.823  1.208  us   ff_hot   Layout, RTL E
+Light, ready after settling         >= 0        363.6  747.7  747.7  ns   ff_hot   Layout, RTL E
+Light, output error after ready     <= 10       0.317  0.447  0.968  mV   ff_hot   Layout, RTL E
 Light, active supply current        <= 0.30            0.264         mA   tt only  Layout, GL  A
 Full, 10 pF, phase margin           >= 50       91.84  101.14 107.08 deg  ff_hot   Layout      A
 Full, 10 pF, unity-gain bandwidth   >= 10       14.38  19.75  25.89  MHz  ss_cold  Layout      A
@@ -439,9 +450,11 @@ Full, 10 pF, settling, rising       <= 300      66.8   91.9   126.6  ns   ss_col
 Full, 10 pF, settling, falling      <= 300      73.2   99.6   138.2  ns   ss_cold  Layout      A
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 
-In the light range the kick at the pre edge reaches 1.01 mV at ff_cold and
-1.3 V input, so wake-up ends just after the edge at 1.201 us, with 370 ns
-left before ready. The light range's active current is read as the full
+In the light range the kick at the pre edge is 1.08 to 1.14 mV at ff_cold
+and ff_hot with both inputs, so wake-up ends just after the edge, at 1.208 us
+at worst (ff_hot), with 363.6 ns left before ready (run E). At the other
+corners the kick is 0.57 to 0.88 mV and the output settles ahead of the
+edge. The light range's active current is read as the full
 range's, with the gate-level sequencer and the clock running and 1.3 V
 input, so it includes the 13 uA of the 100 kOhm load. In the full range with
 10 pF the loop gain has a second peak above the crossing, 5 to 8 dB below
@@ -1057,10 +1070,12 @@ at codes 0 and 127 at ss_hot and ff_hot, run once outside CI at commit
 cb3667e (signoff sim signoff/tobra_drive.toml loop --corner C --at trim=N),
 gave at least 57.79 deg of phase margin and 12.36 MHz of unity-gain
 bandwidth with 50 pF and 20 kOhm, and 67.95 deg in the light range, so no
-binding row moves at the end codes. At those codes the wake-up rises to 1.22 to
-1.24 us, against 1.10 us or less at the mid code, because the units pass
-the spike on vbff at the fall of pre to the first stage (design notes,
-9.7); the wake-up rows still hold. The DC gain stretch goal, already
+binding row moves at the end codes. At those codes the wake-up rose to 1.22
+to 1.24 us at every corner (wake testbench with --at trim=N at commit
+eb5ae8e), because the units pass the spike on vbff at the fall of pre to the
+first stage (design notes, 9.7). At the mid code it is 0.818 to 1.209 us in
+run E, where the fast corners already end just after the pre edge (Section
+3.3). The wake-up rows still hold. The DC gain stretch goal, already
 missed at the slow corners, is now also missed at ff_hot (65.86 dB at the
 mid code, run B), because the steering switches load node A. The planted
 fault trim_bits_swapped swaps the stacks of bits 1 and 0 in the layout

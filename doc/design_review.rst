@@ -488,3 +488,9 @@ b7971b8, with the whole macro drawn).
        Rb, Rz and Cf.
      - outline_area in run D: 55,670 um2 against 60,000 um2, and the LEF's
        SIZE 196.34 by 283.54 um.
+   * - DR-34 the datasheet's wake-up rows predated the trim
+     - Run A's figures said every corner settles ahead of the pre edge; at
+       ff_cold and ff_hot wake-up now ends just after it.
+     - low
+     - Rows restated.
+     - Run E of the datasheet.
