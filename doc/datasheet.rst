@@ -294,19 +294,19 @@ Bias start-up                       <= 1000     244.7  296.6  359.9  ns   ss_hot
 Output glitch at power-down                     66.5   80.0   88.3   mV   ss_cold  Layout, RTL A
 =================================== =========== ====== ====== ====== ==== ======== =========== ====
 
-The wake-up, ready and output-error rows come from run E, whose testbenches
-add the top's wire loads from the drawn macro's extraction (design notes,
-10.7). The output error at tt is also a row of its own, judged at tt alone
-ahead of the corners, with the same 0.302 mV. In run E pre falls 1.196 us
-after en, at the end of DRIVE (Section 5). At ff_cold and ff_hot the kick at
-that edge exceeds 1 mV (1.09 to 1.10 mV at ff_cold, 1.009 mV at ff_hot with
-1.0 V input), so wake-up ends just after the edge (1.209 us at ff_hot, runs
-D and E). At ff_hot with 1.3 V input the kick is 0.998 mV, and the output
-is settled from 0.711 us. At the other corners the kick is 0.49 to 0.78 mV
-and the output settles ahead of the edge. At ss_cold it slews for longest
-and settles 1.102 us after en, about 0.1 us ahead of the edge. In the light
-range the kick exceeds 1 mV at ff_cold and ff_hot too, and wake-up ends
-just after the edge there as well (Section 3.6, design notes 3.5).
+Run E's testbenches add the top's wire loads from the drawn macro's
+extraction (design notes, 10.7). The output error at tt is also a row of its
+own, judged at tt alone ahead of the corners, with the same 0.302 mV. In run
+E pre falls 1.196 us after en, at the end of DRIVE (Section 5). At ff_cold
+and ff_hot the kick at that edge exceeds 1 mV (1.09 to 1.10 mV at ff_cold,
+1.009 mV at ff_hot with 1.0 V input), so wake-up ends just after the edge
+(1.209 us at ff_hot, runs D and E). At ff_hot with 1.3 V input the kick is
+0.998 mV, and the output is settled from 0.711 us. At the other corners the
+kick is 0.49 to 0.78 mV and the output settles ahead of the edge. At ss_cold
+it slews for longest and settles 1.102 us after en, about 0.1 us ahead of
+the edge. In the light range the kick exceeds 1 mV at ff_cold and ff_hot
+too, and wake-up ends just after the edge there as well (Section 3.6, design
+notes 3.5).
 
 The output glitch at power-down is the largest departure of vout from the
 load's own decay in the 200 ns after en falls, with the output at 1.3 V

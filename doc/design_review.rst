@@ -489,8 +489,8 @@ b7971b8, with the whole macro drawn).
      - outline_area in run D: 55,670 um2 against 60,000 um2, and the LEF's
        SIZE 196.34 by 283.54 um.
    * - DR-34 the datasheet's wake-up rows predated the trim
-     - Run A's figures said every corner settles ahead of the pre edge; at
-       ff_cold and ff_hot wake-up now ends just after it.
+     - From run A, Section 3.3 said the full range settles before the pre
+       edge everywhere; at ff_cold and ff_hot it ends after.
      - low
      - Rows restated.
      - Run E of the datasheet.
