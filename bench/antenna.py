@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import magic_batch  # noqa: E402
+from netlists import subcircuit_devices  # noqa: E402
 
 VIOLATION = re.compile(r"^Antenna violation detected at plane (\S+)( contact)?\s*\n"
                        r"Effective antenna ratio (\S+) > limit (\S+)\s*$", re.M)
@@ -66,11 +67,10 @@ def flat_devices(folder, cell):
 
 
 def netlist_devices(path, cell):
-    text = path.read_text(errors="replace").replace("\n+", " ")
-    body = re.search(rf"(?ms)^\.subckt {re.escape(cell)}\s.*?^\.ends", text)
-    if not body:
+    devices = subcircuit_devices(path, cell)
+    if devices is None:
         fail(f"{path} holds no subcircuit {cell}")
-    return len(re.findall(r"(?m)^X", body[0]))
+    return devices
 
 
 def main():

@@ -228,10 +228,10 @@ def tap_ring(x1, y1, x2, y2, net):
     for sx1, sy1, sx2, sy2 in sides[2:]:
         cuts("licon", sx1 + 0.1, sy1 + 0.35, sx2 - 0.1, sy2 - 0.35)
         cuts("mcon", sx1 + 0.1, sy1 + 0.35, sx2 - 0.1, sy2 - 0.35)
-    box(implant, ox1 - 0.125, oy1 - 0.125, ox2 + 0.125, y1 + 0.125 - 0.0)
-    box(implant, ox1 - 0.125, y2 - 0.0, ox2 + 0.125, oy2 + 0.125)
-    box(implant, ox1 - 0.125, oy1 - 0.125, x1 + 0.125, oy2 + 0.125)
-    box(implant, x2 - 0.125, oy1 - 0.125, ox2 + 0.125, oy2 + 0.125)
+    # The implant encloses each side by 0.125 um on every edge, the inner
+    # one too (nsd.5a, psd.5a)
+    for sx1, sy1, sx2, sy2 in sides:
+        box(implant, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
     if well:
         box("nwell", ox1 - 0.2, oy1 - 0.2, ox2 + 0.2, oy2 + 0.2)
     return (ox1, oy1, ox2, oy2)

@@ -5,10 +5,8 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
-from primitives import LAYERS  # noqa: E402
+from primitives import box, start  # noqa: E402
 
 # A 0.42/0.15 nfet has 0.063 um2 of gate, so at met1's sidewall ratio of 400
 # and 0.36 um of thickness a floating wire trips the rule beyond about 35 um
@@ -16,13 +14,7 @@ LENGTHS = {"long": 500.0, "short": 5.0}
 
 
 def draw(path, length):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(path.stem)
-
-    def box(layer, left, bottom, right, top_edge):
-        top.shapes(layout.layer(*LAYERS[layer])).insert(
-            db.DBox(left, bottom, right, top_edge))
+    canvas = start(path.stem)
 
     # Transistor, source and drain left open
     box("diff", -0.6, 0.0, 0.6, 0.42)
@@ -39,7 +31,7 @@ def draw(path, length):
     # Wire, from the contact
     box("m1", -0.2, 1.0, length, 1.3)
 
-    layout.write(str(path))
+    canvas.write(str(path))
 
 
 def main():
