@@ -204,6 +204,9 @@ D   signoff run on signoff/tobra_macro.toml, signoff/tobra_drive.toml,
 E   signoff run on signoff/tobra_drive.toml at commit ee588b7, after make
     build, on the design as it ships; it ended SIGNOFF PASS, and every
     figure of its results table equals run D's
+F   signoff run on signoff/tobra_amp.toml, signoff/tobra_bias.toml and
+    signoff/tobra_macro.toml at commit 2efde2a, after make build, with the
+    implant enclosure rows; each ended SIGNOFF PASS (Section 8.1)
 === ===========================================================================
 
 3.2 Small-signal characteristics
@@ -827,6 +830,21 @@ count and the outline, and caught its fault feedback_to_inp, in 4 min 35 s
 (Section 10.5). make model-test at the same commit ran 74 unit tests, the antenna
 bench's five cases among them, with the one listed expected failure.
 
+The three drawn configurations also hold each GDS to the kit's implant
+enclosure rules nsd.5a and psd.5a, which the kit's KLayout deck lacks:
+nsdm (psdm) must reach 0.125 um beyond each edge of n-type (p-type)
+diffusion and tap, but on an edge that butts the other type. The project's
+check, bench/implant.py, tests this on the flattened top cell, counts
+diffusion or tap under neither implant as well, and fails unless the layout
+holds as many gates as the extracted circuit holds transistors. It runs as
+the row implant_enclosure (at most 0) of signoff/tobra_amp.toml,
+signoff/tobra_bias.toml and signoff/tobra_macro.toml. In run F each of the
+three counts 0 violations, on 247 gates in the core, 71 in the reference
+and 958 in the macro, and the core's configuration catches its second
+fault, ring_implant_flush (Section 8.3). make model-test at commit 2efde2a
+ran 82 unit tests, the implant check's eight among them, with the one
+listed expected failure.
+
 8.2 Crossings
 -------------
 
@@ -920,6 +938,11 @@ caught them.
        macro-gds
      - lvs of tobra_drive in signoff/tobra_macro.toml
      - fails LVS in run D, with vin and vout shorted
+   * - ring_implant_flush
+     - the implant of each tap ring's top side ended on the ring's inner
+       edge in layout/primitives.py, built by make -B gds
+     - implant_enclosure of tobra_amp
+     - fails in run F with 11 violations (4 of nsd.5a, 7 of psd.5a)
 
 8.4 Long records
 ----------------
@@ -1199,10 +1222,11 @@ Datasheet           doc/datasheet.rst                   the integrator's
 
 signoff/tobra_macro.toml judges the macro as one cell. It runs Magic's and
 KLayout's DRC, LVS against netlist/tobra_drive.spice with the routed
-sequencer's netlist, the LEF check, the antenna check and one row on the
-whole: the wake-up at 1.3 V input with 50 pF and 20 kOhm, on the extracted
-macro with the sequencer as extracted kit cells, and en and clk from
-sources (bench/macro_wake.sp). The deck tightens ngspice's truncation
+sequencer's netlist, the LEF check, the antenna check, the implant
+enclosure check (Section 8.1) and one row on the whole: the wake-up at
+1.3 V input with 50 pF and 20 kOhm, on the extracted macro with the
+sequencer as extracted kit cells, and en and clk from sources
+(bench/macro_wake.sp). The deck tightens ngspice's truncation
 tolerance as the supply testbench does, and voids its figure unless ready
 rises on the 26th clock edge after en and after the output has settled. The
 table gives the figures of run D.
@@ -1224,4 +1248,5 @@ testbench, whose output is then settled from 0.711 us, and above 1 mV on
 the extracted macro, whose output settles after the kick at 1.208 us. Both
 are within the limit, and the wake row of Section 3.3 reads 1.209 us at
 ff_hot from its 1.0 V step. Magic's antenna check finds no violation in the
-macro, and the outline row reads 55,670 um2.
+macro, nor does the implant enclosure check in run F, and the outline row
+reads 55,670 um2.

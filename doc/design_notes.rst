@@ -1306,3 +1306,16 @@ input's the lane of about 130 um from its pin.
 
 A capacitor in the testbench reaches an inner net of the macro by its
 flattened name (xdut.pre), so the file stays outside the LVS schematic.
+
+10.8 Tap rings short of implant on their inner top edge
+-------------------------------------------------------
+tap_ring in layout/primitives.py drew its top side's implant from the
+ring's inner edge, where the other sides had 0.125 um beyond the tap. Where
+no device's implant reached that edge, the tap broke nsd.5a or psd.5a, in
+the core, the reference and the sequencer's ring of the macro. The kit's
+KLayout deck has no such rule, and signoff's Magic rules passed the GDS, so
+CI did not see it. Each side's implant is now the side's box grown by
+0.125 um. bench/implant.py checks the rule on every drawn GDS (datasheet,
+Section 8.1): on the layouts of commit f2376ae it counts 11, 7 and 19
+violations, at the places that a KLayout check run outside the project had
+reported, and none in run F.

@@ -494,3 +494,14 @@ b7971b8, with the whole macro drawn).
      - low
      - Rows restated.
      - Run E of the datasheet.
+   * - DR-35 tap rings short of implant on their inner top edge
+     - nsd.5a and psd.5a ask 0.125 um of nsdm or psdm beyond tap; the top
+       side's implant began on the ring's inner edge. At commit f2376ae,
+       bench/implant.py counts 11 edges in the core, 7 in the reference
+       and 19 in the macro. signoff's drc passes them.
+     - high
+     - tap_ring in layout/primitives.py grows each side's implant by
+       0.125 um on every edge.
+     - implant_enclosure of tobra_amp, tobra_bias and tobra_macro in run F
+       of the datasheet: 0 violations each; the fault ring_implant_flush
+       fails the core's row with 11; tests/test_implant.py.

@@ -177,7 +177,7 @@ The following targets serve design work and are not part of CI.
 | `make picture` | renders doc/tobra_amp_layout.png, doc/tobra_bias_layout.png and doc/tobra_drive_layout.png from those GDS files with layout/picture.py |
 | `make plots` | runs the benches once at each corner, one run at a time, and draws the datasheet's plots (doc/plot_*.png) with doc/plots.py, the loop gain and the step in both ranges |
 | `make characteristics` | runs step, closed and loop once at each corner in the full range (50 pF, 20 kOhm), the light range (10 pF, 100 kOhm) and the wrong range (light with 50 pF, 20 kOhm), one run at a time, and writes their table to build/characteristics/table.md with doc/characteristics.py |
-| `make model-test` | runs the model's unit tests (tests/test_model.py, also part of `make test`) |
+| `make model-test` | runs the unit tests under tests/: the model's (tests/test_model.py), the antenna bench's and the implant check's; also part of `make test` |
 | `make record-settling` | the model's settling record over 10,000 random steps at ss_cold (doc/records.rst) |
 | `make record-offset` | the model's offset record over 100,000 mismatch samples at ss_cold, beside the 40 transistor samples (doc/records.rst) |
 | `make noise-split` | prints each amplifier device's share of the input noise on the schematic (bench/noise_split.sp through bench/split.toml); CORNER=NAME picks the corner |
@@ -280,13 +280,18 @@ wiring_fF figures of run D. The macro's wiring includes the blocks' own.
 
 Each block has its own configuration of kind analog, signoff/tobra_amp.toml
 and signoff/tobra_bias.toml, which checks Magic and KLayout DRC, netgen LVS,
-the extraction and one row of the block at the five corners (phase margin
-for the core, start-up for the reference). The core's configuration plants
-one layout fault. In signoff/tobra_drive.toml every bench simulates both
-blocks as extracted. signoff/tobra_macro.toml checks the whole macro the same
+the extraction, one row of the block at the five corners (phase margin
+for the core, start-up for the reference) and the row implant_enclosure.
+That row runs bench/implant.py, the project's check that nsdm and psdm
+enclose diffusion and tap by 0.125 um but on butting edges (nsd.5a and
+psd.5a), a rule that the kit's KLayout deck lacks. The core's
+configuration plants two layout faults. In signoff/tobra_drive.toml every
+bench simulates both blocks as extracted. signoff/tobra_macro.toml checks the whole macro the same
 way, with its LEF, LVS against netlist/tobra_drive.spice with the routed
 sequencer's netlist, the wake-up on the extracted macro at the five corners,
-Magic's antenna check and one planted assembly fault.
+Magic's antenna check, the implant check and one planted assembly fault.
+The implant rows came after run D; each counts 0 violations in run F
+(datasheet, Section 8.1).
 
 The first figure shows the core. From the bottom, the blocks are the
 precharge switch, the G pull-down and the NMOS of both inverters and of the
