@@ -92,12 +92,12 @@ def main():
         print(f"{name}: {drawn} gates, as many as the extracted transistors")
 
     total = 0
-    for rule, region in markers(layout, cell).items():
-        for polygon in region.each():
+    for rule, found in markers(layout, cell).items():
+        for polygon in found.each():
             box = polygon.bbox().to_dtype(layout.dbu)
             print(f"{rule}: ({box.left:.3f}, {box.bottom:.3f}) to ({box.right:.3f}, {box.top:.3f})")
-        print(f"{name} {rule}: {region.count()}")
-        total += region.count()
+        print(f"{name} {rule}: {found.count()}")
+        total += found.count()
     print(f"violations = {total}")
 
 
